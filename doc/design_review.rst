@@ -1,0 +1,134 @@
+Design review table
+===================
+
+This table follows each finding of the architecture's design review and each case of the second
+plan review into the project. A finding is closed only where the named bench or test exists and
+runs in CI. Figures are quoted with the run that made them; "not built yet" means that no bench,
+test or part covers the finding so far.
+
+Findings of the design review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 22 8 22 22
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The gigaohm pair follows the signal on Y, so the LP output distorts.
+     - A pfet gate at a fixed Vcp gave an LP THD of about 0.27 times the modulation depth at 5 Hz.
+     - High, binding row
+     - Both gates of the pair are driven by followers from Y in ``khn_prres``.
+     - The ``lpf`` bench prints ``thd_mid_pct`` and ``thd_set_pct`` at three corners (stretch rows
+       ``lpf_thd_mid_vcp`` and ``lpf_thd_set_vcp``), and ``test_thd_matches_fourier`` holds the
+       bench's own Fourier sum against ngspice's ``fourier``. The tracking drive does not bring the
+       cell under 2 % at a 20 % modulation: see "Open points" below. The filter's ``thd`` bench is
+       not built yet.
+   * - 2
+     - The drain-voltage difference between mirror groups, not the RG drop, sets the BP offset.
+     - An uncascoded 2/2 copy at 0.9 V against M1 at 0.3 V carries about 5 % more current.
+     - High, binding row
+     - The output group of ``khn_lpf`` is cascoded with its gate at VBF, so its drain sits at X
+       like M1's.
+     - The ``lpf`` bench prints ``dc_err_pct`` (stretch row ``lpf_dc_error``). The filter's
+       ``offset`` bench is not built yet.
+   * - 3
+     - An RG table without a Y axis misses f0 by a factor of 3.
+     - Y moved by 45 mV per doubling of the cell bias.
+     - High, proof fails
+     - RG is taken at the cell's own Y.
+     - ``test_corner_frequency_matches_rg_and_c`` computes RG of ``khn_prres`` alone at the Y of the
+       ``lpf`` bench. The tables and the f0 prediction test are not built yet.
+   * - 4
+     - The RG drop of the well-at-Y pair is solver noise.
+     - The drop changed sign with gmin and reltol.
+     - High, proof undecidable
+     - gmin, reltol, abstol and vntol are set explicitly in the sign-off's ``[spice] options``.
+     - Not built yet (the offset prediction test and the reltol test).
+   * - 5
+     - One fixed Vcn cannot keep the nfet of the pair in weak inversion at every corner.
+     - With Vcn = 1.0 V, psi at Vcp = 0 spread from 0.07 Hz to 1.9 kHz over the corners.
+     - High, tuning row
+     - The nfet gate is driven by a pMOS follower from Y, with its shift set through VCN.
+     - The ``lpf`` bench prints the -3 dB frequency at both ends of the VCP range at three corners
+       (stretch rows ``lpf_f3db_low_vcp`` and ``lpf_f3db_high_vcp``). The ``tune`` bench and the
+       follower tables are not built yet.
+   * - 6
+     - The current budget undercounted the feedback groups.
+     - About 178 uA at Ib = 2 uA.
+     - High, supply row
+     - Budget recounted branch by branch.
+     - Not built yet (``supply`` bench, current prediction).
+   * - 7
+     - CI time was budgeted on 8 cores.
+     - About 100 minutes on 2 cores against 60.
+     - High, CI
+     - 45 minutes for the whole CI run on 2 cores, one ngspice session a bench.
+     - The flow times in the flow document, measured under ``taskset -c 0,1``.
+   * - 8
+     - The offset sigma folded the distribution, and the Q yield was never sampled.
+     - A 2/2 nMOS unit pair gave a sigma of 3.8 %.
+     - Medium, stretch rows
+     - Signed ``bp_dc_pct``, the ``q_spread`` row, 8 um2 mirror units, the pair sized for a sigma of
+       ln RG of 0.1 or less.
+     - The mirror units of ``khn_lpf`` are 1/8 (8 um2). The mismatch tables and the two stretch
+       rows are not built yet.
+   * - 9
+     - The gigaohm nodes start slowly.
+     - 0.53 s to 90 % at tt from G = 0.
+     - Medium
+     - A ``powerup`` bench and a stated settling time.
+     - Not built yet.
+   * - 10
+     - The pMOS headroom was not stated.
+     - A 2/2 pMOS diode at 2 uA leaves its node at 0.48 V at ss_cold.
+     - Medium
+     - Wider pMOS diodes and a headroom constraint in the engine.
+     - Not built yet (the engine's headroom check).
+
+Cases of the second plan review
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 26 22 22
+
+   * - #
+     - Case
+     - Shortest run that shows it
+     - Fix
+     - State
+   * - 1
+     - With lossy integrators neither the HP output (u) nor the BP output (y1) has a zero at DC, so
+       baseline drift passes through both.
+     - ``test_bp_and_hp_outputs_reject_dc_only_with_the_extra_groups`` runs the signal-flow graph
+       with ideal blocks (a1 = 2, HBP a0 = 5, f0 = 20 Hz). HP is only 17.9 dB below its
+       high-frequency gain at 1 Hz and BP only 6.4 dB below its gain at 20 Hz.
+     - Form BP as y1 - y2/HBP and HP as u - 2 y1 + y2/HBP with extra output groups. The same run
+       gives 52.0 dB and 23.0 dB with these outputs.
+     - Held for the plan. The filter is not built yet, so the rule stands in the pending list
+       (rows ``brief:schematics`` and ``khn:spec``) for the output stages and their rows.
+   * - 2
+     - An nMOS sink with VCP on its gate gives the opposite tuning sense, and the obvious pMOS
+       inversion ties f0 to VDD.
+     - The ``lpf`` bench prints the -3 dB frequency at fixed middle VCP with VDD at 0.95 and 1.05
+       times its value (``f3db_vdd_shift_pct``).
+     - In ``khn_prres`` VCP drives the source of the nMOS sink, whose gate sits at the ground-referred
+       bias VBN, and VCN drives the source of a second such sink that feeds the nfet's follower
+       through a pMOS mirror. A higher VCP now gives a lower corner.
+     - Fixed in the cell. The filter-level row (f0 at fixed VCP at 1.71 V and 1.89 V) is not built
+       yet and stands in the pending list (row ``khn:spec``).
+
+Open points
+-----------
+
+The pair's I-V curve is not symmetric, because both gates are referred to Y and not to the middle
+of the pair. This sets the THD of ``khn_lpf`` near its corner, about 0.3 times the modulation
+depth, and an ideal resistor of the same value in its place gives about a tenth of it. The filter
+runs its cells at a much smaller modulation at 5 Hz, so the binding LP THD row is decided by the
+filter's own ``thd`` bench, which is not built yet.

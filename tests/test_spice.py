@@ -1,0 +1,144 @@
+"""Ngspice runner tests."""
+
+import logging
+import time
+from pathlib import Path
+
+import pytest
+
+from khn import spice
+
+CASES = Path(__file__).parent / "cases"
+
+log = logging.getLogger(__name__)
+
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+# Runs
+
+def test_divider(tmp_path):
+    log.info("running the divider (1.8 V over 10k and 20k)")
+    figures = spice.run(case("divider.sp"), timeout=20, folder=tmp_path, expect=["vout_v", "idd_ua"])
+    log.info("vout_v = %g V, idd_ua = %g uA", figures["vout_v"], figures["idd_ua"])
+    assert figures["vout_v"] == pytest.approx(1.2, rel=1e-6)
+    assert figures["idd_ua"] == pytest.approx(60, rel=1e-6)
+    assert "set num_threads=1" in (tmp_path / ".spiceinit").read_text().splitlines()
+    assert "vout_v" in (tmp_path / "ngspice.log").read_text()
+
+
+def test_divider_in_temporary_folder():
+    log.info("running the divider in a temporary folder")
+    figures = spice.run(case("divider.sp"), timeout=20)
+    assert figures["vout_v"] == pytest.approx(1.2, rel=1e-6)
+
+
+def test_bench_with_kit(tmp_path):
+    log.info("building the divider bench at tt, 77 C, 1.5 V")
+    deck = spice.build_deck(case("divider_bench.sp"), corner="tt", temp=77, vdd=1.5)
+    lines = deck.splitlines()
+    assert lines[0] == "Resistor divider bench"
+    assert lines[1].startswith(".lib ") and lines[1].endswith("combined/sky130.lib.spice tt")
+    assert lines[2:4] == [".temp 77", ".param vdd=1.5"]
+
+    # Expect R2 = 20k * (1 + 0.01 * 50) = 30k at 77 C, so vout = 1.5 V * 30k / 40k
+    log.info("running it with the kit's models")
+    figures = spice.run(deck, timeout=60, folder=tmp_path, expect=["vout_v"])
+    log.info("vout_v = %g V", figures["vout_v"])
+    assert figures["vout_v"] == pytest.approx(1.125, rel=1e-6)
+
+
+def test_netlists_included(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt cell a b\nR1 a b 1k\n.ends\n")
+    deck = spice.build_deck(case("divider_bench.sp"), [netlist], corner="ss", temp=-40)
+    lines = deck.splitlines()
+    log.info("deck header:\n%s", "\n".join(lines[:5]))
+    assert lines[1].endswith(" ss")
+    assert lines[2:5] == [f".include {netlist.resolve()}", ".temp -40", ".param vdd=1.8"]
+
+
+# Figures
+
+@pytest.mark.parametrize("line, name, value", [
+    ("f3db_hz = 7.05e+00", "f3db_hz", 7.05),
+    ("vout_v = 1.2", "vout_v", 1.2),
+    ("v(out) = -6.000000e-05", "v(out)", -6e-5),
+    ("vmax                =  1.000000e+00 at=  1.000000e+03", "vmax", 1.0),
+])
+def test_figure_lines(line, name, value):
+    log.info("reading %r", line)
+    assert spice.read_figures(f"Circuit: x\n{line}\nNote: done\n") == {name: pytest.approx(value)}
+
+
+@pytest.mark.parametrize("line", [
+    "gain_db = 12.5dB",
+    "gain_db = high",
+    "v(out) = 1.000000e+00,0.000000e+00",
+    "gain_db = nan",
+    "gain_db =",
+])
+def test_garbled_lines(line):
+    log.info("reading %r", line)
+    with pytest.raises(spice.SpiceError, match="gain_db|v\\(out\\)"):
+        spice.read_figures(line)
+
+
+# Failures
+
+def test_garbled_value(tmp_path):
+    log.info("running a deck that prints a unit after a figure")
+    with pytest.raises(spice.SpiceError, match="gain_db"):
+        spice.run(case("garbled.sp"), timeout=20, folder=tmp_path)
+
+
+def test_missing_figure(tmp_path):
+    log.info("asking the divider for a figure it does not print")
+    with pytest.raises(spice.MissingFigure, match="f3db_hz"):
+        spice.run(case("divider.sp"), timeout=20, folder=tmp_path, expect=["vout_v", "f3db_hz"])
+
+
+def test_error_line(tmp_path):
+    log.info("running a deck that uses an unknown vector")
+    with pytest.raises(spice.SpiceError, match="reported errors.*\n.*vbad"):
+        spice.run(case("bad_vector.sp"), timeout=20, folder=tmp_path)
+
+
+def test_non_zero_exit(tmp_path):
+    log.info("running a deck that calls an unknown cell")
+    with pytest.raises(spice.SpiceError, match="exited with [1-9].*\n.*nosuchcell"):
+        spice.run(case("unknown_cell.sp"), timeout=20, folder=tmp_path)
+
+
+def test_time_out(tmp_path):
+    log.info("running an endless loop with a time-out of 1 s")
+    start = time.monotonic()
+    with pytest.raises(spice.SpiceTimeout, match="after 1 s"):
+        spice.run(case("endless.sp"), timeout=1, folder=tmp_path)
+    assert time.monotonic() - start < 10
+
+
+def test_ngspice_missing(tmp_path):
+    log.info("running with a program that does not exist")
+    with pytest.raises(spice.SpiceError, match="no-such-ngspice is not on PATH"):
+        spice.run(case("divider.sp"), timeout=20, folder=tmp_path, ngspice="no-such-ngspice")
+
+
+def test_missing_kit():
+    log.info("building a deck for the kit nokit")
+    with pytest.raises(FileNotFoundError, match="nokit"):
+        spice.build_deck(case("divider_bench.sp"), kit="nokit")
+
+
+def test_unknown_corner():
+    log.info("building a deck for the corner typical")
+    with pytest.raises(ValueError, match="unknown corner 'typical'"):
+        spice.build_deck(case("divider_bench.sp"), corner="typical")
+
+
+def test_missing_netlist(tmp_path):
+    log.info("building a deck with a netlist that does not exist")
+    with pytest.raises(FileNotFoundError, match="absent.spice"):
+        spice.build_deck(case("divider_bench.sp"), [tmp_path / "absent.spice"])

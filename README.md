@@ -1,0 +1,47 @@
+# KHN filter
+
+The KHN filter is a current-mode Kerwin-Huelsman-Newcomb biquad built from SKY130 1.8 V devices (`sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__pfet_01v8` and the MIM capacitor `sky130_fd_pr__cap_mim_m3_1`). Its signals are currents, which pass through current mirrors and through low-pass integrators. Each integrator is a flipped voltage follower (FVF) whose gate resistor RG and capacitor C set the time constant. RG is a pseudo-resistor of an nfet and a pfet in series, with a resistance of gigaohms, so the filter reaches frequencies of tens of hertz with on-chip capacitors. The control voltage VCP sets RG and so tunes the natural frequency f0.
+
+The filter is made of the two cells below. Each cell has an xschem schematic and a layout that a Magic script draws.
+
+| Cell | Ports, in order | Contents |
+| --- | --- | --- |
+| `khn_prres` | A B VCP VCN VBN VDD VSS | The pseudo-resistor RG between A and B, with the followers that bias its two gates |
+| `khn_lpf` | X OUT VBF VBP VCP VCN VBN VDD VSS | One FVF integrator, with its input current at X, its output current at OUT, one `khn_prres` and C |
+
+## Tools
+
+You need the following tools on your PATH and the SKY130 PDK at `$PDK_ROOT/sky130A` (`PDK_ROOT` defaults to `/opt/pdk`):
+
+- `signoff`, the sign-off command. It is installed on the machine and is not part of this project.
+- ngspice, xschem, Magic, netgen and KLayout.
+- Python 3.11 with the package's dependencies (numpy, scipy and sympy, and pytest for the tests).
+
+Install the package into a virtual environment and activate it before you run `make`:
+
+```
+python3.11 -m venv .venv
+.venv/bin/pip install -e '.[test]'
+source .venv/bin/activate
+```
+
+## Building and signing off
+
+`make` builds every view from source and then judges it. The netlists are written by xschem into `build/netlist`, the layouts are drawn by Magic into `build/mag` and `build/gds`, and finally `signoff run signoff/khn.toml` is run. Its reports are placed in `build/signoff/khn`.
+
+`make check` runs the tests, the build and the sign-off. This is the command that CI runs, through `.ci/run`.
+
+Only a last line of `SIGNOFF PASS` means that the design is signed off. A last line of `SIGNOFF OPEN` means that every check that failed is listed in `signoff/pending`, and those items are still open. `SIGNOFF FAIL` means that a check failed that is not on the pending list, and `SIGNOFF ERROR` means that the configuration could not be read.
+
+## Repository
+
+| Folder | Contents |
+| --- | --- |
+| `src/khn` | Python package, with the ngspice runner used by the tests |
+| `xschem` | Schematics and symbols of the cells, and the project's `xschemrc` |
+| `layout` | Magic scripts that draw the cell layouts |
+| `benches` | ngspice testbenches that the sign-off runs |
+| `signoff` | Sign-off configuration, specification limits and the pending list |
+| `doc` | Design documents |
+| `tests` | pytest tests and the decks they use |
+| `build` | Everything that is built (never committed) |
