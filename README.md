@@ -2,12 +2,14 @@
 
 The KHN filter is a current-mode Kerwin-Huelsman-Newcomb biquad built from SKY130 1.8 V devices (`sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__pfet_01v8` and the MIM capacitor `sky130_fd_pr__cap_mim_m3_1`). Its signals are currents, which pass through current mirrors and through low-pass integrators. Each integrator is a flipped voltage follower (FVF) whose gate resistor RG and capacitor C set the time constant. RG is a pseudo-resistor of an nfet and a pfet in series, with a resistance of gigaohms, so the filter reaches frequencies of tens of hertz with on-chip capacitors. The control voltage VCP sets RG and so tunes the natural frequency f0.
 
-The filter is made of the two cells below. Each cell has an xschem schematic and a layout that a Magic script draws.
+The first two cells of the filter are built so far, and the whole filter is not. Each cell has an xschem schematic and a layout that a Magic script draws, and the `lpf` bench (`benches/lpf.sp`) characterises `khn_lpf` at the three corners of the specification.
 
 | Cell | Ports, in order | Contents |
 | --- | --- | --- |
 | `khn_prres` | A B VCP VCN VBN VDD VSS | The pseudo-resistor RG between A and B, with the followers that bias its two gates |
 | `khn_lpf` | X OUT VBF VBP VCP VCN VBN VDD VSS | One FVF integrator, with its input current at X, its output current at OUT, one `khn_prres` and C |
+
+VCP tunes the corner: a higher VCP gives a higher RG and a lower corner. VCP drives the source of the nMOS sink of the pfet's gate follower, whose gate is at the ground-referred bias VBN, so the corner barely follows VDD (the bench prints the change for VDD at 0.95 and 1.05 times its value as `f3db_vdd_shift_pct`). VCN sets the nfet's gate shift in the same way and is held at one value (0.3 V in the bench). The bench sweeps VCP from 0.03 V to 0.35 V.
 
 ## Tools
 
