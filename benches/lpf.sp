@@ -62,7 +62,6 @@ ac dec 50 1m 100k
 let h = abs(i(vout))
 let h3 = h[0]/sqrt(2)
 meas ac f3db_mid_hz when h=h3 fall=1
-set f3mid = $&f3db_mid_hz
 
 alter vcp = $vcp_hi
 ac dec 50 1m 100k
@@ -70,55 +69,6 @@ let h = abs(i(vout))
 let h3 = h[0]/sqrt(2)
 meas ac f3db_hi_hz when h=h3 fall=1
 set f3hi = $&f3db_hi_hz
-
-* supply sensitivity at the middle VCP
-alter vcp = $vcp_mid
-alter vdd = $vlow
-alter vddb = $vlow
-ac dec 50 1m 100k
-let h = abs(i(vout))
-let h3 = h[0]/sqrt(2)
-meas ac f3db_vdd_low_hz when h=h3 fall=1
-set f3low = $&f3db_vdd_low_hz
-
-alter vdd = $vhigh
-alter vddb = $vhigh
-ac dec 50 1m 100k
-let h = abs(i(vout))
-let h3 = h[0]/sqrt(2)
-meas ac f3db_vdd_high_hz when h=h3 fall=1
-set f3high = $&f3db_vdd_high_hz
-
-let shift_low = abs($f3low/$f3mid - 1)
-let shift_high = abs($f3high/$f3mid - 1)
-let shift = 100*max(shift_low, shift_high)
-echo "f3db_vdd_shift_pct = $&shift"
-
-* THD at 5 Hz, 20 % modulation, middle VCP, last two periods
-alter vcp = $vcp_mid
-alter vdd = $vnom
-alter vddb = $vnom
-alter @iin[sin] = [ 0 $amp 5 ]
-tran 0.5m 1.2 0.8 0.5m
-linearize i(vout)
-let t = time
-let y = i(vout)
-let npts = length(y) - 1
-let y = y[0, npts - 1]
-let t = t[0, npts - 1]
-let w = 2*pi*5
-let a1 = mean(y*cos(w*t))
-let b1 = mean(y*sin(w*t))
-let harm = 0
-let k = 2
-while k <= 10
-  let ak = mean(y*cos(k*w*t))
-  let bk = mean(y*sin(k*w*t))
-  let harm = harm + ak*ak + bk*bk
-  let k = k + 1
-end
-let thd = 100*sqrt(harm/(a1*a1 + b1*b1))
-echo "thd_mid_pct = $&thd"
 
 * VCP that puts the corner at 20/sqrt(8) Hz, by secant search on ln f
 set target = 7.0711
@@ -146,30 +96,60 @@ end
 echo "vcp_set_v = $vb"
 echo "f3db_set_hz = $fb"
 
-* THD at 5 Hz, 20 % modulation, at that VCP
+* supply sensitivity at that VCP
 alter vcp = $vb
+alter vdd = $vlow
+alter vddb = $vlow
+ac dec 50 1m 100k
+let h = abs(i(vout))
+let h3 = h[0]/sqrt(2)
+meas ac f3db_vdd_low_hz when h=h3 fall=1
+set f3low = $&f3db_vdd_low_hz
+
+alter vdd = $vhigh
+alter vddb = $vhigh
+ac dec 50 1m 100k
+let h = abs(i(vout))
+let h3 = h[0]/sqrt(2)
+meas ac f3db_vdd_high_hz when h=h3 fall=1
+set f3high = $&f3db_vdd_high_hz
+
+let shift_low = abs($f3low/$fb - 1)
+let shift_high = abs($f3high/$fb - 1)
+let shift = 100*max(shift_low, shift_high)
+echo "f3db_vdd_shift_pct = $&shift"
+
 alter vdd = $vnom
 alter vddb = $vnom
+
+* THD at 5 Hz, 20 % modulation, last two periods, at the middle VCP and at that VCP
 alter @iin[sin] = [ 0 $amp 5 ]
-tran 0.5m 1.2 0.8 0.5m
-linearize i(vout)
-let t = time
-let y = i(vout)
-let npts = length(y) - 1
-let y = y[0, npts - 1]
-let t = t[0, npts - 1]
-let w = 2*pi*5
-let a1 = mean(y*cos(w*t))
-let b1 = mean(y*sin(w*t))
-let harm = 0
-let k = 2
-while k <= 10
-  let ak = mean(y*cos(k*w*t))
-  let bk = mean(y*sin(k*w*t))
-  let harm = harm + ak*ak + bk*bk
-  let k = k + 1
+set thd_points = ( $vcp_mid $vb )
+set thd_values = ( )
+foreach vthd $thd_points
+  alter vcp = $vthd
+  tran 0.5m 1.2 0.8 0.5m
+  linearize i(vout)
+  let t = time
+  let y = i(vout)
+  let npts = length(y) - 1
+  let y = y[0, npts - 1]
+  let t = t[0, npts - 1]
+  let w = 2*pi*5
+  let a1 = mean(y*cos(w*t))
+  let b1 = mean(y*sin(w*t))
+  let harm = 0
+  let k = 2
+  while k <= 10
+    let ak = mean(y*cos(k*w*t))
+    let bk = mean(y*sin(k*w*t))
+    let harm = harm + ak*ak + bk*bk
+    let k = k + 1
+  end
+  let thd = 100*sqrt(harm/(a1*a1 + b1*b1))
+  set thd_values = ( $thd_values $&thd )
 end
-let thd = 100*sqrt(harm/(a1*a1 + b1*b1))
-echo "thd_set_pct = $&thd"
+echo "thd_mid_pct = $thd_values[1]"
+echo "thd_set_pct = $thd_values[2]"
 .endc
 .end
