@@ -35,8 +35,9 @@ Findings of the design review
      - High, binding row
      - The output group of ``khn_lpf`` is cascoded with its gate at VBF, so its drain sits at X
        like M1's.
-     - The ``lpf`` bench prints ``dc_err_pct`` (stretch row ``lpf_dc_error``). The filter's
-       ``offset`` bench is not built yet.
+     - The ``lpf`` bench prints ``dc_err_pct`` (stretch row ``lpf_dc_error``), under 0.005 % at all
+       three corners in the CI run of commit a12b13b. The filter's ``offset`` bench is not built
+       yet.
    * - 3
      - An RG table without a Y axis misses f0 by a factor of 3.
      - Y moved by 45 mV per doubling of the cell bias.
@@ -116,8 +117,10 @@ Cases of the second plan review
    * - 2
      - An nMOS sink with VCP on its gate gives the opposite tuning sense, and the obvious pMOS
        inversion ties f0 to VDD.
-     - The ``lpf`` bench prints the -3 dB frequency at fixed middle VCP with VDD at 0.95 and 1.05
-       times its value (``f3db_vdd_shift_pct``).
+     - The ``lpf`` bench prints the change of the -3 dB frequency at the fixed VCP of the 20 Hz
+       setting with VDD at 0.95 and 1.05 times its value (``f3db_vdd_shift_pct``, stretch row
+       ``lpf_f3db_supply``). In the CI run of commit a12b13b it was 1.3 %, 1.0 % and 1.0 % at tt,
+       ss_cold and ff_hot.
      - In ``khn_prres`` VCP drives the source of the nMOS sink, whose gate sits at the ground-referred
        bias VBN, and VCN drives the source of a second such sink that feeds the nfet's follower
        through a pMOS mirror. A higher VCP now gives a lower corner.
@@ -128,7 +131,13 @@ Open points
 -----------
 
 The pair's I-V curve is not symmetric, because both gates are referred to Y and not to the middle
-of the pair. This sets the THD of ``khn_lpf`` near its corner, about 0.3 times the modulation
-depth, and an ideal resistor of the same value in its place gives about a tenth of it. The filter
-runs its cells at a much smaller modulation at 5 Hz, so the binding LP THD row is decided by the
-filter's own ``thd`` bench, which is not built yet.
+of the pair. This sets the THD of ``khn_lpf`` near its corner: 6.0 %, 6.4 % and 5.4 % at tt,
+ss_cold and ff_hot for a 20 % modulation at the 20 Hz setting, in the CI run of commit a12b13b.
+While the cell was sized, one-off tt runs of the ``lpf`` bench on edited copies of the netlist
+(not kept in the project) gave about 0.4 % with RG replaced by an ideal 9.6 GOhm resistor, and
+between 3.3 % and 4.2 % with M1 and the output units at 2/4, 4/2 or 8/1 (with a 2/2 or a 0.5/8
+pair pfet), and 5.6 % with the 0.5/8 pair pfet alone. The wider units lowered Y and broke the
+tuning range at ss_cold, so 1/8 units were kept. Raising VCN,
+which gives the nfet a larger share of RG, made the THD worse. The filter runs its cells at a much
+smaller modulation at 5 Hz, so the binding LP THD row is decided by the filter's own ``thd``
+bench, which is not built yet.

@@ -1,5 +1,6 @@
 """khn_lpf bench against its own parts"""
 
+import logging
 import math
 import re
 import tomllib
@@ -8,6 +9,8 @@ from pathlib import Path
 import pytest
 
 from khn import spice
+
+log = logging.getLogger(__name__)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -33,11 +36,11 @@ def set_params(text, **values):
 
 @pytest.fixture(scope="module")
 def bench(tmp_path_factory):
-    print("running the lpf bench at tt on the schematic netlist")
+    log.info("running the lpf bench at tt on the schematic netlist")
     folder = tmp_path_factory.mktemp("lpf")
     expect = ("y_v", "vcp_mid_v", "vcn_v", "f3db_mid_hz", "thd_mid_pct", "ibf_ua")
     figures = spice.run(with_options(BENCH.read_text()), TIMEOUT, folder, expect=expect)
-    print(f"bench: Y = {figures['y_v']:.4f} V, f3db = {figures['f3db_mid_hz']:.4g} Hz at VCP = {figures['vcp_mid_v']} V")
+    log.info(f"bench: Y = {figures['y_v']:.4f} V, f3db = {figures['f3db_mid_hz']:.4g} Hz at VCP = {figures['vcp_mid_v']} V")
     return figures
 
 
@@ -53,7 +56,7 @@ def test_corner_frequency_matches_rg_and_c(bench, tmp_path):
     # Compare
     expected = 1 / (2 * math.pi * rg * c)
     ratio = bench["f3db_mid_hz"] / expected
-    print(f"RG = {rg:.4g} ohm, C = {c:.4g} F, 1/(2 pi RG C) = {expected:.4g} Hz, bench/expected = {ratio:.3f}")
+    log.info(f"RG = {rg:.4g} ohm, C = {c:.4g} F, 1/(2 pi RG C) = {expected:.4g} Hz, bench/expected = {ratio:.3f}")
     assert 0.75 < ratio < 1.33
 
 
@@ -71,9 +74,9 @@ fourier 5 i(vout)
 """
     folder = tmp_path / "fourier"
     spice.run(with_options(text), TIMEOUT, folder)
-    log = (folder / "ngspice.log").read_text()
-    match = re.search(r"THD:\s*([-+0-9.eE]+)\s*%", log)
+    output = (folder / "ngspice.log").read_text()
+    match = re.search(r"THD:\s*([-+0-9.eE]+)\s*%", output)
     assert match, "fourier printed no THD"
     fourier = float(match.group(1))
-    print(f"THD: bench {bench['thd_mid_pct']:.4g} %, fourier {fourier:.4g} %")
+    log.info(f"THD: bench {bench['thd_mid_pct']:.4g} %, fourier {fourier:.4g} %")
     assert 0.85 < bench["thd_mid_pct"] / fourier < 1.18

@@ -3,13 +3,10 @@
 # its nearest neighbour on another net, closer than the met2 spacing rule but still apart and still on
 # its own pin, so the drc check must catch it while lvs sees the same nets.
 
-import sys
-from pathlib import Path
-
 import klayout.db as db
 
-# Target
-CELL = "khn_lpf"
+from gdsfault import CELL, METAL2, METAL2_LABEL, METAL2_PIN, Fault
+
 PORT = "VBN"
 
 # Spacings (um)
@@ -17,34 +14,24 @@ METAL2_SPACE = 0.14
 TARGET_GAP = 0.10
 SEARCH_DISTANCE = 1.0
 
-# Layers
-METAL2 = (69, 20)
-METAL2_LABEL = (69, 5)
-METAL2_PIN = (69, 16)
+# Vias that may touch a met2 strap
 VIA_LAYERS = [(68, 44), (69, 44)]
 
-
-def report(message):
-    print(f"spacing_cut: {message}", flush=True)
-
-
-def fail(message):
-    print(f"spacing_cut: error: {message}", file=sys.stderr, flush=True)
-    sys.exit(1)
+fault = Fault("spacing_cut")
 
 
 def find_strap(layout, top):
     label_layer = layout.find_layer(*METAL2_LABEL)
     if label_layer is None:
-        fail(f"{CELL} has no met2 port labels")
+        fault.fail(f"{CELL} has no met2 port labels")
     labels = [shape for shape in top.shapes(label_layer).each(db.Shapes.STexts) if shape.text_string == PORT]
     if len(labels) != 1:
-        fail(f"expected one met2 label {PORT} in {CELL}, found {len(labels)}")
+        fault.fail(f"expected one met2 label {PORT} in {CELL}, found {len(labels)}")
     point = db.Point(labels[0].text.x, labels[0].text.y)
     metal2 = layout.layer(*METAL2)
     straps = [shape for shape in top.shapes(metal2).each() if shape.bbox().contains(point)]
     if len(straps) != 1 or not straps[0].is_box():
-        fail(f"expected one met2 box under the {PORT} label, found {len(straps)} shapes")
+        fault.fail(f"expected one met2 box under the {PORT} label, found {len(straps)} shapes")
     return straps[0]
 
 
@@ -71,25 +58,11 @@ def nearest_gap(others, box, step):
 
 
 def main():
-    if len(sys.argv) != 2:
-        fail("usage: spacing_cut.py build/gds/khn_lpf.gds")
-    path = Path(sys.argv[1])
-    if not path.is_file():
-        fail(f"{path} does not exist; build the layouts first")
-
-    report(f"reading {path}")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        fail(f"cannot read {path}: {error}")
-    top = layout.cell(CELL)
-    if top is None:
-        fail(f"{path} holds no cell {CELL}")
+    path, layout, top = fault.read()
     metal2 = layout.layer(*METAL2)
     strap = find_strap(layout, top)
     box = strap.box
-    report(f"found the {PORT} strap at {box.to_dtype(layout.dbu)}")
+    fault.report(f"found the {PORT} strap at {box.to_dtype(layout.dbu)}")
 
     # Refuse a strap with vias, whose enclosure a move would break
     for via in VIA_LAYERS:
@@ -97,7 +70,7 @@ def main():
         if layer is None:
             continue
         if not db.Region(top.begin_shapes_rec(layer)).interacting(db.Region(box)).is_empty():
-            fail(f"the {PORT} strap carries vias on {via[0]}/{via[1]}")
+            fault.fail(f"the {PORT} strap carries vias on {via[0]}/{via[1]}")
 
     # Collect every other met2 shape of the flattened cell
     rest = db.Region()
@@ -118,20 +91,20 @@ def main():
         steps = [db.Vector(search, 0), db.Vector(-search, 0)]
     gaps = [(gap, step) for step in steps if (gap := nearest_gap(others, box, step)) is not None]
     if not gaps:
-        fail(f"no met2 of another net lies within {SEARCH_DISTANCE} um across the {PORT} strap")
+        fault.fail(f"no met2 of another net lies within {SEARCH_DISTANCE} um across the {PORT} strap")
     gap, step = min(gaps, key=lambda pair: pair[0])
     target = int(round(TARGET_GAP / layout.dbu))
     if gap * layout.dbu < METAL2_SPACE or gap <= target:
-        fail(f"the {PORT} strap is {gap * layout.dbu:.3f} um from its neighbour already")
+        fault.fail(f"the {PORT} strap is {gap * layout.dbu:.3f} um from its neighbour already")
     distance = gap - target
     shift = db.Vector((step.x > 0) - (step.x < 0), (step.y > 0) - (step.y < 0)) * distance
     moved = box.moved(shift)
 
     # Keep the same nets, so that lvs sees no short and no open
     if not others.interacting(db.Region(moved)).is_empty():
-        fail(f"the moved {PORT} strap would touch another net")
+        fault.fail(f"the moved {PORT} strap would touch another net")
     if own.interacting(db.Region(moved)).count() != own.count():
-        fail(f"the moved {PORT} strap would leave its own net")
+        fault.fail(f"the moved {PORT} strap would leave its own net")
 
     # Move the strap with its pin shape and label
     top.shapes(metal2).replace(strap, moved)
@@ -141,10 +114,9 @@ def main():
             continue
         for shape in [shape for shape in top.shapes(layer).each() if shape.bbox().inside(box)]:
             shape.transform(db.Trans(shift))
-    report(f"moved the {PORT} strap by {shift.to_dtype(layout.dbu)} to {moved.to_dtype(layout.dbu)}, "
+    fault.report(f"moved the {PORT} strap by {shift.to_dtype(layout.dbu)} to {moved.to_dtype(layout.dbu)}, "
            f"{TARGET_GAP} um from the next net against a {METAL2_SPACE} um rule")
-    layout.write(str(path))
-    report(f"wrote {path}")
+    fault.write(layout, path)
 
 
 if __name__ == "__main__":
