@@ -1,6 +1,6 @@
 # Low-pass cell and pseudo-resistor
 
-The filter's integrators are built from two cells. `khn_prres` is the gigaohm resistor RG with the followers that drive its gates, and `khn_lpf` is the FVF low-pass cell that uses it. Both are sized by hand for now, from ngspice runs at the three corners of the specification; the sizing engine replaces these sizes later.
+The filter's integrators are built from two cells. `khn_prres` is the gigaohm resistor RG with the followers that drive its gates, and `khn_lpf` is the FVF low-pass cell that uses it. Both are sized for now from ngspice runs at the three corners of the specification, and the sizing engine will replace these sizes later.
 
 ## khn_prres
 
