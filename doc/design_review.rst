@@ -108,8 +108,8 @@ Cases of the second plan review
      - With lossy integrators neither the HP output (u) nor the BP output (y1) has a zero at DC, so
        baseline drift passes through both.
      - ``test_bp_and_hp_outputs_reject_dc_only_with_the_extra_groups`` runs the signal-flow graph
-       with ideal blocks (a1 = 2, HBP a0 = 5, f0 = 20 Hz). HP is only 17.9 dB below its
-       high-frequency gain at 1 Hz and BP only 6.4 dB below its gain at 20 Hz.
+       with ideal blocks (a1 = 2, HBP a0 = 5, f0 = 20 Hz). In the CI run of commit aa399af, HP was
+       only 17.9 dB below its high-frequency gain at 1 Hz and BP only 6.4 dB below its gain at 20 Hz.
      - Form BP as y1 - y2/HBP and HP as u - 2 y1 + y2/HBP with extra output groups. The same run
        gives 52.0 dB and 23.0 dB with these outputs.
      - Held for the plan. The filter is not built yet, so the rule stands in the pending list

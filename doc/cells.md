@@ -27,7 +27,7 @@ The tuning voltages act on the sources of two nMOS sinks whose gates sit at the 
 | XMSN, XMDP | pMOS mirror that feeds GN | 1/6 each |
 | XMSC | sink of the mirror, gate VBN, source VCN | 1/6 |
 
-The layout is 21.3 um by 9.7 um (206 um2), with a dummy at each end of both device rows.
+The layout is 21.3 um by 9.7 um (206 um2 by the sign-off's `khn_prres.area_um2` in the CI run of commit a12b13b), with a dummy at each end of both device rows.
 
 ## khn_lpf
 
@@ -50,9 +50,9 @@ The input current enters X. M1 (two units, drain at X, gate at Y) carries Ibf pl
 | XCA, XCB | output cascode | 4/1, two units |
 | XMBA, XMBB | pMOS source of Ibf | 4/2, two units |
 | XRG | RG | `khn_prres` |
-| XC1, XC2 | C, top plate on G | `cap_mim_m3_1`, 22 um by 22 um each, 1.96 pF together |
+| XC1, XC2 | C, top plate on G | `cap_mim_m3_1`, 22 um by 22 um each, 1.96 pF together at tt (`tests/cases/mim_pair_c.sp`) |
 
-M1 and the output group share one row in common centroid (M1, out, out, M1) with a dummy at each end. The two MIM units lie over the device rows, with their bottom plates on VSS. The layout is 58.3 um by 22.4 um (1307 um2).
+M1 and the output group share one row in common centroid (M1, out, out, M1) with a dummy at each end. The two MIM units lie over the device rows, with their bottom plates on VSS. The layout is 58.3 um by 22.4 um (1307 um2 by the sign-off's `khn_lpf.area_um2` in the CI run of commit a12b13b).
 
 ## Bench and results
 
