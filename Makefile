@@ -3,7 +3,13 @@ PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 export PDK_ROOT PDK
 
-PYTHON ?= python3
+# Python environment, made on first use
+BASE_PYTHON ?= python3
+VENV ?= .venv
+PYTHON ?= $(VENV)/bin/python
+PYTHON_EXE ?= $(firstword $(wildcard /opt/eda/bin/python3) python3)
+export PYTHON_EXE
+
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEMRC := xschem/xschemrc
 CELLS := khn_prres khn_lpf
@@ -11,9 +17,18 @@ CELLS := khn_prres khn_lpf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all views netlists layouts signoff test check clean
+.PHONY: all venv views netlists layouts licon signoff test check clean
 
 all: signoff
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	@$(BASE_PYTHON) -c 'import sys; sys.exit(sys.version_info < (3, 11))' || \
+	  { echo "$(BASE_PYTHON) is older than Python 3.11; set BASE_PYTHON" >&2; exit 1; }
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	@touch $@
 
 views: netlists layouts
 
@@ -36,11 +51,15 @@ build/gds/%.gds: layout/%.tcl layout/common.tcl
 
 build/gds/khn_lpf.gds: build/gds/khn_prres.gds
 
+# Licon over neither poly, diff nor tap, which the kit's decks let pass
+licon: layouts
+	$(PYTHON_EXE) layout/licon_check.py $(LAYOUTS)
+
 # Sign-off
-signoff: views
+signoff: venv views licon
 	signoff run signoff/khn.toml
 
-test: netlists
+test: venv netlists layouts
 	$(PYTHON) -m pytest -v tests
 
 check: test signoff

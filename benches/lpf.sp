@@ -1,4 +1,6 @@
 * khn_lpf cell bench
+.param yseed = 0.85
+
 * bias
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
@@ -17,8 +19,20 @@ iin 0 x dc 0 ac 1 sin(0 0.4u 5)
 vout out 0 0.9
 xdut x out vbf vbp vcp vcn vbn vdd 0 khn_lpf
 
+* RG probe, a second pair with its own supplies at the cell's Y and tuning voltages
+vddp vddp 0 {vdd}
+vcpp vcpp 0 0.19
+vcnp vcnp 0 0.3
+vpa pa 0 {yseed}
+vpb pb 0 {yseed}
+xprobe pa pb vcpp vcnp vbn vddp 0 khn_prres
+
+* G seeded at Y
+.nodeset v(xdut.g)={yseed}
+
 .control
 set num_threads=1
+option noinit
 set vcp_lo = 0.03
 set vcp_mid = 0.19
 set vcp_hi = 0.35
@@ -26,8 +40,18 @@ echo "vcp_lo_v = $vcp_lo"
 echo "vcp_mid_v = $vcp_mid"
 echo "vcp_hi_v = $vcp_hi"
 
+* Seed G at the Y of a first operating point at the low VCP, where RG is smallest
+alter vcp = $vcp_lo
+op
+let yfirst = v(xdut.y)
+echo "y_seed_v = $&yfirst"
+alterparam yseed = $&yfirst
+reset
+set gsettle = 0
+
 * operating point at the middle VCP
 alter vcp = $vcp_mid
+alter vcpp = $vcp_mid
 op
 let ibf = -i(vdd) - i(vcp) - 2*i(vcn)
 let ibf_ua = 1e6*ibf
@@ -49,6 +73,37 @@ set vlow = $&vlow
 set vhigh = $&vhigh
 set vnom = $&vnom
 
+* Settling and RG at the three VCP values
+set point_names = ( lo mid hi )
+foreach vnow $vcp_lo $vcp_mid $vcp_hi
+  set point = $point_names[1]
+  shift point_names
+  alter vcp = $vnow
+  alter vcpp = $vnow
+  op
+  let dg = 1000*abs(v(xdut.g) - v(xdut.y))
+  echo "g_settle_{$point}_mv = $&dg"
+  if dg > $gsettle
+    set gsettle = $&dg
+  end
+
+  * RG of the probe pair for 1 mV either way across it
+  let ya = v(xdut.y)
+  set ya = $&ya
+  let yb = ya - 1m
+  alter vpa = $ya
+  alter vpb = $&yb
+  op
+  let i_fwd = i(vpb)
+  set i_fwd = $&i_fwd
+  let yb = $ya + 1m
+  alter vpb = $&yb
+  op
+  let rg = 2e-3/abs($i_fwd - i(vpb))
+  let rg_gohm = 1e-9*rg
+  echo "rg_{$point}_gohm = $&rg_gohm"
+end
+
 * -3 dB frequency at the three VCP values
 alter vcp = $vcp_lo
 ac dec 50 1m 100k
@@ -57,25 +112,31 @@ let h3 = h[0]/sqrt(2)
 meas ac f3db_lo_hz when h=h3 fall=1
 set f3lo = $&f3db_lo_hz
 
-alter vcp = $vcp_mid
-ac dec 50 1m 100k
-let h = abs(i(vout))
-let h3 = h[0]/sqrt(2)
-meas ac f3db_mid_hz when h=h3 fall=1
-
-alter vcp = $vcp_hi
-ac dec 50 1m 100k
-let h = abs(i(vout))
-let h3 = h[0]/sqrt(2)
-meas ac f3db_hi_hz when h=h3 fall=1
-set f3hi = $&f3db_hi_hz
+* An unsettled point can leave no -3 dB crossing in the band, so these two may fail.
+set point_names = ( mid hi )
+foreach vnow $vcp_mid $vcp_hi
+  set point = $point_names[1]
+  shift point_names
+  alter vcp = $vnow
+  ac dec 50 1m 100k
+  let h = abs(i(vout))
+  let h3 = h[0]/sqrt(2)
+  meas ac f3db_{$point}_hz when h=h3 fall=1
+end
 
 * VCP that puts the corner at 20/sqrt(8) Hz, by secant search on ln f
+* Start from the low end and a guess at 75 mV a decade, so that no unsettled point is needed.
 set target = 7.0711
 set va = $vcp_lo
 set fa = $f3lo
-set vb = $vcp_hi
-set fb = $f3hi
+let vguess = $vcp_lo + 0.075*log10($f3lo/$target)
+set vb = $&vguess
+alter vcp = $vb
+ac dec 50 1m 100k
+let h = abs(i(vout))
+let h3 = h[0]/sqrt(2)
+meas ac f3db_search_hz when h=h3 fall=1
+set fb = $&f3db_search_hz
 repeat 5
   let miss = abs(ln($fb/$target))
   if miss < 1e-3
@@ -96,29 +157,55 @@ end
 echo "vcp_set_v = $vb"
 echo "f3db_set_hz = $fb"
 
-* supply sensitivity at that VCP
+* Settling and RG at that VCP
 alter vcp = $vb
-alter vdd = $vlow
-alter vddb = $vlow
-ac dec 50 1m 100k
-let h = abs(i(vout))
-let h3 = h[0]/sqrt(2)
-meas ac f3db_vdd_low_hz when h=h3 fall=1
-set f3low = $&f3db_vdd_low_hz
+alter vcpp = $vb
+op
+let dg = 1000*abs(v(xdut.g) - v(xdut.y))
+echo "g_settle_set_mv = $&dg"
+if dg > $gsettle
+  set gsettle = $&dg
+end
+let ya = v(xdut.y)
+set ya = $&ya
+let yb = ya - 1m
+alter vpa = $ya
+alter vpb = $&yb
+op
+let i_fwd = i(vpb)
+set i_fwd = $&i_fwd
+let yb = $ya + 1m
+alter vpb = $&yb
+op
+let rg = 2e-3/abs($i_fwd - i(vpb))
+let rg_gohm = 1e-9*rg
+echo "rg_set_gohm = $&rg_gohm"
 
-alter vdd = $vhigh
-alter vddb = $vhigh
-ac dec 50 1m 100k
-let h = abs(i(vout))
-let h3 = h[0]/sqrt(2)
-meas ac f3db_vdd_high_hz when h=h3 fall=1
-set f3high = $&f3db_vdd_high_hz
-
-let shift_low = abs($f3low/$fb - 1)
-let shift_high = abs($f3high/$fb - 1)
+* Supply sensitivity at that VCP
+set supply_names = ( low high )
+set f3supply = ( )
+foreach vsupply $vlow $vhigh
+  set supply = $supply_names[1]
+  shift supply_names
+  alter vdd = $vsupply
+  alter vddb = $vsupply
+  op
+  let dg = 1000*abs(v(xdut.g) - v(xdut.y))
+  echo "g_settle_vdd_{$supply}_mv = $&dg"
+  if dg > $gsettle
+    set gsettle = $&dg
+  end
+  ac dec 50 1m 100k
+  let h = abs(i(vout))
+  let h3 = h[0]/sqrt(2)
+  meas ac f3db_vdd_{$supply}_hz when h=h3 fall=1
+  let f3now = f3db_vdd_{$supply}_hz
+  set f3supply = ( $f3supply $&f3now )
+end
+let shift_low = abs($f3supply[1]/$fb - 1)
+let shift_high = abs($f3supply[2]/$fb - 1)
 let shift = 100*max(shift_low, shift_high)
 echo "f3db_vdd_shift_pct = $&shift"
-
 alter vdd = $vnom
 alter vddb = $vnom
 
@@ -126,8 +213,17 @@ alter vddb = $vnom
 alter @iin[sin] = [ 0 $amp 5 ]
 set thd_points = ( $vcp_mid $vb )
 set thd_values = ( )
+set thd_names = ( mid set )
 foreach vthd $thd_points
+  set point = $thd_names[1]
+  shift thd_names
   alter vcp = $vthd
+  op
+  let dg = 1000*abs(v(xdut.g) - v(xdut.y))
+  echo "g_settle_thd_{$point}_mv = $&dg"
+  if dg > $gsettle
+    set gsettle = $&dg
+  end
   tran 0.5m 1.2 0.8 0.5m
   linearize i(vout)
   let t = time
@@ -151,5 +247,8 @@ foreach vthd $thd_points
 end
 echo "thd_mid_pct = $thd_values[1]"
 echo "thd_set_pct = $thd_values[2]"
+
+* Worst settling of the bench
+echo "g_settle_mv = $gsettle"
 .endc
 .end

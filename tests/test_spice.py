@@ -142,3 +142,16 @@ def test_missing_netlist(tmp_path):
     log.info("building a deck with a netlist that does not exist")
     with pytest.raises(FileNotFoundError, match="absent.spice"):
         spice.build_deck(case("divider_bench.sp"), [tmp_path / "absent.spice"])
+
+
+def test_failed_measure_allowed(tmp_path):
+    log.info("running a deck whose measure vin_at_5v finds nothing, listed in may_fail")
+    figures = spice.run(case("failed_measure.sp"), timeout=20, folder=tmp_path, may_fail=["vin_at_5v"])
+    assert "vin_at_5v" not in figures
+    assert figures["vout_max"] == pytest.approx(1.2, rel=1e-6)
+
+
+def test_failed_measure_not_listed(tmp_path):
+    log.info("running the same deck with another figure in may_fail")
+    with pytest.raises(spice.SpiceError, match="vin_at_5v"):
+        spice.run(case("failed_measure.sp"), timeout=20, folder=tmp_path, may_fail=["vout_max"])

@@ -22,6 +22,7 @@ _FIGURE = re.compile(r"\s*([A-Za-z_][\w.:#()\[\]]*)\s*=(.*)")
 _NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 _MEASURE_TRAILER = re.compile(r"(\s+[A-Za-z]+=\s*\S+)*\s*")
 _ERROR = re.compile(r"\bError\b|error:")
+_MEASURE_FAILED = re.compile(r"Error: measure\s+(\S+)\s")
 
 
 class SpiceError(RuntimeError):
@@ -56,12 +57,13 @@ def read_figures(text):
     return figures
 
 
-def run(deck, timeout, folder=None, expect=(), ngspice="ngspice"):
+def run(deck, timeout, folder=None, expect=(), ngspice="ngspice", may_fail=()):
     """Run a deck's text with ngspice -b in a folder of its own and return the figures it prints.
 
     The deck is written to deck.sp and the output to ngspice.log in folder, which is made if needed.
     Without a folder, a temporary one is used and removed afterwards. timeout is in seconds, and
-    expect lists the figures that must be printed.
+    expect lists the figures that must be printed. A failed .meas of a figure named in may_fail is
+    not an error, as in the sign-off's bench setting of the same name; that figure is then absent.
     """
     program = shutil.which(ngspice)
     if program is None:
@@ -69,7 +71,7 @@ def run(deck, timeout, folder=None, expect=(), ngspice="ngspice"):
 
     if folder is None:
         with tempfile.TemporaryDirectory(prefix="khn-spice-") as scratch:
-            return run(deck, timeout, scratch, expect, ngspice)
+            return run(deck, timeout, scratch, expect, ngspice, may_fail)
 
     # Prepare the run folder
     folder = Path(folder).resolve()
@@ -95,7 +97,7 @@ def run(deck, timeout, folder=None, expect=(), ngspice="ngspice"):
     (folder / "ngspice.log").write_text(output)
 
     # Judge the output
-    errors = [line.strip() for line in output.splitlines() if _ERROR.search(line)]
+    errors = [line.strip() for line in output.splitlines() if _ERROR.search(line) and not _allowed(line, may_fail)]
     if process.returncode < 0:
         raise SpiceError(f"ngspice ended on signal {-process.returncode} in {folder}{_excerpt(errors, output)}")
     if process.returncode > 0:
@@ -107,6 +109,11 @@ def run(deck, timeout, folder=None, expect=(), ngspice="ngspice"):
     if missing:
         raise MissingFigure(f"ngspice printed no {', '.join(missing)} in {folder}")
     return figures
+
+
+def _allowed(line, may_fail):
+    match = _MEASURE_FAILED.search(line)
+    return bool(match) and match.group(1) in may_fail
 
 
 def _excerpt(errors, output, count=5):

@@ -1,0 +1,30 @@
+* lpf operating point at the middle VCP, released into a long transient
+.control
+set num_threads=1
+option noinit
+alter vcp = 0.03
+op
+let yfirst = v(xdut.y)
+alterparam yseed = $&yfirst
+reset
+alter vcp = 0.19
+op
+let ibf = -i(vdd) - i(vcp) - 2*i(vcn)
+let dg = 1000*(v(xdut.g) - v(xdut.y))
+let err = 100*(-i(vout)/ibf - 1)
+echo "op_g_mv = $&dg"
+echo "op_err_pct = $&err"
+
+* Hold IN at zero and run for over a thousand RG C at ff_hot
+alter @iin[sin] = [ 0 0 5 ]
+tran 10m 2 0 10m
+let dg = 1000*(v(xdut.g) - v(xdut.y))
+let ibf = -i(vdd) - i(vcp) - 2*i(vcn)
+let err = 100*(-i(vout)/ibf - 1)
+let last = length(dg) - 1
+let dg_end = dg[last]
+let err_end = err[last]
+echo "tran_g_mv = $&dg_end"
+echo "tran_err_pct = $&err_end"
+.endc
+.end

@@ -2,7 +2,7 @@
 
 The KHN filter is a current-mode Kerwin-Huelsman-Newcomb biquad built from SKY130 1.8 V devices (`sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__pfet_01v8` and the MIM capacitor `sky130_fd_pr__cap_mim_m3_1`). Its signals are currents, which pass through current mirrors and through low-pass integrators. Each integrator is a flipped voltage follower (FVF) whose gate resistor RG and capacitor C set the time constant. RG is a pseudo-resistor of an nfet and a pfet in series, with a resistance of gigaohms, so the filter reaches frequencies of tens of hertz with on-chip capacitors. The control voltage VCP sets RG and so tunes the natural frequency f0.
 
-The first two cells of the filter are built so far, and the whole filter is not. Each cell has an xschem schematic and a layout that a Magic script draws, and the `lpf` bench (`benches/lpf.sp`) characterises `khn_lpf` at the three corners of the specification.
+The first two cells of the filter are built so far, and the whole filter is not. Each cell has an xschem schematic and a layout that a Magic script draws, and the `lpf` bench (`benches/lpf.sp`) characterises `khn_lpf` at the three corners of the specification, on the netlist that Magic extracts with wire resistance and capacitance. The bench also reports how well each operating point has settled the gigaohm node G (`g_settle_mv`), because ngspice cannot always settle it (see "Settled operating points" in the guide Low-pass cell and pseudo-resistor).
 
 | Cell | Ports, in order | Contents |
 | --- | --- | --- |
@@ -16,22 +16,21 @@ VCP tunes the corner: a higher VCP gives a higher RG and a lower corner. VCP dri
 You need the following tools on your PATH and the SKY130 PDK at `$PDK_ROOT/sky130A` (`PDK_ROOT` defaults to `/opt/pdk`):
 
 - `signoff`, the sign-off command. It is installed on the machine and is not part of this project.
-- ngspice, xschem, Magic, netgen and KLayout.
-- Python 3.11 with the package's dependencies (numpy, scipy and sympy, and pytest for the tests).
-
-Install the package into a virtual environment and activate it before you run `make`:
-
-```
-python3.11 -m venv .venv
-.venv/bin/pip install -e '.[test]'
-source .venv/bin/activate
-```
+- ngspice, xschem, Magic, netgen and KLayout, with a Python that has KLayout's `klayout.db` module in `PYTHON_EXE` (the Makefile takes `/opt/eda/bin/python3` where it exists).
+- Python 3.11 or newer with `venv`. Set `BASE_PYTHON` if `python3` is older.
 
 ## Building and signing off
 
-`make` builds every view from source and then judges it. The netlists are written by xschem into `build/netlist`, the layouts are drawn by Magic into `build/mag` and `build/gds`, and finally `signoff run signoff/khn.toml` is run. Its reports are placed in `build/signoff/khn`.
+Two commands are all that a fresh clone needs:
 
-`make check` runs the tests, the build and the sign-off. This is the command that CI runs, through `.ci/run`.
+```
+make          # build every view and sign it off
+make check    # run the tests, then build and sign off
+```
+
+On its first run, `make` creates a virtual environment in `.venv` and installs the package into it with its dependencies (numpy, scipy and sympy, and pytest for the tests). The netlists are then written by xschem into `build/netlist`, and the layouts are drawn by Magic into `build/mag` and `build/gds`. Every layout is checked for a contact (`licon1`) that sits over neither poly, diff nor tap, which the kit's DRC decks let pass (`layout/licon_check.py`). Finally `signoff run signoff/khn.toml` is run, and its reports are placed in `build/signoff/khn`.
+
+`make check` is the command that CI runs, through `.ci/run`.
 
 Only a last line of `SIGNOFF PASS` means that the design is signed off. A last line of `SIGNOFF OPEN` means that every check that failed is listed in `signoff/pending`, and those items are still open. `SIGNOFF FAIL` means that a check failed that is not on the pending list, and `SIGNOFF ERROR` means that the configuration could not be read.
 
