@@ -1,8 +1,8 @@
 Design review table
 ===================
 
-This table follows each finding of the architecture's design review and each case of the second
-plan review into the project. A finding is closed only where the named bench or test exists and
+This table follows each finding of the architecture's design review, of the second plan review and
+of the third review into the project. A finding is closed only where the named bench or test exists and
 runs in CI. Figures are quoted with the run that made them; "not built yet" means that no bench,
 test or part covers the finding so far.
 
@@ -49,7 +49,8 @@ Findings of the design review
      - The RG drop of the well-at-Y pair is solver noise.
      - The drop changed sign with gmin and reltol.
      - High, proof undecidable
-     - gmin, reltol, abstol and vntol are set explicitly in the sign-off's ``[spice] options``.
+     - gmin, reltol, abstol and vntol are set explicitly in the sign-off's ``[spice] options``
+       (``gmin=1e-21 reltol=1e-5 abstol=1e-15 vntol=1e-8``).
      - Not built yet (the offset prediction test and the reltol test).
    * - 5
      - One fixed Vcn cannot keep the nfet of the pair in weak inversion at every corner.
@@ -84,7 +85,8 @@ Findings of the design review
      - 0.53 s to 90 % at tt from G = 0.
      - Medium
      - A ``powerup`` bench and a stated settling time.
-     - Not built yet.
+     - Not built yet. The operating points of the ``lpf`` bench are seeded and checked (finding 13),
+       but no bench starts from power-up.
    * - 10
      - The pMOS headroom was not stated.
      - A 2/2 pMOS diode at 2 uA leaves its node at 0.48 V at ss_cold.
@@ -92,40 +94,104 @@ Findings of the design review
      - Wider pMOS diodes and a headroom constraint in the engine.
      - Not built yet (the engine's headroom check).
 
-Cases of the second plan review
--------------------------------
+Findings of the second plan review
+----------------------------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 26 26 22 22
+   :widths: 4 22 22 8 22 22
 
    * - #
-     - Case
-     - Shortest run that shows it
+     - Finding
+     - Failing case
+     - Severity
      - Fix
-     - State
-   * - 1
+     - Covered by
+   * - 11
      - With lossy integrators neither the HP output (u) nor the BP output (y1) has a zero at DC, so
        baseline drift passes through both.
+     - With a1 = 2, HBP a0 = 5 and f0 = 20 Hz, HP is only 17.9 dB below its high-frequency gain at
+       1 Hz and BP only 6.4 dB below its gain at 20 Hz (CI run of commit aa399af).
+     - High
+     - BP is formed as y1 - y2/HBP and HP as u - 2 y1 + y2/HBP by extra output groups, with the
+       rows ``bp_reject_1hz`` and ``hp_reject_1hz``.
      - ``test_bp_and_hp_outputs_reject_dc_only_with_the_extra_groups`` runs the signal-flow graph
-       with ideal blocks (a1 = 2, HBP a0 = 5, f0 = 20 Hz). In the CI run of commit aa399af, HP was
-       only 17.9 dB below its high-frequency gain at 1 Hz and BP only 6.4 dB below its gain at 20 Hz.
-     - Form BP as y1 - y2/HBP and HP as u - 2 y1 + y2/HBP with extra output groups. The same run
-       gives 52.0 dB and 23.0 dB with these outputs.
-     - Held for the plan. The filter is not built yet, so the rule stands in the pending list
-       (rows ``brief:schematics`` and ``khn:spec``) for the output stages and their rows.
-   * - 2
-     - An nMOS sink with VCP on its gate gives the opposite tuning sense, and the obvious pMOS
-       inversion ties f0 to VDD.
-     - The ``lpf`` bench prints the change of the -3 dB frequency at the fixed VCP of the 20 Hz
-       setting with VDD at 0.95 and 1.05 times its value (``f3db_vdd_shift_pct``, stretch row
-       ``lpf_f3db_supply``). In the CI run of commit a12b13b it was 1.3 %, 1.0 % and 1.0 % at tt,
-       ss_cold and ff_hot.
-     - In ``khn_prres`` VCP drives the source of the nMOS sink, whose gate sits at the ground-referred
-       bias VBN, and VCN drives the source of a second such sink that feeds the nfet's follower
-       through a pMOS mirror. A higher VCP now gives a lower corner.
-     - Fixed in the cell. The filter-level row (f0 at fixed VCP at 1.71 V and 1.89 V) is not built
-       yet and stands in the pending list (row ``khn:spec``).
+       with ideal blocks and gives 52.0 dB and 23.0 dB with these outputs (CI run of commit
+       aa399af). The ``ac`` bench, the output stages and both rows on the filter are not built yet.
+   * - 12
+     - A VDD-referred VCP inversion ties f0 to the supply.
+     - VCP on a pMOS gate referred to VDD moved f0 from 20 Hz to about 3 Hz at 1.71 V.
+     - High
+     - In ``khn_prres`` VCP drives the source of an nMOS sink whose gate sits at the ground-referred
+       bias VBN, and VCN drives a second such sink that feeds the nfet's follower through a pMOS
+       mirror.
+     - The ``lpf`` bench prints ``f3db_vdd_shift_pct`` (stretch row ``lpf_f3db_supply``): 1.2 %,
+       1.1 % and 1.0 % at tt, ss_cold and ff_hot on the rc-extracted cell, in the CI run of commit
+       a8bf1aa. The filter's row ``f0_supply_shift`` and its ``ac`` bench are not built yet.
+
+Findings of the third review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 22 8 22 22
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - G cannot be settled where RG reaches TOhm, so benches read unsettled nodes.
+     - At ss_cold and VCP 0.19 V with abstol 1e-15, the transient fallback left G 827 mV below Y.
+     - High, binding rows and CI
+     - Every bench seeds G at Y and prints ``g_settle_mv``, held at 0.1 mV by a project row. gmin is
+       kept far below 1/RG. An unsettled bench fails, and its row stays open with the reason.
+     - The ``lpf`` bench seeds G through ``.nodeset`` at the Y of a first operating point and prints
+       ``g_settle_mv`` over its eight operating points (binding row ``lpf_g_settle``). In the CI run
+       of commit a8bf1aa it was 808 mV at tt (VCP 0.35 V), 2532 mV at ss_cold (VCP 0.19 V) and
+       0.042 mV at ff_hot, so the row misses at tt and ss_cold and stands in the pending list.
+       ``test_settling_matches_a_long_transient``, ``test_leak_at_g_against_hand_calculation`` and
+       ``test_g_started_far_is_reported_unsettled`` check the figure. The cause on the extracted
+       netlist (the wire resistors of the G net) and the options tried are given in the cells guide,
+       Low-pass cell and pseudo-resistor, section Settled operating points. The replica gate shift
+       that would narrow the VCP range is not built yet.
+   * - 14
+     - The new BP output is blind to adder 1 at DC, so the LPF-3 fault as first planned escapes.
+     - Doubling LPF-3's group into adder 1 moves BP and HP by 0 and LP by 25 % of Ib.
+     - High, proof
+     - The LPF-3 fault doubles the group that feeds the HBP/a1 mirror, a new row ``lp_offset`` watches
+       adder 1, and LPF-3 is matched to LPF-2 in the offset model.
+     - Not built yet (the ``lpf3`` fault, the ``offset`` bench and the offset model). The row
+       ``lp_offset`` is in the copied limits.
+   * - 15
+     - The loop does not divide the integrators' distortion by five.
+     - The harmonics of 5 Hz sit at 10 Hz and 15 Hz, where the loop factor is 2.75 and 1.67, so LP
+       THD is near 1.3 % at ss_cold.
+     - High, binding row through the engine
+     - The engine models each cell's second and third harmonic and their transfer at 2f and 3f, holds
+       it against the ``thd`` bench at one corner, and picks the modulation depth from it.
+     - Not built yet (the engine's THD model and the ``thd`` bench). The cell's own THD at a 20 %
+       modulation is printed by the ``lpf`` bench: 6.0 %, 6.7 % and 5.4 % at the 20 Hz setting in
+       the CI run of commit a8bf1aa.
+   * - 16
+     - The current count missed the LP inverter's cancelling copy, and the pin table's Ib broke the
+       supply row.
+     - 3 a0 Ibf, not 2, for the a0 path gives 71 uA at Ib = 1 uA, and the pin table's 2 uA gives
+       122 uA to 142 uA against 100 uA.
+     - Medium, binding row
+     - Budget of 71 uA at Ib = 1 uA, nominal IBIAS 1 uA, and branches counted from the emitted
+       groups.
+     - Not built yet (the ``supply`` bench and the current prediction test).
+   * - 17
+     - BP now cancels two full biases, so its mismatch sigma reaches the stretch limit.
+     - With a unit-pair sigma of 2.0 %, the BP offset sigma is 3.9 % against 3 %.
+     - Medium, stretch row
+     - The BP output groups and their inverter enter the engine's mismatch model, which sets their
+       unit area.
+     - Not built yet (the mismatch tables, the engine's mismatch model and the ``bp_offset_sigma``
+       row with 30 samples).
 
 Open points
 -----------

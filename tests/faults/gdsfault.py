@@ -18,7 +18,7 @@ INSTANCE_NAME_PROPERTY = 61
 
 
 class Fault:
-    """One planted fault, which reads the built khn_lpf GDS, damages it and writes it back."""
+    """One planted fault, which reads a built GDS, damages one of its cells and writes it back."""
 
     def __init__(self, name):
         self.name = name
@@ -30,10 +30,10 @@ class Fault:
         print(f"{self.name}: error: {message}", file=sys.stderr, flush=True)
         sys.exit(1)
 
-    def read(self):
-        """The GDS path from the command line, its layout and its khn_lpf cell."""
+    def read(self, cell=CELL):
+        """The GDS path from the command line, its layout and the named cell in it."""
         if len(sys.argv) != 2:
-            self.fail(f"usage: {self.name}.py build/gds/khn_lpf.gds")
+            self.fail(f"usage: {self.name}.py build/gds/{cell}.gds")
         path = Path(sys.argv[1])
         if not path.is_file():
             self.fail(f"{path} does not exist; build the layouts first")
@@ -44,9 +44,9 @@ class Fault:
             layout.read(str(path))
         except RuntimeError as error:
             self.fail(f"cannot read {path}: {error}")
-        top = layout.cell(CELL)
+        top = layout.cell(cell)
         if top is None:
-            self.fail(f"{path} holds no cell {CELL}")
+            self.fail(f"{path} holds no cell {cell}")
         return path, layout, top
 
     def write(self, layout, path):

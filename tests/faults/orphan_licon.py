@@ -3,9 +3,6 @@
 # which leaves the dummy's gate contact over field oxide. Neither DRC deck flags that, so the
 # licon check must catch it.
 
-import sys
-from pathlib import Path
-
 import klayout.db as db
 
 from gdsfault import RESISTOR_CELL, Fault
@@ -23,25 +20,6 @@ VIA = (68, 44)
 METAL2 = (69, 20)
 
 fault = Fault("orphan_licon")
-
-
-def read():
-    if len(sys.argv) != 2:
-        fault.fail("usage: orphan_licon.py build/gds/khn_prres.gds")
-    path = Path(sys.argv[1])
-    if not path.is_file():
-        fault.fail(f"{path} does not exist; build the layouts first")
-
-    fault.report(f"reading {path}")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        fault.fail(f"cannot read {path}: {error}")
-    cell = layout.cell(RESISTOR_CELL)
-    if cell is None:
-        fault.fail(f"{path} holds no cell {RESISTOR_CELL}")
-    return path, layout, cell
 
 
 def flat(layout, cell, pair):
@@ -108,7 +86,7 @@ def find_orphans(layout, cell):
 
 
 def main():
-    path, layout, cell = read()
+    path, layout, cell = fault.read(RESISTOR_CELL)
 
     # Pick the leftmost PMOS dummy, which the generator draws at the end of the mirror row.
     # A dummy is found by its tied terminals rather than by its place, so that a change of

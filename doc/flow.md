@@ -1,28 +1,28 @@
 # Flow times
 
-CI runs `.ci/run`, which sets up the Python environment and then calls `make check`. `make check` runs the tests, netlists both cells with xschem, draws both layouts with Magic and runs `signoff run signoff/khn.toml`. The budget for the whole of `.ci/run` is 45 minutes on 2 cores.
+CI runs `.ci/run`, which finds a Python of 3.11 or newer and calls `make check`. On a fresh clone, `make` first creates `.venv` and installs the package into it. `make check` then runs the tests, netlists both cells with xschem, draws both layouts with Magic, runs the licon check on both layouts and runs `signoff run signoff/khn.toml`. The budget for the whole of `.ci/run` is 45 minutes on 2 cores.
 
 ## Whole CI run on 2 cores
 
-The times below come from one run of `.ci/run` on a fresh clone of commit a12b13b, on 22 December 2026, started as `taskset -c 0,1 env HOME= CI=true bash .ci/run`. The step times are the ones that `.ci/run` prints, and the times inside `make check` are the ones that pytest and `signoff` print in the same log.
+The times below come from one run of `.ci/run` on a fresh clone of commit a8bf1aa, on 22 December 2026, started as `taskset -c 0,1 env HOME= CI=true bash .ci/run` with no other load on those cores. The step times are the ones that `.ci/run` prints, and the times inside `make check` are the ones that pytest and `signoff` print in the same log.
 
 | step | time |
 | --- | --- |
 | machine, system packages, EDA tools | under 1 s |
-| Python environment (fresh `.venv`, `pip install -e '.[test]'`) | 21 s |
-| `make check` | 35 s |
-| whole `.ci/run` (wall clock) | 56 s |
+| Python environment (`make venv`: fresh `.venv`, `pip install -e '.[test]'`) | 27 s |
+| `make check` | 118 s |
+| whole `.ci/run` (wall clock) | 145 s |
 
-Inside `make check`, pytest took 20.8 s for 25 tests, most of it in the three ngspice runs of `tests/test_lpf.py`. The sign-off reported these check times, which overlap because `signoff` runs its checks side by side:
+Inside `make check`, pytest took 68 s for 46 tests. Most of it is spent in the seven ngspice runs of `tests/test_lpf.py`, four of which run the whole `lpf` bench. The sign-off reported these check times, which overlap because `signoff` runs its checks side by side:
 
 | check | time |
 | --- | --- |
-| lock | 0 s |
-| drc (KLayout deck and Magic, both cells) | 4 s |
-| lvs (both cells) | 1 s |
-| pex (both cells) | 1 s |
-| spec (`lpf` bench at tt, ss_cold and ff_hot on the extracted netlist) | 5 s |
-| faults (three planted layout faults) | 8 s |
+| lock | 0 s (N/A in a clone with no `../shared/lock` beside it) |
+| drc (KLayout deck and Magic, both cells) | 9 s |
+| lvs (both cells) | 2 s |
+| pex (both cells, with wire resistance) | 4 s |
+| spec (`lpf` bench at tt, ss_cold and ff_hot on the extracted netlist) | 35 s |
+| faults (four planted layout faults) | 10 s |
 
 ## Build steps alone
 
@@ -31,8 +31,9 @@ In the same clone, with `build/` removed and the same `taskset -c 0,1`, each ste
 | command | time |
 | --- | --- |
 | `make netlists` | 0.1 s |
-| `make layouts` | 0.9 s |
-| `signoff run signoff/khn.toml` | 13.5 s |
-| `pytest tests` | 21.0 s |
+| `make layouts` | 1.3 s |
+| `make licon` (layouts already built) | 0.2 s |
+| `signoff run signoff/khn.toml` | 38 s |
+| `pytest tests` | 57 s |
 
-The `lpf` bench runs all its points (one operating point, eight to ten AC runs and two transients) in one ngspice session of about 4 s a corner, well under the 30 s a corner that the budget allows.
+The `lpf` bench runs all its points in one ngspice session: one `reset` to seed G, eighteen operating points (the seed, the DC error, eight settling points and the probe pair twice at four of them), eight to eleven AC runs and two transients. In the standalone sign-off run above, on the extracted netlist, it took 15 s at tt, 24 s at ss_cold and 6 s at ff_hot (from the times of each corner's deck and log), under the 30 s a corner that the budget allows. The tt and ss_cold runs are slower because ngspice falls back to its transient operating point at the unsettled points.
