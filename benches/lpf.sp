@@ -73,37 +73,6 @@ set vlow = $&vlow
 set vhigh = $&vhigh
 set vnom = $&vnom
 
-* Settling and RG at the three VCP values
-set point_names = ( lo mid hi )
-foreach vnow $vcp_lo $vcp_mid $vcp_hi
-  set point = $point_names[1]
-  shift point_names
-  alter vcp = $vnow
-  alter vcpp = $vnow
-  op
-  let dg = 1000*abs(v(xdut.g) - v(xdut.y))
-  echo "g_settle_{$point}_mv = $&dg"
-  if dg > $gsettle
-    set gsettle = $&dg
-  end
-
-  * RG of the probe pair for 1 mV either way across it
-  let ya = v(xdut.y)
-  set ya = $&ya
-  let yb = ya - 1m
-  alter vpa = $ya
-  alter vpb = $&yb
-  op
-  let i_fwd = i(vpb)
-  set i_fwd = $&i_fwd
-  let yb = $ya + 1m
-  alter vpb = $&yb
-  op
-  let rg = 2e-3/abs($i_fwd - i(vpb))
-  let rg_gohm = 1e-9*rg
-  echo "rg_{$point}_gohm = $&rg_gohm"
-end
-
 * -3 dB frequency at the three VCP values
 alter vcp = $vcp_lo
 ac dec 50 1m 100k
@@ -157,31 +126,39 @@ end
 echo "vcp_set_v = $vb"
 echo "f3db_set_hz = $fb"
 
-* Settling and RG at that VCP
-alter vcp = $vb
-alter vcpp = $vb
-op
-let dg = 1000*abs(v(xdut.g) - v(xdut.y))
-echo "g_settle_set_mv = $&dg"
-if dg > $gsettle
-  set gsettle = $&dg
+* Settling and RG at the three VCP values and at that VCP
+set point_names = ( lo mid hi set )
+foreach vnow $vcp_lo $vcp_mid $vcp_hi $vb
+  set point = $point_names[1]
+  shift point_names
+  alter vcp = $vnow
+  alter vcpp = $vnow
+  op
+  let dg = 1000*abs(v(xdut.g) - v(xdut.y))
+  echo "g_settle_{$point}_mv = $&dg"
+  if dg > $gsettle
+    set gsettle = $&dg
+  end
+
+  * RG of the probe pair for 1 mV either way across it
+  let ya = v(xdut.y)
+  set ya = $&ya
+  let yb = ya - 1m
+  alter vpa = $ya
+  alter vpb = $&yb
+  op
+  let i_fwd = i(vpb)
+  set i_fwd = $&i_fwd
+  let yb = $ya + 1m
+  alter vpb = $&yb
+  op
+  let rg = 2e-3/abs($i_fwd - i(vpb))
+  let rg_gohm = 1e-9*rg
+  echo "rg_{$point}_gohm = $&rg_gohm"
 end
-let ya = v(xdut.y)
-set ya = $&ya
-let yb = ya - 1m
-alter vpa = $ya
-alter vpb = $&yb
-op
-let i_fwd = i(vpb)
-set i_fwd = $&i_fwd
-let yb = $ya + 1m
-alter vpb = $&yb
-op
-let rg = 2e-3/abs($i_fwd - i(vpb))
-let rg_gohm = 1e-9*rg
-echo "rg_set_gohm = $&rg_gohm"
 
 * Supply sensitivity at that VCP
+alter vcp = $vb
 set supply_names = ( low high )
 set f3supply = ( )
 foreach vsupply $vlow $vhigh

@@ -135,7 +135,7 @@ def test_settling_matches_a_long_transient(tmp_path):
              f"after 2 s {second['tran_g_mv']:.4g} mV")
     log.info(f"DC error: bench {figures['dc_err_pct']:.4g} %, after 2 s {second['tran_err_pct']:.4g} %")
 
-    # The RB leakage at 85 C puts G some 10 uV from Y, which both runs must agree on
+    # Expect G some 10 uV from Y at 85 C in both runs
     assert abs(second["op_g_mv"]) == pytest.approx(figures["g_settle_mid_mv"], rel=1e-3)
     assert abs(second["tran_g_mv"]) == pytest.approx(figures["g_settle_mid_mv"], rel=0.2)
     assert abs(second["tran_err_pct"]) == pytest.approx(figures["dc_err_pct"], rel=0.2)
