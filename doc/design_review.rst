@@ -126,8 +126,8 @@ Findings of the second plan review
        bias VBN, and VCN drives a second such sink that feeds the nfet's follower through a pMOS
        mirror.
      - The ``lpf`` bench prints ``f3db_vdd_shift_pct`` (stretch row ``lpf_f3db_supply``): 1.2 %,
-       1.1 % and 1.0 % at tt, ss_cold and ff_hot on the rc-extracted cell, in the CI run of commit
-       a8bf1aa. The filter's row ``f0_supply_shift`` and its ``ac`` bench are not built yet.
+       1.0 % and 1.0 % at tt, ss_cold and ff_hot on the rc-extracted cell, in the CI run of commit
+       ae5d570. The filter's row ``f0_supply_shift`` and its ``ac`` bench are not built yet.
 
 Findings of the third review
 ----------------------------
@@ -150,7 +150,7 @@ Findings of the third review
        kept far below 1/RG. An unsettled bench fails, and its row stays open with the reason.
      - The ``lpf`` bench seeds G through ``.nodeset`` at the Y of a first operating point and prints
        ``g_settle_mv`` over its eight operating points (binding row ``lpf_g_settle``). In the CI run
-       of commit a8bf1aa it was 808 mV at tt (VCP 0.35 V), 2532 mV at ss_cold (VCP 0.19 V) and
+       of commit ae5d570 it was 808 mV at tt (VCP 0.35 V), 2532 mV at ss_cold (VCP 0.19 V) and
        0.042 mV at ff_hot, so the row misses at tt and ss_cold and stands in the pending list.
        ``test_settling_matches_a_long_transient``, ``test_leak_at_g_against_hand_calculation`` and
        ``test_g_started_far_is_reported_unsettled`` check the figure. The cause on the extracted
@@ -174,7 +174,7 @@ Findings of the third review
        it against the ``thd`` bench at one corner, and picks the modulation depth from it.
      - Not built yet (the engine's THD model and the ``thd`` bench). The cell's own THD at a 20 %
        modulation is printed by the ``lpf`` bench: 6.0 %, 6.7 % and 5.4 % at the 20 Hz setting in
-       the CI run of commit a8bf1aa.
+       the CI run of commit ae5d570.
    * - 16
      - The current count missed the LP inverter's cancelling copy, and the pin table's Ib broke the
        supply row.

@@ -58,7 +58,7 @@ M1 and the output group share one row in common centroid (M1, out, out, M1) with
 
 The `lpf` bench (`benches/lpf.sp`) biases the cell from ideal currents through kit diodes: 1 uA into an nMOS diode for VBN, 2 uA out of a pMOS diode for VBP, and 1 uA into a two-diode stack for VBF. VCN is 0.3 V. The output is held at 0.9 V. VCP is swept over 0.03 V to 0.35 V, the range that reaches both ends of the filter's tuning rows at every corner. The bench also finds, by a secant search, the VCP that puts the cell's corner at 20 Hz / sqrt(8) = 7.07 Hz, which is the cell's corner at the filter's 20 Hz setting. The search starts from the low end of the range and a first guess at 75 mV a decade, so that it never needs a point that may be unsettled. A second `khn_prres` with its own supplies is held at the cell's Y with 1 mV across it either way, and gives RG at each VCP that the bench visits.
 
-The figures below are from the sign-off in the CI run of commit a8bf1aa (22 December 2026), on the netlists that Magic extracts with wire resistance and capacitance (`parasitics = "rc"` on both cells). A figure marked "unsettled" rests on an operating point whose G is far from Y, so it is not a property of the cell.
+The figures below are from the sign-off in the CI run of commit ae5d570 (22 December 2026), on the netlists that Magic extracts with wire resistance and capacitance (`parasitics = "rc"` on both cells). A figure marked "unsettled" rests on an operating point whose G is far from Y, so it is not a property of the cell.
 
 | figure | tt | ss_cold | ff_hot | project row |
 | --- | --- | --- | --- | --- |
@@ -69,7 +69,7 @@ The figures below are from the sign-off in the CI run of commit a8bf1aa (22 Dece
 | THD at 5 Hz, 20 % modulation, VCP = 0.19 V (%) | 8.1 | 15.7, unsettled | 0.34 | at most 2, missed |
 | THD at 5 Hz, 20 % modulation, 7.07 Hz setting (%) | 6.0 | 6.7 | 5.4 | at most 2, missed |
 | DC output error against M1's current, VCP = 0.19 V (%) | 0.019 | 93, unsettled | 0.011 | at most 1, missed at ss_cold |
-| change of the corner for VDD at 1.71 V or 1.89 V, 7.07 Hz setting (%) | 1.2 | 1.1 | 1.0 | at most 10, met |
+| change of the corner for VDD at 1.71 V or 1.89 V, 7.07 Hz setting (%) | 1.2 | 1.0 | 1.0 | at most 10, met |
 | largest distance of G from Y, `g_settle_mv` (mV) | 808 | 2532 | 0.042 | at most 0.1, missed at tt and ss_cold |
 
 Every row of the cell but `lpf_g_settle` is a stretch row, which the sign-off prints and which gates nothing. `lpf_g_settle` is binding, so a bench that cannot show its operating points settled fails, and its misses stand in the pending list. The -3 dB frequency at a fixed VCP spreads over three decades between ss_cold and ff_hot, because the pfet's weak-inversion current depends strongly on temperature and the follower tracks only part of it. The VCP range is therefore wide, and the 20 Hz setting moves from 0.06 V to 0.30 V over the corners.
@@ -80,22 +80,23 @@ The THD misses are set by the pair itself. Both gates are referred to A and not 
 
 G is held at DC only by RG and by the junctions that touch it, so the pair's current pulls it to Y with at most a few UT/RG (about 3e-18 A at ss_cold and VCP 0.35 V). ngspice accepts an operating point once the node voltages stop moving and each device current agrees with its linear prediction within reltol and abstol. It can therefore stop with G anywhere that the pair passes less current than this test resolves, and its transient fallback leaves G wherever the short ramp left it.
 
-The bench seeds G at Y. A first operating point at the low VCP, where RG is smallest, gives Y, and `alterparam` and `reset` put that value into `.nodeset v(xdut.g)`. Each figure's operating point is then solved with `op` at the same bias before its AC or transient analysis, which solves the same point in the same way, and the bench prints the distance of G from Y:
+The bench seeds G at Y. A first operating point at the low VCP, where RG is smallest, gives Y, and `alterparam` and `reset` put that value into `.nodeset v(xdut.g)`. Each figure's operating point is then solved with `op` at the same bias before its AC or transient analysis, which solves the same point in the same way, and the bench prints the distance of G from Y (CI run of commit ae5d570):
 
 | figure | point | tt (mV) | ss_cold (mV) | ff_hot (mV) |
 | --- | --- | --- | --- | --- |
 | `g_settle_lo_mv` | VCP = 0.03 V | 0.0003 | 0.0016 | 0.012 |
 | `g_settle_mid_mv`, `g_settle_thd_mid_mv` | VCP = 0.19 V | 0.038 | 2532 | 0.013 |
 | `g_settle_hi_mv` | VCP = 0.35 V | 808 | 890 | 0.042 |
-| `g_settle_set_mv`, `g_settle_thd_set_mv` | 7.07 Hz setting | 0.0042 | 0.0095 | 0.022 |
-| `g_settle_vdd_low_mv` | 7.07 Hz setting, VDD = 1.71 V | 0.0083 | 0.021 | 0.019 |
-| `g_settle_vdd_high_mv` | 7.07 Hz setting, VDD = 1.89 V | 0.013 | 0.017 | 0.020 |
+| `g_settle_set_mv` | 7.07 Hz setting | 0.0042 | 0.0017 | 0.022 |
+| `g_settle_thd_set_mv` | 7.07 Hz setting, before the transient | 0.0042 | 0.0098 | 0.022 |
+| `g_settle_vdd_low_mv` | 7.07 Hz setting, VDD = 1.71 V | 0.0083 | 0.028 | 0.019 |
+| `g_settle_vdd_high_mv` | 7.07 Hz setting, VDD = 1.89 V | 0.013 | 0.0049 | 0.020 |
 
 `g_settle_mv` is the largest of these, and the project row `lpf_g_settle` holds it at 0.1 mV. At ff_hot, G sits 12 uV to 42 uV from Y. The 12 uV at the middle VCP is a real drop, most likely the junction leakage at 85 C flowing through the pair, because a 2 s transient from the same point on the schematic netlist keeps it (see the checks of the bench below). The points at tt and VCP 0.35 V and at ss_cold and VCP 0.19 V and 0.35 V are not settled, and their rows miss. The bench lists `f3db_mid_hz` and `f3db_hi_hz` in `may_fail`, because an unsettled point may leave no -3 dB crossing in the swept band.
 
 ### Simulator options
 
-The sign-off's `[spice] options` are `gmin=1e-21 reltol=1e-5 abstol=1e-15 vntol=1e-8`. gmin sits across every junction, including the pfet's drain junction from G to Y and the nfet's junction from the middle node to VSS, so it must stay far below 1/RG. The table gives the worst `g_settle` figures of `signoff sim` runs of the committed `lpf` bench that changed only these options, made while commit a8bf1aa was prepared.
+The sign-off's `[spice] options` are `gmin=1e-21 reltol=1e-5 abstol=1e-15 vntol=1e-8`. gmin sits across every junction, including the pfet's drain junction from G to Y and the nfet's junction from the middle node to VSS, so it must stay far below 1/RG. The table gives the worst `g_settle` figures of `signoff sim` runs of the `lpf` bench of commit a8bf1aa that changed only these options, made while that commit was prepared.
 
 | gmin | abstol | tt, VCP 0.35 V | ss_cold, VCP 0.19 V and 0.35 V | ff_hot, worst | 7.07 Hz setting, tt and ss_cold | result |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -117,7 +118,7 @@ On the schematic netlist the same bench settles tt at VCP 0.35 V (0.0013 mV, RG 
 
 ### RG that each point reaches
 
-RG from the probe pair, in GOhm, in the same CI run. The probe has a floating middle node of its own and does not settle where G does not, so those entries come from the schematic netlist, or from the exponential law where that does not settle either.
+RG from the probe pair, in GOhm, in the CI run of commit ae5d570. The probe has a floating middle node of its own and does not settle where G does not, so those entries come from the schematic netlist, or from the exponential law where that does not settle either.
 
 | point | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
@@ -143,4 +144,4 @@ A random fault draw showed that a `licon1` left over field oxide (a dummy pfet's
 - A leak of 0.2 pA drawn out of G at tt (`tests/cases/lpf_g_leak.sp`). The distance of G from Y at the middle VCP must equal the leak times the probe's RG within 20 %, and the bench must report the cell unsettled.
 - G started at 0 V at ss_cold, with the middle and high VCP at 0.40 V and 0.45 V, past the reach of the solver (`tests/cases/lpf_g_far.sp`). The bench must report those points unsettled, and the low VCP settled.
 
-In the CI run of commit a8bf1aa, RG was 16.1 GOhm, C was 1.96 pF and the ratio of the -3 dB frequency to 1/(2 pi RG C) was 0.948. Both Fourier sums gave 7.90 %. At ff_hot, G sat 0.01229 mV from Y both in the bench and after the 2 s transient, and the DC error was 0.00448 % in both. With the leak, G sat 3.40 mV from Y against 3.22 mV for the leak times RG, and `g_settle_mv` was 1912 mV. With G started far, the low VCP settled to 1e-6 mV and the middle VCP was left 874 mV from Y.
+In the CI run of commit ae5d570, RG was 16.1 GOhm, C was 1.96 pF and the ratio of the -3 dB frequency to 1/(2 pi RG C) was 0.949. Both Fourier sums gave 7.90 %. At ff_hot, G sat 0.01229 mV from Y both in the bench and after the 2 s transient, and the DC error was 0.00448 % in both. With the leak, G sat 3.40 mV from Y against 3.22 mV for the leak times RG, and `g_settle_mv` was 1912 mV. With G started far, the low VCP settled to 1e-6 mV and the middle VCP was left 874 mV from Y.
