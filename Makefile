@@ -16,8 +16,9 @@ CELLS := khn_prres khn_lpf
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
+LIMITS := signoff/khn.limits.toml
 
-.PHONY: all venv views netlists layouts licon signoff test check clean
+.PHONY: all venv views netlists layouts licon tables signoff test check clean
 
 all: signoff
 
@@ -51,12 +52,20 @@ build/gds/%.gds: layout/%.tcl layout/common.tcl
 
 build/gds/khn_lpf.gds: build/gds/khn_prres.gds
 
+# Characterisation tables, rebuilt from the kit's models and held to data/tables by the sign-off
+tables: build/tables/.done
+
+build/tables/.done: $(VENV)/installed src/khn/characterise.py src/khn/spice.py $(LIMITS)
+	rm -rf build/tables build/characterise
+	$(PYTHON) -m khn characterise --limits $(LIMITS) --out build/tables --work build/characterise
+	@touch $@
+
 # Licon over neither poly, diff nor tap, which the kit's decks let pass
 licon: layouts
 	$(PYTHON_EXE) layout/licon_check.py $(LAYOUTS)
 
 # Sign-off
-signoff: venv views licon
+signoff: venv views licon tables
 	signoff run signoff/khn.toml
 
 test: venv netlists layouts

@@ -44,7 +44,11 @@ Findings of the design review
      - High, proof fails
      - RG is taken at the cell's own Y.
      - ``test_corner_frequency_matches_rg_and_c`` computes RG of ``khn_prres`` alone at the Y of the
-       ``lpf`` bench. The tables and the f0 prediction test are not built yet.
+       ``lpf`` bench. The pair tables now hold RG against V(A), both gate shifts and the voltage
+       across (``khn characterise``), and ``test_pair_point`` holds one off-grid point within 20 %
+       of a fresh ngspice run (4.09e10 ohm in both at tt, CI run of commit COMMIT). ``test_subthreshold_slope`` holds the
+       pfet's slope in the pair table (78.9 mV per decade) against n kT/q ln 10 from the device
+       table's own gm/ID (81.9 mV per decade). The f0 prediction test is not built yet.
    * - 4
      - The RG drop of the well-at-Y pair is solver noise.
      - The drop changed sign with gmin and reltol.
@@ -58,8 +62,12 @@ Findings of the design review
      - High, tuning row
      - The nfet gate is driven by a pMOS follower from Y, with its shift set through VCN.
      - The ``lpf`` bench prints the -3 dB frequency at both ends of the VCP range at three corners
-       (stretch rows ``lpf_f3db_low_vcp`` and ``lpf_f3db_high_vcp``). The ``tune`` bench and the
-       follower tables are not built yet.
+       (stretch rows ``lpf_f3db_low_vcp`` and ``lpf_f3db_high_vcp``). The follower tables hold both
+       shifts against VCP or VCN, V(A) and the VBN current at five corners, and
+       ``test_follower_point`` holds each side within 5 mV of a fresh run (both within 0.1 mV, CI run
+       of commit COMMIT).
+       At VCN = 0.3 V and V(A) = 0.8 V the nfet's shift is 0.468 V at ff_hot and 0.666 V at
+       ss_cold. The ``tune`` bench is not built yet.
    * - 6
      - The current budget undercounted the feedback groups.
      - About 178 uA at Ib = 2 uA.
@@ -78,8 +86,11 @@ Findings of the design review
      - Medium, stretch rows
      - Signed ``bp_dc_pct``, the ``q_spread`` row, 8 um2 mirror units, the pair sized for a sigma of
        ln RG of 0.1 or less.
-     - The mirror units of ``khn_lpf`` are 1/8 (8 um2). The mismatch tables and the two stretch
-       rows are not built yet.
+     - The mirror units of ``khn_lpf`` are 1/8 (8 um2). The mismatch table holds the sigma of ten
+       unit pairs at three currents and of ln RG of six pair geometries, from 30 fixed-seed samples
+       at tt. ``test_mismatch_point`` holds the nfet 2/2 sigma at 1 uA (4.18 % in the table) within
+       0.6 to 1.6 times a fresh run with another seed (5.39 %, CI run of commit COMMIT). The drawn pair (pfet 2/2, nfet 1/2)
+       gives a sigma of ln RG of 0.076 to 0.093. The two stretch rows are not built yet.
    * - 9
      - The gigaohm nodes start slowly.
      - 0.53 s to 90 % at tt from G = 0.

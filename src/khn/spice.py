@@ -10,7 +10,7 @@ import subprocess
 import tempfile
 from pathlib import Path
 
-CORNERS = ("tt", "ss", "ff", "sf", "fs")
+CORNERS = ("tt", "ss", "ff", "sf", "fs", "tt_mm")
 MODEL_LIBRARY = "libs.tech/combined/sky130.lib.spice"
 
 # The kit's models want the HSPICE compatibility mode, and the model check only slows loading.
@@ -57,21 +57,28 @@ def read_figures(text):
     return figures
 
 
-def run(deck, timeout, folder=None, expect=(), ngspice="ngspice", may_fail=()):
+def run(deck, timeout, folder=None, expect=(), ngspice="ngspice", may_fail=(), unbuffered=False):
     """Run a deck's text with ngspice -b in a folder of its own and return the figures it prints.
 
     The deck is written to deck.sp and the output to ngspice.log in folder, which is made if needed.
     Without a folder, a temporary one is used and removed afterwards. timeout is in seconds, and
     expect lists the figures that must be printed. A failed .meas of a figure named in may_fail is
     not an error, as in the sign-off's bench setting of the same name; that figure is then absent.
+    With unbuffered, ngspice runs under stdbuf, so that its echo lines and its notes keep their order in the log.
     """
     program = shutil.which(ngspice)
     if program is None:
         raise SpiceError(f"{ngspice} is not on PATH")
+    command = [program, "-b", "deck.sp"]
+    if unbuffered:
+        stdbuf = shutil.which("stdbuf")
+        if stdbuf is None:
+            raise SpiceError("stdbuf is not on PATH")
+        command = [stdbuf, "-o0", "-e0", *command]
 
     if folder is None:
         with tempfile.TemporaryDirectory(prefix="khn-spice-") as scratch:
-            return run(deck, timeout, scratch, expect, ngspice, may_fail)
+            return run(deck, timeout, scratch, expect, ngspice, may_fail, unbuffered)
 
     # Prepare the run folder
     folder = Path(folder).resolve()
@@ -83,7 +90,7 @@ def run(deck, timeout, folder=None, expect=(), ngspice="ngspice", may_fail=()):
     # Run ngspice in its own process group, so that a time-out ends all of it
     log.info("ngspice -b %s", folder / "deck.sp")
     with subprocess.Popen(
-        [program, "-b", "deck.sp"], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
+        command, cwd=folder, env=environment, stdin=subprocess.DEVNULL,
         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace",
         start_new_session=True,
     ) as process:

@@ -1,0 +1,777 @@
+"""Device characterisation."""
+
+import argparse
+import io
+import logging
+import os
+import re
+import subprocess
+import sys
+import time
+import tomllib
+import zipfile
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from khn import spice
+
+log = logging.getLogger(__name__)
+
+# Grids
+DEVICE_L = (0.15, 0.25, 0.35, 0.5, 1.0, 2.0, 4.0, 6.0, 8.0)
+DEVICE_VGS = tuple(round(0.025 * k, 3) for k in range(73))
+DEVICE_VDS = (0.05, 0.15, 0.4, 0.9, 1.8)
+DEVICE_VSB = (0.0, 0.4, 0.8)
+DEVICE_FIELDS = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "vth", "vdsat")
+
+PAIR_PFET = ((1.0, 2.0), (2.0, 2.0), (2.0, 4.0))
+PAIR_NFET = ((1.0, 2.0), (1.0, 4.0))
+PAIR_GEOMETRIES = tuple((pfet, nfet) for pfet in PAIR_PFET for nfet in PAIR_NFET)
+PAIR_TIES = ("a", "vdd")
+PAIR_SP = tuple(round(0.1 + 0.025 * k, 3) for k in range(29))
+PAIR_SN = (0.4, 0.5, 0.6, 0.7, 0.8, 0.9)
+PAIR_VA = (0.5, 0.7, 0.9, 1.1)
+PAIR_VAB = (-0.04, -0.02, -0.005, -0.001, 0.0, 0.001, 0.005, 0.02, 0.04)
+
+FOLLOWER_VC = tuple(round(0.01 * k, 2) for k in range(36))
+FOLLOWER_VA = tuple(round(0.4 + 0.05 * k, 2) for k in range(17))
+FOLLOWER_IBN = (0.5e-6, 1e-6, 2e-6)
+
+# Device sizes of the drive in khn_prres, and the VBN diode of the benches (W, L in um)
+FOLLOWER_SIZES = {
+    "mfn": (1.0, 8.0), "msp": (2.0, 2.0),
+    "mdp": (1.0, 6.0), "msc": (1.0, 6.0), "msn": (1.0, 6.0), "mfp": (2.0, 2.0),
+    "vbn_diode": (4.0, 2.0),
+}
+
+JUNCTION_KINDS = ("nsd_psub", "psd_nwell_same", "psd_nwell_vdd", "nwell_psub")
+JUNCTION_BIAS = tuple(round(-0.1 + 0.025 * k, 3) for k in range(81))
+JUNCTION_BIAS_SAME = tuple(round(-0.1 + 0.005 * k, 3) for k in range(41))
+
+MIRROR_UNITS = (
+    ("nfet", 1.0, 8.0), ("nfet", 2.0, 2.0), ("nfet", 4.0, 2.0), ("nfet", 2.0, 4.0), ("nfet", 4.0, 4.0),
+    ("pfet", 2.0, 2.0), ("pfet", 4.0, 2.0), ("pfet", 4.0, 4.0), ("pfet", 8.0, 2.0), ("pfet", 4.0, 8.0),
+)
+MIRROR_CURRENTS = (0.5e-6, 1e-6, 2e-6)
+MISMATCH_SAMPLES = 30
+MISMATCH_PAIR_SP = (0.6, 0.45, 0.3)
+MISMATCH_PAIR_WARM_UP = 0.75
+MISMATCH_PAIR_SN = 0.55
+MISMATCH_PAIR_VA = 0.8
+MISMATCH_PAIR_VAB = (-0.001, 0.001)
+MISMATCH_SEEDS = {"mirrors": 101, "pairs": 102}
+
+# Extra corners of the tables, beyond the locked ones
+EXTRA_CORNERS = (("tt_cold", "tt", -40.0), ("tt_hot", "tt", 85.0))
+
+DEVICES = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
+NWELL_DIODE = "sky130_fd_pr__model__parasitic__diode_pd2nw"
+
+# Keep gmin far below the pair's 1e-19 A at its largest RG; abstol goes no finer than a strong nfet resolves
+PAIR_OPTIONS = ".options gmin=1e-24 abstol=1e-20 reltol=1e-6 vntol=1e-9 itl1=2000 itl2=200"
+
+# Retries of a pair sweep: abstol at the resolution of a strong nfet's current, then reversed, then a larger gmin
+PAIR_RETRIES = (
+    (PAIR_OPTIONS, False),
+    (PAIR_OPTIONS.replace("abstol=1e-20", "abstol=1e-19"), False),
+    (PAIR_OPTIONS.replace("abstol=1e-20", "abstol=1e-19"), True),
+    (PAIR_OPTIONS.replace("gmin=1e-24", "gmin=1e-22"), False),
+)
+
+# Every junction node is held by a source, and the leakage at -40 C lies far below 1e-21 A
+JUNCTION_OPTIONS = ".options gmin=1e-30 abstol=1e-30 reltol=1e-6 vntol=1e-9"
+
+# The mismatch samples pass 1e-16 A or more, and a looser abstol lets 30 pairs share one matrix
+MISMATCH_OPTIONS = PAIR_OPTIONS.replace("abstol=1e-20", "abstol=1e-19")
+
+# Keep gmin below the followers' and the devices' smallest subthreshold currents
+DEVICE_OPTIONS = ".options gmin=1e-21 abstol=1e-21 reltol=1e-6 vntol=1e-9 itl1=2000 itl2=200"
+
+RUN_TIMEOUT = 900
+SWEEP_MARK = "khn-sweep"
+FALLBACK = "Transient op started"
+DIFFUSION = 0.29
+
+
+class CharacteriseError(RuntimeError):
+    """A characterisation that cannot give a table."""
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    temp: float
+    vdd: float
+
+
+@dataclass
+class Job:
+    kind: str
+    name: str
+    corner: Corner
+    deck: str
+    library: str
+    outputs: dict = field(default_factory=dict)
+    meta: dict = field(default_factory=dict)
+
+
+def corners_from_limits(path):
+    """The locked corners of a limits file, then tt at -40 C and 85 C."""
+    path = Path(path)
+    try:
+        limits = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise CharacteriseError(f"limits file {path} does not exist") from None
+    except tomllib.TOMLDecodeError as error:
+        raise CharacteriseError(f"limits file {path} cannot be read: {error}") from None
+    entries = limits.get("corner")
+    if not entries:
+        raise CharacteriseError(f"limits file {path} has no [[corner]]")
+    corners = []
+    for entry in entries:
+        try:
+            corners.append(Corner(entry["name"], entry["process"], float(entry["temp"]), float(entry["vdd"])))
+        except (KeyError, TypeError, ValueError) as error:
+            raise CharacteriseError(f"corner {entry!r} in {path} is incomplete: {error}") from None
+    vdd = corners[0].vdd
+    names = {corner.name for corner in corners}
+    corners += [Corner(name, process, temp, vdd) for name, process, temp in EXTRA_CORNERS if name not in names]
+    return corners
+
+
+# Instances
+
+def _fet(name, kind, drain, gate, source, body, w, l):
+    area = w * DIFFUSION
+    perimeter = 2 * (w + DIFFUSION)
+    return (f"x{name} {drain} {gate} {source} {body} {DEVICES[kind]} w={w:g} l={l:g} nf=1 "
+            f"ad={area:.6g} as={area:.6g} pd={perimeter:.6g} ps={perimeter:.6g} "
+            f"nrd={DIFFUSION / w:.6g} nrs={DIFFUSION / w:.6g} sa=0 sb=0 sd=0")
+
+
+def _probe(instance, kind, parameter):
+    return f"@m.x{instance}.m{DEVICES[kind]}[{parameter}]"
+
+
+def _wrdata(filename, vectors):
+    return [f"wrdata {filename} " + " ".join(vectors)]
+
+
+CONTROL_HEAD = ["set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
+
+
+# Decks
+
+def device_deck(kind, corner):
+    """gm/ID deck of one device kind at unit width: every L at once, VGS swept for each VDS and VSB."""
+    sign = 1 if kind == "nfet" else -1
+    lines = [f"* {DEVICES[kind]} at unit width, corner {corner.name}",
+             "vg g 0 0", "vd d 0 0", "vb b 0 0"]
+    for index, length in enumerate(DEVICE_L):
+        lines.append(_fet(f"l{index}", kind, "d", "g", "0", "b", 1.0, length))
+    lines += [DEVICE_OPTIONS, ".control", *CONTROL_HEAD]
+    vectors = ["v(g)"] + [_probe(f"l{i}", kind, p) for i in range(len(DEVICE_L)) for p in DEVICE_FIELDS]
+    lines.append("save " + " ".join(vectors))
+    outputs = {}
+    for i, vsb in enumerate(DEVICE_VSB):
+        lines.append(f"alter vb = {-sign * vsb:g}")
+        for j, vds in enumerate(DEVICE_VDS):
+            filename = f"vsb{i}_vds{j}.txt"
+            lines += [f"alter vd = {sign * vds:g}", f"dc vg 0 {sign * 1.8:g} {sign * 0.025:g}"]
+            lines += _wrdata(filename, vectors)
+            outputs[filename] = (vectors, len(DEVICE_VGS))
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", outputs
+
+
+def pair_deck(tie, corner, geometry, only=None, options=None, reverse=False):
+    """One pseudo-resistor pair: the pfet's channel current and B's junction current against the gate
+    shifts, V(A) and V(A) - V(B).
+
+    Each geometry has a deck of its own, because ngspice fails to start some sweeps when several pairs
+    share one matrix. The sweeps run back and forth, so that each starts next to where the last one ended.
+    The device's own currents are read, because the branch current of a source at B resolves only 4e-19 A.
+    The current into the node at B is the pfet's channel current from M plus the junction current from its well.
+    With only, the deck holds that one sweep, for a retry from scratch with other options or in reverse.
+    """
+    (wp, lp), (wn, ln) = PAIR_GEOMETRIES[geometry]
+    body = "a" if tie == "a" else "vdd"
+    lines = [f"* pseudo-resistor pair, pfet {wp:g}/{lp:g}, nfet {wn:g}/{ln:g}, well on {tie}, corner {corner.name}",
+             f"vdd vdd 0 {corner.vdd:g}", "va a 0 0.8", "vsp a gp 0.3", "vsn gn a 0.5", "vab a b 0", "vs b bs 0",
+             _fet("n", "nfet", "a", "gn", "m", "0", wn, ln),
+             _fet("p", "pfet", "bs", "gp", "m", body, wp, lp),
+             options or PAIR_OPTIONS, ".control", *CONTROL_HEAD]
+    vectors = [_probe("p", "pfet", "id"), _probe("p", "pfet", "ibd"), "vds_p"]
+    lines.append("save v(m) v(bs) " + " ".join(vectors[:2]))
+    outputs = {}
+    for number, sweep in enumerate(pair_sweeps(), start=1):
+        if only is not None and number != only:
+            continue
+        filename, alters, analysis = sweep
+        if reverse:
+            source, start, stop, step = analysis.split()[1:]
+            analysis = f"dc {source} {stop} {start} {-float(step):g}"
+        lines += [f"echo {SWEEP_MARK} {number}", *alters, analysis, "let vds_p = v(m) - v(bs)",
+                  *_wrdata(filename, vectors)]
+        outputs[filename] = (vectors, len(PAIR_SP))
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", outputs
+
+
+def pair_sweeps():
+    """The sweeps of a pair deck in their order: file name, the alter lines that set every source, the dc line."""
+    sweeps = []
+    descending = True
+    for i, sn in enumerate(PAIR_SN):
+        for j in _serpentine(len(PAIR_VA), i):
+            for k in _serpentine(len(PAIR_VAB), i * len(PAIR_VA) + j):
+                start, stop = (PAIR_SP[-1], PAIR_SP[0]) if descending else (PAIR_SP[0], PAIR_SP[-1])
+                step = -0.025 if descending else 0.025
+                alters = [f"alter vsn = {sn:g}", f"alter va = {PAIR_VA[j]:g}", f"alter vab = {PAIR_VAB[k]:g}"]
+                sweeps.append((f"sn{i}_va{j}_vab{k}.txt", alters, f"dc vsp {start:g} {stop:g} {step:g}"))
+                descending = not descending
+    return sweeps
+
+
+def _serpentine(count, turn):
+    return range(count) if turn % 2 == 0 else range(count - 1, -1, -1)
+
+
+def follower_deck(corner):
+    """The two gate drives of the pair: each shift against VCP or VCN and V(A), for each VBN current."""
+    size = FOLLOWER_SIZES
+    lines = [f"* gate-drive followers, corner {corner.name}",
+             f"vdd vdd 0 {corner.vdd:g}", "ibn vdd vbn 1u", "va a 0 0.8", "vcp vcp 0 0.2", "vcn vcn 0 0.3",
+             _fet("dn", "nfet", "vbn", "vbn", "0", "0", *size["vbn_diode"]),
+             _fet("mfn", "nfet", "vdd", "a", "gp", "0", *size["mfn"]),
+             _fet("msp", "nfet", "gp", "vbn", "vcp", "0", *size["msp"]),
+             _fet("mdp", "pfet", "pb", "pb", "vdd", "vdd", *size["mdp"]),
+             _fet("msc", "nfet", "pb", "vbn", "vcn", "0", *size["msc"]),
+             _fet("msn", "pfet", "gn", "pb", "vdd", "vdd", *size["msn"]),
+             _fet("mfp", "pfet", "0", "a", "gn", "gn", *size["mfp"]),
+             DEVICE_OPTIONS, ".control", *CONTROL_HEAD, "save v(a) v(gp) v(gn) v(vbn)"]
+    step = FOLLOWER_VC[1] - FOLLOWER_VC[0]
+    va_step = FOLLOWER_VA[1] - FOLLOWER_VA[0]
+    sweep = f"{FOLLOWER_VA[0]:g} {FOLLOWER_VA[-1]:g} {va_step:g}"
+    rows = len(FOLLOWER_VC) * len(FOLLOWER_VA)
+    outputs = {}
+    for i, current in enumerate(FOLLOWER_IBN):
+        lines.append(f"alter ibn = {current:g}")
+        for side, source, node in (("p", "vcp", "gp"), ("n", "vcn", "gn")):
+            filename = f"{side}_ibn{i}.txt"
+            lines.append(f"dc {source} {FOLLOWER_VC[0]:g} {FOLLOWER_VC[-1]:g} {step:g} va {sweep}")
+            vectors = ["v(a)", f"v({node})", "v(vbn)"]
+            lines += _wrdata(filename, vectors)
+            outputs[filename] = (vectors, rows)
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", outputs
+
+
+# Junction variants: (area um2, perimeter um, width um) of each drain and source
+JUNCTION_VARIANTS = ((10.0, 4.0, 1.0), (20.0, 4.0, 1.0), (10.0, 24.0, 1.0), (10.0, 4.0, 2.0))
+WELL_VARIANTS = ((100.0, 40.0), (200.0, 40.0), (100.0, 80.0))
+
+
+def junction_deck(corner):
+    """Reverse current of each junction kind for a few area and perimeter variants, against the reverse bias.
+
+    The devices' own junction currents are read, because a source's branch current resolves only 4e-19 A.
+    """
+    lines = [f"* junction leakage, corner {corner.name}", "vr r 0 0"]
+    vectors = {"n": [], "p": [], "w": []}
+    for index, (area, perimeter, width) in enumerate(JUNCTION_VARIANTS):
+        # n+ in p-substrate: drain, gate and source at the bias, body at ground
+        lines.append(f"xn{index} r r r 0 {DEVICES['nfet']} w={width:g} l=1 nf=1 "
+                     f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g} sa=0 sb=0 sd=0")
+        vectors["n"] += [_probe(f"n{index}", "nfet", "ibd"), _probe(f"n{index}", "nfet", "ibs")]
+
+        # p+ in n-well: drain, gate and source at ground, well at the bias
+        lines.append(f"xp{index} 0 0 0 r {DEVICES['pfet']} w={width:g} l=1 nf=1 "
+                     f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g} sa=0 sb=0 sd=0")
+        vectors["p"] += [_probe(f"p{index}", "pfet", "ibd"), _probe(f"p{index}", "pfet", "ibs")]
+    for index, (area, perimeter) in enumerate(WELL_VARIANTS):
+        lines.append(f"xw{index} 0 r {NWELL_DIODE} area={area:g} perim={perimeter:g}")
+        vectors["w"].append(f"@d.xw{index}.d{NWELL_DIODE}[id]")
+    every = vectors["n"] + vectors["p"] + vectors["w"]
+    lines += [JUNCTION_OPTIONS, ".control", *CONTROL_HEAD, "save " + " ".join(every)]
+    wide = f"dc vr {JUNCTION_BIAS[0]:g} {JUNCTION_BIAS[-1]:g} 0.025"
+    fine = f"dc vr {JUNCTION_BIAS_SAME[0]:g} {JUNCTION_BIAS_SAME[-1]:g} 0.005"
+    lines += [wide, *_wrdata("wide.txt", every), fine, *_wrdata("fine.txt", vectors["p"])]
+    lines += [".endc", ".end"]
+    outputs = {"wide.txt": (every, len(JUNCTION_BIAS)), "fine.txt": (vectors["p"], len(JUNCTION_BIAS_SAME))}
+    return "\n".join(lines) + "\n", outputs
+
+
+def mirror_mismatch_deck(seed):
+    """Unit mirror pairs with mismatch: device b copies device a's gate voltage and drain voltage."""
+    lines = [f"* unit mirror pairs with mismatch, seed {seed}", "vdd vdd 0 1.8", f".options seed={seed}"]
+    vectors = []
+    for u, (kind, w, l) in enumerate(MIRROR_UNITS):
+        for c, current in enumerate(MIRROR_CURRENTS):
+            for k in range(MISMATCH_SAMPLES):
+                tag = f"{u}_{c}_{k}"
+                if kind == "nfet":
+                    lines.append(f"i{tag} vdd g{tag} {current:g}")
+                    lines.append(_fet(f"a{tag}", kind, f"g{tag}", f"g{tag}", "0", "0", w, l))
+                    lines.append(_fet(f"b{tag}", kind, f"d{tag}", f"g{tag}", "0", "0", w, l))
+                else:
+                    lines.append(f"i{tag} g{tag} 0 {current:g}")
+                    lines.append(_fet(f"a{tag}", kind, f"g{tag}", f"g{tag}", "vdd", "vdd", w, l))
+                    lines.append(_fet(f"b{tag}", kind, f"d{tag}", f"g{tag}", "vdd", "vdd", w, l))
+                lines.append(f"e{tag} e{tag} 0 g{tag} 0 1")
+                lines.append(f"v{tag} e{tag} d{tag} 0")
+                vectors.append(f"i(v{tag})")
+    lines += [DEVICE_OPTIONS, ".control", *CONTROL_HEAD, "op", *_wrdata("mirrors.txt", vectors), ".endc", ".end"]
+    return "\n".join(lines) + "\n", {"mirrors.txt": (vectors, 1)}
+
+
+def pair_mismatch_deck(seed, geometry):
+    """Copies of one pair geometry with mismatch, well on A; RG from V(A) - V(B) at -1 mV and +1 mV.
+
+    A warm-up operating point comes first, because the first point of a deck with many pairs can fall back
+    to a transient operating point that has not settled. The sweep then starts from it, and its first row
+    (the warm-up shift) is dropped.
+    """
+    (wp, lp), (wn, ln) = PAIR_GEOMETRIES[geometry]
+    lines = [f"* pseudo-resistor pair {wp:g}/{lp:g} and {wn:g}/{ln:g} with mismatch, seed {seed}",
+             f".options seed={seed}", f"va a 0 {MISMATCH_PAIR_VA:g}", "vsp a gp 0.3",
+             f"vsn gn a {MISMATCH_PAIR_SN:g}", "vab a b 0"]
+    vectors = []
+    for k in range(MISMATCH_SAMPLES):
+        lines.append(f"vs{k} b b{k} 0")
+        lines.append(_fet(f"n{k}", "nfet", "a", "gn", f"m{k}", "0", wn, ln))
+        lines.append(_fet(f"p{k}", "pfet", f"b{k}", "gp", f"m{k}", "a", wp, lp))
+        vectors.append(f"i(vs{k})")
+    step = MISMATCH_PAIR_SP[1] - MISMATCH_PAIR_SP[0]
+    low, high = MISMATCH_PAIR_VAB
+    lines += [MISMATCH_OPTIONS, ".control", *CONTROL_HEAD,
+              f"alter vsp = {MISMATCH_PAIR_WARM_UP:g}", f"alter vab = {low:g}", "op", f"echo {SWEEP_MARK} 1",
+              f"dc vsp {MISMATCH_PAIR_WARM_UP:g} {MISMATCH_PAIR_SP[-1]:g} {step:g} vab {low:g} {high:g} {high - low:g}",
+              *_wrdata("pairs.txt", vectors), ".endc", ".end"]
+    rows = 2 * (len(MISMATCH_PAIR_SP) + 1)
+    return "\n".join(lines) + "\n", {"pairs.txt": (vectors, rows)}
+
+
+# Jobs
+
+def plan(corners, kinds=None):
+    """Every ngspice run of a full characterisation, in a fixed order."""
+    kinds = set(kinds or ("device", "pair", "follower", "junction", "mismatch"))
+    jobs = []
+    for corner in corners:
+        if "device" in kinds:
+            for device in DEVICES:
+                deck, outputs = device_deck(device, corner)
+                jobs.append(Job("device", f"{device}.{corner.name}", corner, deck, corner.process, outputs,
+                                {"device": device}))
+        if "pair" in kinds:
+            for tie in PAIR_TIES:
+                for geometry in range(len(PAIR_GEOMETRIES)):
+                    deck, outputs = pair_deck(tie, corner, geometry)
+                    jobs.append(Job("pair", f"pair.{corner.name}.{tie}.{geometry}", corner, deck, corner.process,
+                                    outputs, {"tie": tie, "geometry": geometry}))
+        if "follower" in kinds:
+            deck, outputs = follower_deck(corner)
+            jobs.append(Job("follower", f"follower.{corner.name}", corner, deck, corner.process, outputs))
+        if "junction" in kinds:
+            deck, outputs = junction_deck(corner)
+            jobs.append(Job("junction", f"junction.{corner.name}", corner, deck, corner.process, outputs))
+    if "mismatch" in kinds:
+        nominal = _mismatch_corner(corners)
+        deck, outputs = mirror_mismatch_deck(MISMATCH_SEEDS["mirrors"])
+        jobs.append(Job("mismatch", "mismatch.mirrors", nominal, deck, "tt_mm", outputs, {"part": "mirrors"}))
+        for geometry in range(len(PAIR_GEOMETRIES)):
+            deck, outputs = pair_mismatch_deck(MISMATCH_SEEDS["pairs"] + geometry, geometry)
+            jobs.append(Job("mismatch", f"mismatch.pair.{geometry}", nominal, deck, "tt_mm", outputs,
+                            {"part": "pair", "geometry": geometry}))
+    return jobs
+
+
+def _mismatch_corner(corners):
+    for corner in corners:
+        if corner.process == "tt" and corner.temp == 27:
+            return corner
+    raise CharacteriseError("mismatch is sampled at tt and 27 C, and no corner is at tt and 27 C")
+
+
+def run_job(job, work, pdk_root=None, kit=None):
+    """Run one job in its own folder and return its outputs as arrays of rows by vectors, its time, the
+    sweeps run again and the sweeps left unsolved.
+
+    A point that ngspice could only reach through its transient operating point is not trusted. A pair sweep
+    that needed one is run again alone, from scratch, with each of the retry settings in turn, and is left
+    out of the table (as NaN) if every retry needs one too. Any other job fails.
+    """
+    start = time.monotonic()
+    folder = Path(work) / job.name
+    _simulate(job, job.deck, folder, pdk_root, kit)
+    arrays = {filename: read_wrdata(folder / filename, vectors, rows)
+              for filename, (vectors, rows) in job.outputs.items()}
+    retried, unsolved = [], []
+    for number in _fallen_back(job, folder / "ngspice.log"):
+        for attempt, (options, reverse) in enumerate(PAIR_RETRIES, start=1):
+            deck, outputs = pair_deck(job.meta["tie"], job.corner, job.meta["geometry"], only=number,
+                                      options=options, reverse=reverse)
+            retry = folder / f"sweep{number}_retry{attempt}"
+            _simulate(job, deck, retry, pdk_root, kit)
+            if not _fallen_back(job, retry / "ngspice.log"):
+                (filename, (vectors, rows)), = outputs.items()
+                arrays[filename] = read_wrdata(retry / filename, vectors, rows)
+                retried.append(f"{number} (retry {attempt})")
+                break
+        else:
+            # Leave the sweep out of the table rather than keep a point that has not settled
+            (filename, (vectors, rows)), = outputs.items()
+            arrays[filename] = np.full_like(arrays[filename], np.nan)
+            unsolved.append(number)
+    return arrays, time.monotonic() - start, retried, unsolved
+
+
+def _simulate(job, deck, folder, pdk_root, kit):
+    deck = spice.build_deck(deck, corner=job.library, temp=job.corner.temp, vdd=job.corner.vdd,
+                            pdk_root=pdk_root, kit=kit)
+    try:
+        spice.run(deck, timeout=RUN_TIMEOUT, folder=folder, unbuffered=True)
+    except spice.SpiceError as error:
+        raise CharacteriseError(f"job {job.name}: {error}") from None
+
+
+def _fallen_back(job, log_path):
+    """The numbers of the sweeps in a log that fell back to a transient operating point.
+
+    Only a mismatch deck may fall back before its first sweep, in its warm-up operating point.
+    """
+    text = log_path.read_text(errors="replace")
+    sweeps, number = [], None
+    for line in text.splitlines():
+        if line.startswith(SWEEP_MARK):
+            number = int(line.split()[1])
+        elif FALLBACK in line:
+            if number is None and job.kind == "mismatch":
+                continue
+            if number is None or job.kind != "pair":
+                raise CharacteriseError(f"job {job.name} fell back to a transient operating point (see {log_path})")
+            if number not in sweeps:
+                sweeps.append(number)
+    return sweeps
+
+
+def read_wrdata(path, vectors, rows):
+    """Columns of an ngspice wrdata file written with one scale and vector names, as rows by the scale and vectors."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise CharacteriseError(f"{path} was not written") from None
+    if not lines:
+        raise CharacteriseError(f"{path} is empty")
+    names = lines[0].split()
+    if [_vector_name(name) for name in names[1:]] != [_vector_name(name) for name in vectors]:
+        raise CharacteriseError(f"{path} names {' '.join(names[1:5])} ..., not the vectors asked for")
+    values = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(vectors) + 1:
+            raise CharacteriseError(f"{path} line {number} has {len(fields)} columns, not {len(vectors) + 1}")
+        try:
+            values.append([float(text) for text in fields])
+        except ValueError:
+            raise CharacteriseError(f"{path} line {number} is not numeric: {line.strip()[:60]!r}") from None
+    if len(values) != rows:
+        raise CharacteriseError(f"{path} has {len(values)} rows, not {rows}")
+    array = np.array(values)
+    if not np.all(np.isfinite(array)):
+        raise CharacteriseError(f"{path} holds a value that is not finite")
+    return array
+
+
+def _vector_name(name):
+    name = name.lower()
+    match = re.fullmatch(r"i\((\S+)\)", name)
+    return f"{match.group(1)}#branch" if match else name
+
+
+# Tables
+
+def assemble(jobs, results, corners):
+    """The tables of a characterisation, as a dict of file name to (title, arrays)."""
+    tables = {}
+    for corner in corners:
+        for device in DEVICES:
+            job = _find(jobs, f"{device}.{corner.name}")
+            if job:
+                tables[f"{device}_01v8.{corner.name}.npz"] = _device_table(device, corner, results[job.name])
+        pair_jobs = [job for job in jobs if job.kind == "pair" and job.corner == corner]
+        if pair_jobs:
+            tables[f"pair.{corner.name}.npz"] = _pair_table(corner, pair_jobs, results)
+        job = _find(jobs, f"follower.{corner.name}")
+        if job:
+            tables[f"follower.{corner.name}.npz"] = _follower_table(corner, results[job.name])
+        job = _find(jobs, f"junction.{corner.name}")
+        if job:
+            tables[f"junction.{corner.name}.npz"] = _junction_table(corner, results[job.name])
+    mismatch_jobs = [job for job in jobs if job.kind == "mismatch"]
+    if mismatch_jobs:
+        tables["mismatch.tt.npz"] = _mismatch_table(mismatch_jobs, results)
+    return tables
+
+
+def _find(jobs, name):
+    return next((job for job in jobs if job.name == name), None)
+
+
+def _corner_arrays(corner):
+    return {"corner": np.array(corner.name), "process": np.array(corner.process),
+            "temp": np.array(corner.temp), "vdd": np.array(corner.vdd)}
+
+
+def _device_table(device, corner, arrays):
+    shape = (len(DEVICE_L), len(DEVICE_VGS), len(DEVICE_VDS), len(DEVICE_VSB))
+    fields = {name: np.zeros(shape) for name in DEVICE_FIELDS}
+    for i in range(len(DEVICE_VSB)):
+        for j in range(len(DEVICE_VDS)):
+            data = arrays[f"vsb{i}_vds{j}.txt"]
+            for k in range(len(DEVICE_L)):
+                for f, name in enumerate(DEVICE_FIELDS):
+                    fields[name][k, :, j, i] = data[:, 2 + k * len(DEVICE_FIELDS) + f]
+
+    # Store -dQg/dVs and -dQg/dVd, which are positive where ngspice reports them negative
+    fields["cgs"] = -fields["cgs"]
+    fields["cgd"] = -fields["cgd"]
+    title = f"{DEVICES[device]} at W = 1 um, corner {corner.name}"
+    return title, {**_corner_arrays(corner), "device": np.array(DEVICES[device]), "w": np.array(1.0),
+                   "l": np.array(DEVICE_L), "vgs": np.array(DEVICE_VGS), "vds": np.array(DEVICE_VDS),
+                   "vsb": np.array(DEVICE_VSB), **{name: value.astype(np.float32) for name, value in fields.items()}}
+
+
+def _pair_table(corner, jobs, results):
+    shape = (len(PAIR_GEOMETRIES), len(PAIR_TIES), len(PAIR_SP), len(PAIR_SN), len(PAIR_VA), len(PAIR_VAB))
+    channel, junction = np.full(shape, np.nan), np.full(shape, np.nan)
+    for job in jobs:
+        g, t = job.meta["geometry"], PAIR_TIES.index(job.meta["tie"])
+        for i in range(len(PAIR_SN)):
+            for j in range(len(PAIR_VA)):
+                for k in range(len(PAIR_VAB)):
+                    data = results[job.name][f"sn{i}_va{j}_vab{k}.txt"]
+                    order = np.argsort(data[:, 0])
+
+                    # Give the channel current, which ngspice reports as a magnitude, the sign of V(M) - V(B)
+                    channel[g, t, :, i, j, k] = np.sign(data[order, 3]) * data[order, 1]
+
+                    # Turn the bulk-to-drain current into the current that the well drives into B
+                    junction[g, t, :, i, j, k] = -data[order, 2]
+    missing = {(job.meta["geometry"], job.meta["tie"]) for job in jobs}
+    if len(missing) != len(PAIR_GEOMETRIES) * len(PAIR_TIES):
+        raise CharacteriseError(f"the pair table of {corner.name} lacks a geometry or a well tie")
+    title = f"pseudo-resistor pairs, corner {corner.name}"
+    return title, {**_corner_arrays(corner),
+                   "pfet_w": np.array([p[0] for p, n in PAIR_GEOMETRIES]),
+                   "pfet_l": np.array([p[1] for p, n in PAIR_GEOMETRIES]),
+                   "nfet_w": np.array([n[0] for p, n in PAIR_GEOMETRIES]),
+                   "nfet_l": np.array([n[1] for p, n in PAIR_GEOMETRIES]),
+                   "tie": np.array(PAIR_TIES), "sp": np.array(PAIR_SP), "sn": np.array(PAIR_SN),
+                   "va": np.array(PAIR_VA), "vab": np.array(PAIR_VAB),
+                   "i_channel": channel.astype(np.float32), "i_junction": junction.astype(np.float32)}
+
+
+def _follower_table(corner, arrays):
+    shape = (len(FOLLOWER_IBN), len(FOLLOWER_VC), len(FOLLOWER_VA))
+    shift = {"p": np.zeros(shape), "n": np.zeros(shape)}
+    vbn = np.zeros(len(FOLLOWER_IBN))
+    for i in range(len(FOLLOWER_IBN)):
+        for side in shift:
+            data = arrays[f"{side}_ibn{i}.txt"]
+
+            # The inner sweep is VC, the outer one V(A)
+            va = data[:, 1].reshape(len(FOLLOWER_VA), len(FOLLOWER_VC)).T
+            gate = data[:, 2].reshape(len(FOLLOWER_VA), len(FOLLOWER_VC)).T
+            shift[side][i] = va - gate if side == "p" else gate - va
+            vbn[i] = data[0, 3]
+    title = f"gate-drive followers of the pseudo-resistor, corner {corner.name}"
+    sizes = np.array([[*FOLLOWER_SIZES[name]] for name in FOLLOWER_SIZES])
+    return title, {**_corner_arrays(corner), "vc": np.array(FOLLOWER_VC), "va": np.array(FOLLOWER_VA),
+                   "ibn": np.array(FOLLOWER_IBN), "vbn": vbn, "shift_p": shift["p"].astype(np.float32),
+                   "shift_n": shift["n"].astype(np.float32), "size_names": np.array(list(FOLLOWER_SIZES)),
+                   "sizes": sizes}
+
+
+def _junction_table(corner, arrays):
+    wide, fine = arrays["wide.txt"][:, 1:], arrays["fine.txt"][:, 1:]
+    count = len(JUNCTION_VARIANTS)
+
+    def fet_densities(data):
+        # Sum each variant's drain and source, whose bulk currents are negative in reverse bias
+        variants = [-(data[:, 2 * v] + data[:, 2 * v + 1]) / 2 for v in range(count)]
+        base, area, perimeter, width = variants
+        (a0, p0, w0), (a1, _, _), (_, p2, _), (_, _, w3) = JUNCTION_VARIANTS
+        return (area - base) / (a1 - a0), (perimeter - base) / (p2 - p0), (width - base) / (w3 - w0)
+
+    def well_densities(data):
+        # The diode's current is positive forward, from the substrate into the well
+        (a0, p0), (a1, _), (_, p2) = WELL_VARIANTS
+        base, area, perimeter = (-data[:, v] for v in range(3))
+        return (area - base) / (a1 - a0), (perimeter - base) / (p2 - p0), np.zeros_like(base)
+
+    table = {}
+    for kind, bias, densities in (
+            ("nsd_psub", JUNCTION_BIAS, fet_densities(wide[:, 0:2 * count])),
+            ("psd_nwell_same", JUNCTION_BIAS_SAME, fet_densities(fine)),
+            ("psd_nwell_vdd", JUNCTION_BIAS, fet_densities(wide[:, 2 * count:4 * count])),
+            ("nwell_psub", JUNCTION_BIAS, well_densities(wide[:, 4 * count:]))):
+        table[f"{kind}_bias"] = np.array(bias)
+        for name, value in zip(("area", "perimeter", "gate_edge"), densities):
+            table[f"{kind}_{name}"] = value
+    title = f"junction reverse current per um2, per um of perimeter and per um of gate edge, corner {corner.name}"
+    return title, {**_corner_arrays(corner), "kinds": np.array(JUNCTION_KINDS), **table}
+
+
+def _mismatch_table(jobs, results):
+    mirrors = next(job for job in jobs if job.meta["part"] == "mirrors")
+    data = results[mirrors.name]["mirrors.txt"][0, 1:]
+    ratios = np.zeros((len(MIRROR_UNITS), len(MIRROR_CURRENTS), MISMATCH_SAMPLES))
+    index = 0
+    for u in range(len(MIRROR_UNITS)):
+        for c, current in enumerate(MIRROR_CURRENTS):
+            for k in range(MISMATCH_SAMPLES):
+                # The copy's current flows into its drain for nfet and out of it for pfet
+                sign = 1 if MIRROR_UNITS[u][0] == "nfet" else -1
+                ratios[u, c, k] = sign * data[index] / current
+                index += 1
+    pair_sigma = np.zeros((len(PAIR_GEOMETRIES), len(MISMATCH_PAIR_SP)))
+    pair_mean = np.zeros_like(pair_sigma)
+    for job in (job for job in jobs if job.meta["part"] == "pair"):
+        g = job.meta["geometry"]
+        data = results[job.name]["pairs.txt"][:, 1:]
+        block = len(MISMATCH_PAIR_SP) + 1
+        for i in range(len(MISMATCH_PAIR_SP)):
+            low, high = data[1 + i], data[block + 1 + i]
+            resistance = (MISMATCH_PAIR_VAB[1] - MISMATCH_PAIR_VAB[0]) / (low - high)
+            if np.any(resistance <= 0):
+                raise CharacteriseError(f"a mismatch sample of pair geometry {g} has no positive RG")
+            logs = np.log(resistance)
+            pair_sigma[g, i] = logs.std(ddof=1)
+            pair_mean[g, i] = logs.mean()
+    seeds = [MISMATCH_SEEDS["mirrors"]] + [MISMATCH_SEEDS["pairs"] + g for g in range(len(PAIR_GEOMETRIES))]
+    title = (f"mismatch at tt and 27 C, {MISMATCH_SAMPLES} samples, seeds {', '.join(map(str, seeds))} "
+             f"(mirrors, then each pair geometry)")
+    return title, {
+        "samples": np.array(MISMATCH_SAMPLES), "seeds": np.array(seeds),
+        "mirror_device": np.array([unit[0] for unit in MIRROR_UNITS]),
+        "mirror_w": np.array([unit[1] for unit in MIRROR_UNITS]),
+        "mirror_l": np.array([unit[2] for unit in MIRROR_UNITS]),
+        "mirror_current": np.array(MIRROR_CURRENTS),
+        "mirror_mean": ratios.mean(axis=2), "mirror_sigma": ratios.std(axis=2, ddof=1),
+        "pfet_w": np.array([p[0] for p, n in PAIR_GEOMETRIES]),
+        "pfet_l": np.array([p[1] for p, n in PAIR_GEOMETRIES]),
+        "nfet_w": np.array([n[0] for p, n in PAIR_GEOMETRIES]),
+        "nfet_l": np.array([n[1] for p, n in PAIR_GEOMETRIES]),
+        "pair_sp": np.array(MISMATCH_PAIR_SP), "pair_sn": np.array(MISMATCH_PAIR_SN),
+        "pair_va": np.array(MISMATCH_PAIR_VA),
+        "pair_mean_ln_rg": pair_mean, "pair_sigma_ln_rg": pair_sigma}
+
+
+def write_table(path, header, arrays):
+    """An npz file whose first member is the header, written with fixed dates so that equal tables give equal bytes."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(path.name + ".partial")
+    with zipfile.ZipFile(partial, "w", zipfile.ZIP_DEFLATED) as archive:
+        for name, value in [("header", np.array(header)), *arrays.items()]:
+            buffer = io.BytesIO()
+            np.lib.format.write_array(buffer, np.asarray(value), allow_pickle=False)
+            info = zipfile.ZipInfo(f"{name}.npy", date_time=(1980, 1, 1, 0, 0, 0))
+            info.compress_type = zipfile.ZIP_DEFLATED
+            info.external_attr = 0o644 << 16
+            archive.writestr(info, buffer.getvalue(), compresslevel=9)
+    partial.replace(path)
+
+
+# Command
+
+def ngspice_version(ngspice="ngspice"):
+    try:
+        output = subprocess.run([ngspice, "-v"], capture_output=True, text=True, timeout=60).stdout
+    except FileNotFoundError:
+        raise CharacteriseError(f"{ngspice} is not on PATH") from None
+    match = re.search(r"ngspice-\S+", output)
+    if not match:
+        raise CharacteriseError(f"{ngspice} -v printed no version")
+    return match.group(0)
+
+
+def characterise(limits, out, work, workers, kit=None, pdk_root=None, kinds=None, arguments=""):
+    """Run every job over a process pool and write the tables into out. Nothing is written if a job fails."""
+    corners = corners_from_limits(limits)
+    kit = kit or os.environ.get("PDK") or "sky130A"
+    kit_folder = Path(pdk_root or os.environ.get("PDK_ROOT") or "") / kit
+    if not (kit_folder / spice.MODEL_LIBRARY).is_file():
+        raise CharacteriseError(f"kit {kit} has no {spice.MODEL_LIBRARY} under {kit_folder.parent}")
+    version = ngspice_version()
+    jobs = plan(corners, kinds)
+    log.info("%d ngspice runs over %d workers, %d corners: %s", len(jobs), workers, len(corners),
+             ", ".join(corner.name for corner in corners))
+
+    # Run the jobs
+    results = {}
+    start = time.monotonic()
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        futures = {pool.submit(run_job, job, work, pdk_root, kit): job for job in jobs}
+        for done, future in enumerate(as_completed(futures), start=1):
+            job = futures[future]
+            try:
+                arrays, seconds, retried, unsolved = future.result()
+            except Exception:
+                for other in futures:
+                    other.cancel()
+                raise
+            results[job.name] = arrays
+            note = f", sweep {', '.join(retried)} run again alone" if retried else ""
+            note += f", sweep {', '.join(map(str, unsolved))} unsolved" if unsolved else ""
+            log.info("[%d/%d] %s in %.1f s%s", done, len(jobs), job.name, seconds, note)
+
+    # Write the tables
+    tables = assemble(jobs, results, corners)
+    for filename, (title, arrays) in tables.items():
+        header = (f"Generated by khn characterise; do not edit.\n"
+                  f"Arguments: {arguments}\n"
+                  f"Table: {title}\n"
+                  f"Models: $PDK_ROOT/{kit}/{spice.MODEL_LIBRARY}, {version}\n")
+        write_table(Path(out) / filename, header, {**arrays, "kit": np.array(kit)})
+        log.info("wrote %s", Path(out) / filename)
+    log.info("characterisation took %.0f s", time.monotonic() - start)
+    return sorted(tables)
+
+
+def workers_available():
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="khn characterise", description="Write the characterisation tables.")
+    parser.add_argument("--limits", default="signoff/khn.limits.toml", help="locked limits file with the corners")
+    parser.add_argument("--kit", default=None, help="kit under PDK_ROOT (default: PDK, else sky130A)")
+    parser.add_argument("--out", default="data/tables", help="folder of the tables")
+    parser.add_argument("--work", default="build/characterise", help="folder of the ngspice runs")
+    parser.add_argument("--jobs", type=int, default=workers_available(), help="ngspice runs at once")
+    parser.add_argument("--only", action="append", choices=("device", "pair", "follower", "junction", "mismatch"),
+                        help="characterise only this kind (repeatable)")
+    options = parser.parse_args(argv)
+    logging.basicConfig(level=logging.INFO, format="%(message)s")
+    logging.getLogger("khn.spice").setLevel(logging.WARNING)
+
+    # Name the arguments that set the tables' content, not the folders, the worker count or the kinds run
+    arguments = f"--limits {options.limits}" + (f" --kit {options.kit}" if options.kit else "")
+    try:
+        characterise(options.limits, options.out, options.work, max(1, options.jobs), kit=options.kit,
+                     kinds=options.only, arguments=arguments)
+    except (CharacteriseError, spice.SpiceError, ValueError, FileNotFoundError) as error:
+        print(f"khn characterise: {error}", file=sys.stderr)
+        return 1
+    return 0

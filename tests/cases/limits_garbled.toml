@@ -1,0 +1,8 @@
+# Limits with an unclosed table name
+kind = "analog"
+
+[[corner]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 27

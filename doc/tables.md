@@ -1,0 +1,95 @@
+# Characterisation tables
+
+The sizing engine does not simulate the filter while it searches. It reads tables of the devices and of the pseudo-resistor, which `khn characterise` makes from the kit's models with many small ngspice runs. The tables are generated files: they are committed under `data/tables/`, each begins with a header member that names its generator, its arguments, the model library and the ngspice version, and the sign-off's `rebuilt` check holds them equal, byte for byte, to a fresh run in `build/tables/`.
+
+To rebuild the tables after a change to the characterisation, run
+
+```
+make tables                      # fresh tables in build/tables
+.venv/bin/khn characterise       # rewrite data/tables, then commit them
+```
+
+`khn characterise` reads its corners from the locked limits file (`--limits`, by default `signoff/khn.limits.toml`) and adds tt at -40 C and 85 C. `--jobs` sets the number of ngspice runs at once (by default the cores that the process may use), `--only` runs one kind of table, and `--kit` names a kit under `PDK_ROOT` other than `PDK`.
+
+## Corners
+
+| corner | process | temperature | VDD |
+| --- | --- | --- | --- |
+| tt | tt | 27 C | 1.8 V |
+| ss_cold | ss | -40 C | 1.8 V |
+| ff_hot | ff | 85 C | 1.8 V |
+| tt_cold | tt | -40 C | 1.8 V |
+| tt_hot | tt | 85 C | 1.8 V |
+
+Mismatch is sampled at tt and 27 C only, with the kit's `tt_mm` library.
+
+## Contents
+
+| file | contents | axes |
+| --- | --- | --- |
+| `nfet_01v8.<corner>.npz`, `pfet_01v8.<corner>.npz` | ID, gm, gds, gmb, Cgg, Cgs, Cgd, VTH and VDSAT at W = 1 um | L (0.15 to 8 um, 9 values), VGS (0 to 1.8 V in 25 mV steps), VDS (0.05, 0.15, 0.4, 0.9, 1.8 V), VSB (0, 0.4, 0.8 V) |
+| `pair.<corner>.npz` | current into the node at B of the pair (the pfet's channel current and the junction current from its well) | six geometries (pfet 1/2, 2/2, 2/4 with nfet 1/2, 1/4), well tie (on A, on VDD), pfet gate shift sp (0.1 to 0.8 V in 25 mV steps), nfet gate shift sn (0.4 to 0.9 V), V(A) (0.5 to 1.1 V), V(A) - V(B) (-40 to 40 mV, 9 values) |
+| `follower.<corner>.npz` | shift of each gate from A, sp = V(A) - V(GP) against VCP and sn = V(GN) - V(A) against VCN | VCP or VCN (0 to 0.35 V in 10 mV steps), V(A) (0.4 to 1.2 V in 50 mV steps), current into the VBN diode (0.5, 1, 2 uA) |
+| `junction.<corner>.npz` | reverse current per um2, per um of perimeter and per um of gate edge | reverse bias, for n+ in p-substrate, p+ in an n-well at the same potential (-0.1 to 0.1 V), p+ in an n-well at VDD and n-well in p-substrate (-0.1 to 1.9 V) |
+| `mismatch.tt.npz` | sigma of the current ratio of unit mirror pairs, and sigma of ln RG of each pair geometry | ten mirror units at 0.5, 1 and 2 uA; six pair geometries at sp of 0.3, 0.45 and 0.6 V |
+
+Device voltages of the pfet are magnitudes. Cgs and Cgd are stored as -dQg/dVs and -dQg/dVd, so they are positive in normal operation. The devices of the pair and of the followers are drawn with the diffusion that the schematics give them (0.29 um beyond the gate, so AD = 0.29 W and PD = 2 (W + 0.29)). The followers are sized as in `khn_prres`, with VBN made by a 4/2 nfet diode.
+
+## Lookup
+
+`khn.tables` answers the usual questions in one call and interpolates on the grid (in ln L, and in the logarithm of the currents and conductances). A point outside the grid is refused with a `TableError` that names the axis and its range.
+
+```python
+from khn import tables
+
+nfet = tables.DeviceTable.load("nfet", "tt")
+nfet.look("gm/id", l=1, vgs=0.6)                  # 1/V
+nfet.look("id/w", l=1, gm_id=15, vds=0.9)         # A/um on the branch above the gm/ID peak
+nfet.look("gm/gds", l=8, vgs=0.55, vds=0.3, vsb=0.0)
+
+pair = tables.PairTable.load("ss_cold")
+point = pair.at(pfet=(2, 2), nfet=(1, 2), tie="a", sp=0.52, sn=0.66, va=0.8)
+point.rg, point.leak, point.drop                  # ohm, A into B at V(A) = V(B), V(A) - V(G)
+
+tables.FollowerTable.load("tt").shift("p", 0.19, va=0.8, ibn=1e-6)
+tables.JunctionTable.load("ff_hot").diffusion("psd_nwell_vdd", 1.0, width=2)
+tables.MismatchTable.load().pair((2, 2), (1, 2), sp=0.45)
+```
+
+The pair's RG at V(A) = V(B) is the small-signal value from the points at -1 mV and +1 mV. At another voltage across, it is that voltage over the change of current from zero. `leak` is the current that the pair drives into B when the voltage across it is zero, so `drop` is where the node at B settles when nothing else loads it.
+
+## How the runs are made
+
+A full characterisation is 87 ngspice runs: one a device kind and corner (every L at once), one a pair geometry, well tie and corner, one a corner for the followers and for the junctions, and seven for mismatch. Each run has its own folder under `build/characterise/`, one thread and, for mismatch, a fixed seed (101 for the mirrors, 102 to 107 for the pair geometries). A process pool spreads the runs over the cores and prints each one as it ends.
+
+The pair passes about 1e-19 A at its largest RG, so its runs use `gmin=1e-24` and `abstol=1e-20`. The pfet's own channel and junction currents are read, because the branch current of a source at B resolves only about 4e-19 A. The channel current, which ngspice reports as a magnitude, takes the sign of V(M) - V(B). The junction runs hold every node with a source, so they use `gmin` and `abstol` of 1e-30 to reach the leakage at -40 C.
+
+A sweep that ngspice can only start through its transient operating point is not trusted, because in test runs such a point had not settled. A pair sweep that needs one is run again alone from scratch, first with the same options, then with `abstol=1e-19` (a strong nfet's current cannot be resolved more finely than its conductance times one unit of the last place of V(M)), then reversed, then with `gmin=1e-22`. If all of them need it too, the sweep is left out of the table as NaN, and a lookup next to it is refused. Any other run that needs a transient operating point fails the characterisation, and no table is written.
+
+## Figures
+
+The figures below are read from the tables committed with commit COMMIT, which its CI run held equal to a fresh run.
+
+The pair as drawn in `khn_prres` (pfet 2/2, nfet 1/2) at V(A) = 0.8 V, with the shifts that the followers give at VCP = 0.19 V and VCN = 0.3 V (IBN 1 uA):
+
+| corner | sp | sn | RG, well on A | RG ceiling, well on A | RG, well on VDD | drop, well on VDD |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 0.485 V | 0.560 V | 2.1e10 ohm | 2.4e13 ohm | 3.8e13 ohm | -55 mV |
+| ss_cold | 0.519 V | 0.666 V | 6.4e12 ohm | 8.0e17 ohm | 8.1e16 ohm | -2.7 mV |
+| ff_hot | 0.456 V | 0.468 V | 8.5e8 ohm | 6.0e10 ohm | 4.9e11 ohm | -346 mV |
+
+The ceiling is RG at the smallest shift (sp = 0.1 V, sn = 0.6 V), where the pfet's channel no longer counts. It is set by the p+ junction at B, which sits in the well tied to A at almost zero bias and so acts as a conductance of about its saturation current over n kT/q. At ff_hot this ceiling is 60 GOhm for a 2/2 pfet, which bounds the lowest corner that a cell can reach there. With the well on VDD, the same junction is reverse biased and drives current into B, which moves the node by tens to hundreds of millivolts (the drop is negative because B settles above A).
+
+Mismatch sigma at tt, 30 samples:
+
+| unit | 0.5 uA | 1 uA | 2 uA |
+| --- | --- | --- | --- |
+| nfet 1/8 | 1.84 % | 1.22 % | 1.12 % |
+| nfet 2/2 | 5.68 % | 4.18 % | 3.83 % |
+| nfet 4/4 | 2.10 % | 1.74 % | 1.71 % |
+| pfet 2/2 | 5.63 % | 4.70 % | 3.20 % |
+| pfet 4/8 | 1.57 % | 0.87 % | 0.90 % |
+
+The sigma of ln RG, with the well on A, lies between 0.048 and 0.139 over the six pair geometries and three shifts; the drawn pair (2/2 with 1/2) gives 0.084, 0.093 and 0.076 at sp of 0.6, 0.45 and 0.3 V, under the 0.1 that the plan asks for.
+
+One pair sweep at tt_cold (pfet 2/4, nfet 1/2, well on A, sn 0.5 V, V(A) 0.9 V, -1 mV across) could not be solved by any retry, and is NaN in the table.
