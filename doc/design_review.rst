@@ -46,9 +46,10 @@ Findings of the design review
      - ``test_corner_frequency_matches_rg_and_c`` computes RG of ``khn_prres`` alone at the Y of the
        ``lpf`` bench. The pair tables now hold RG against V(A), both gate shifts and the voltage
        across (``khn characterise``), and ``test_pair_point`` holds one off-grid point within 20 %
-       of a fresh ngspice run (4.09e10 ohm in both at tt, CI run of commit COMMIT). ``test_subthreshold_slope`` holds the
+       of a fresh ngspice run (4.09e10 ohm in both at tt). ``test_subthreshold_slope`` holds the
        pfet's slope in the pair table (78.9 mV per decade) against n kT/q ln 10 from the device
-       table's own gm/ID (81.9 mV per decade). The f0 prediction test is not built yet.
+       table's own gm/ID (81.9 mV per decade). Both figures are from the CI run of commit 449f166.
+       The f0 prediction test is not built yet.
    * - 4
      - The RG drop of the well-at-Y pair is solver noise.
      - The drop changed sign with gmin and reltol.
@@ -65,7 +66,7 @@ Findings of the design review
        (stretch rows ``lpf_f3db_low_vcp`` and ``lpf_f3db_high_vcp``). The follower tables hold both
        shifts against VCP or VCN, V(A) and the VBN current at five corners, and
        ``test_follower_point`` holds each side within 5 mV of a fresh run (both within 0.1 mV, CI run
-       of commit COMMIT).
+       of commit 449f166).
        At VCN = 0.3 V and V(A) = 0.8 V the nfet's shift is 0.468 V at ff_hot and 0.666 V at
        ss_cold. The ``tune`` bench is not built yet.
    * - 6
@@ -89,8 +90,9 @@ Findings of the design review
      - The mirror units of ``khn_lpf`` are 1/8 (8 um2). The mismatch table holds the sigma of ten
        unit pairs at three currents and of ln RG of six pair geometries, from 30 fixed-seed samples
        at tt. ``test_mismatch_point`` holds the nfet 2/2 sigma at 1 uA (4.18 % in the table) within
-       0.6 to 1.6 times a fresh run with another seed (5.39 %, CI run of commit COMMIT). The drawn pair (pfet 2/2, nfet 1/2)
-       gives a sigma of ln RG of 0.076 to 0.093. The two stretch rows are not built yet.
+       0.6 to 1.6 times a fresh run with another seed (5.39 %, CI run of commit 449f166). The drawn
+       pair (pfet 2/2, nfet 1/2) gives a sigma of ln RG of 0.076 to 0.093 in the tables of that
+       commit. The two stretch rows are not built yet.
    * - 9
      - The gigaohm nodes start slowly.
      - 0.53 s to 90 % at tt from G = 0.
@@ -218,3 +220,11 @@ tuning range at ss_cold, so 1/8 units were kept. Raising VCN,
 which gives the nfet a larger share of RG, made the THD worse. The filter runs its cells at a much
 smaller modulation at 5 Hz, so the binding LP THD row is decided by the filter's own ``thd``
 bench, which is not built yet.
+
+The pair tables show a ceiling on RG that the plan does not name. With the well on A, the pfet's
+p+ junction at G sits at almost zero bias and acts as a conductance of its saturation current over
+n kT/q, in parallel with the pair. For the drawn pair (pfet 2/2, nfet 1/2) the ceiling is 2.4e13
+ohm at tt, 8.0e17 ohm at ss_cold and 6.0e10 ohm at ff_hot, in the tables of commit 449f166. At
+ff_hot it lies only about twice above the 28.8 GOhm that the ``lpf`` bench measured at VCP 0.35 V
+(CI run of commit ae5d570), so the engine must keep the RG that the lowest corner needs at ff_hot
+under it, or choose a smaller pfet drain.

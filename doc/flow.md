@@ -1,32 +1,35 @@
 # Flow times
 
-CI runs `.ci/run`, which finds a Python of 3.11 or newer and calls `make check`. On a fresh clone, `make` first creates `.venv` and installs the package into it. `make check` then runs the tests, netlists both cells with xschem, draws both layouts with Magic, runs the licon check on both layouts and runs `signoff run signoff/khn.toml`. The budget for the whole of `.ci/run` is 45 minutes on 2 cores.
+CI runs `.ci/run`, which finds a Python of 3.11 or newer and calls `make check`. On a fresh clone, `make` first creates `.venv` and installs the package into it. `make check` then runs the tests, netlists both cells with xschem, draws both layouts with Magic, runs the licon check on both layouts, rebuilds the characterisation tables with `khn characterise` and runs `signoff run signoff/khn.toml`. The budget for the whole of `.ci/run` is 45 minutes on 2 cores.
 
 ## Whole CI run on 2 cores
 
-The times below come from one run of `.ci/run` on a fresh clone of commit a8bf1aa, on 22 December 2026, started as `taskset -c 0,1 env HOME= CI=true bash .ci/run` with no other load on those cores. The step times are the ones that `.ci/run` prints, and the times inside `make check` are the ones that pytest and `signoff` print in the same log.
+The times below come from one run of `.ci/run` on a fresh clone of commit 449f166, on 23 December 2026, started as `taskset -c 0,1 env HOME= CI=true bash .ci/run`. Other work ran on the machine's other cores at the same time, not on cores 0 and 1. The step times are the ones that `.ci/run` prints, and the times inside `make check` are the ones that pytest, `khn characterise` and `signoff` print in the same log.
 
 | step | time |
 | --- | --- |
-| machine, system packages, EDA tools | under 1 s |
-| Python environment (`make venv`: fresh `.venv`, `pip install -e '.[test]'`) | 27 s |
-| `make check` | 118 s |
-| whole `.ci/run` (wall clock) | 145 s |
+| machine, system packages, EDA tools | 1 s |
+| Python environment (`make venv`: fresh `.venv`, `pip install -e '.[test]'`) | 32 s |
+| `make check` | 380 s |
+| whole `.ci/run` (sum of its step times) | 413 s |
 
-Inside `make check`, pytest took 68 s for 46 tests. Most of it is spent in the seven ngspice runs of `tests/test_lpf.py`, four of which run the whole `lpf` bench. The sign-off reported these check times, which overlap because `signoff` runs its checks side by side:
+Inside `make check`, pytest took 105 s for 138 tests. The seven ngspice runs of `tests/test_lpf.py` and the fresh runs of `tests/test_tables.py` take most of it, together with one run of `khn characterise` for the junction tables alone (13 s). The full characterisation (`make tables`, 87 ngspice runs over the 2 cores) took 222 s. The sign-off reported these check times, which overlap because `signoff` runs its checks side by side:
 
 | check | time |
 | --- | --- |
 | lock | 0 s (N/A in a clone with no `../shared/lock` beside it) |
-| drc (KLayout deck and Magic, both cells) | 9 s |
+| rebuilt (26 tables against `data/tables`) | 0 s |
+| drc (KLayout deck and Magic, both cells) | 7 s |
 | lvs (both cells) | 2 s |
 | pex (both cells, with wire resistance) | 4 s |
-| spec (`lpf` bench at tt, ss_cold and ff_hot on the extracted netlist) | 35 s |
-| faults (four planted layout faults) | 10 s |
+| spec (`lpf` bench at tt, ss_cold and ff_hot on the extracted netlist) | 31 s |
+| faults (four planted layout faults) | 19 s |
+
+In the characterisation, 78 of the 87 runs took 2.7 to 7.2 s each on one core, of which about 3.6 s is the loading of the model library where it is loaded once. The mirror mismatch run took 11 s, and the seven pair runs that ran a sweep again alone (see the guide Characterisation tables) took 11 to 41 s.
 
 ## Build steps alone
 
-In the same clone, with `build/` removed and the same `taskset -c 0,1`, each step was then timed on its own with `/usr/bin/time`:
+In a clean clone of commit a8bf1aa, before the characterisation existed, with `build/` removed and the same `taskset -c 0,1`, each step was then timed on its own with `/usr/bin/time`:
 
 | command | time |
 | --- | --- |

@@ -68,7 +68,7 @@ A sweep that ngspice can only start through its transient operating point is not
 
 ## Figures
 
-The figures below are read from the tables committed with commit COMMIT, which its CI run held equal to a fresh run.
+The figures below are read from the tables committed with commit 449f166, which its CI run held equal to a fresh run.
 
 The pair as drawn in `khn_prres` (pfet 2/2, nfet 1/2) at V(A) = 0.8 V, with the shifts that the followers give at VCP = 0.19 V and VCN = 0.3 V (IBN 1 uA):
 
