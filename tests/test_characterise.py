@@ -155,7 +155,7 @@ def test_plan():
 def test_junction_tables(tmp_path):
     log.info("characterising the junctions of every corner over 2 workers")
 
-    # Name the arguments as the committed header does; main would add --only junction
+    # Name the arguments as main does for the default limits file
     written = characterise.characterise(LIMITS, tmp_path / "out", tmp_path / "work", 2, kinds=["junction"],
                                         arguments="--limits signoff/khn.limits.toml")
     assert written == [f"junction.{corner}.npz" for corner in ("ff_hot", "ss_cold", "tt", "tt_cold", "tt_hot")]

@@ -253,6 +253,17 @@ def test_edge(tt, call):
     assert math.isfinite(value)
 
 
+@pytest.mark.parametrize("vab", [-0.001, 0.0, -0.003])
+def test_unsolved_sweep(vab):
+    log.info("pair 2/4 with 1/2 at tt_cold next to its unsolved sweep (sn 0.5, V(A) 0.9, -1 mV), vab %g", vab)
+    table = PairTable.load("tt_cold", TABLES)
+    with pytest.raises(TableError, match="no solved value"):
+        table.at((2, 4), (1, 2), "a", sp=0.3, sn=0.5, va=0.9, vab=vab)
+
+    # Expect the same pair to answer in a V(A) cell that does not touch 0.9 V
+    assert math.isfinite(table.at((2, 4), (1, 2), "a", sp=0.3, sn=0.5, va=0.6, vab=vab).rg)
+
+
 # gm/ID inversion
 
 def synthetic_table(folder, curve):
