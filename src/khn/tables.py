@@ -9,11 +9,10 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import RegularGridInterpolator
 
+from khn.characterise import DEVICE_FIELDS, DIFFUSION, JUNCTION_KINDS
+
 FOLDER = Path("data/tables")
-DEVICE_FIELDS = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "vth", "vdsat")
 RATIOS = {"gm/id": ("gm", "id"), "gm/gds": ("gm", "gds"), "id/w": ("id", None), "gm/cgg": ("gm", "cgg")}
-JUNCTION_KINDS = ("nsd_psub", "psd_nwell_same", "psd_nwell_vdd", "nwell_psub")
-DIFFUSION = 0.29
 
 # Allow for rounding at the grid's edges
 EDGE = 1e-9
