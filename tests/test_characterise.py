@@ -1,6 +1,8 @@
 """Characterisation runner tests."""
 
 import logging
+import os
+import re
 import zipfile
 from collections import Counter
 from pathlib import Path
@@ -8,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from khn import characterise
+from khn import characterise, spice
 from khn.characterise import CharacteriseError, Corner, Job
 
 log = logging.getLogger(__name__)
@@ -61,19 +63,34 @@ def test_wrdata_missing(tmp_path):
 
 # Limits
 
+def describe(corners):
+    return ", ".join(f"{c.name} ({c.process}, {c.temp:g} C, {c.vdd:g} V, res {c.res}, cap {c.cap})" for c in corners)
+
+
 def test_corners():
     corners = characterise.corners_from_limits(LIMITS)
-    log.info("corners: %s", ", ".join(f"{c.name} ({c.process}, {c.temp:g} C, {c.vdd:g} V)" for c in corners))
-    assert [(c.name, c.process, c.temp) for c in corners] == [
-        ("tt", "tt", 27), ("ss_cold", "ss", -40), ("ff_hot", "ff", 85), ("tt_cold", "tt", -40), ("tt_hot", "tt", 85)]
+    log.info("corners: %s", describe(corners))
+    assert [(c.name, c.process, c.temp, c.res, c.cap) for c in corners] == [
+        ("tt", "tt", 27, "nom", "nom"), ("ss_cold", "ss", -40, "high", "high"), ("ff_hot", "ff", 85, "low", "low"),
+        ("tt_cold", "tt", -40, "nom", "nom"), ("tt_hot", "tt", 85, "nom", "nom")]
     assert {c.vdd for c in corners} == {1.8}
+
+
+def test_corners_rescap():
+    corners = characterise.corners_from_limits(CASES / "limits_rescap.toml")
+    log.info("corners: %s", describe(corners))
+    assert [(c.name, c.res, c.cap) for c in corners] == [
+        ("tt", "nom", "nom"), ("ss_high_low", "high", "low"), ("ff_low_high", "low", "high"),
+        ("tt_cold", "nom", "nom"), ("tt_hot", "nom", "nom")]
 
 
 @pytest.mark.parametrize("path, message", [
     (CASES / "absent.toml", "absent.toml does not exist"),
     (CASES / "limits_no_corner.toml", "has no \\[\\[corner\\]\\]"),
     (CASES / "limits_garbled.toml", "cannot be read: Expected ']]'"),
-], ids=["missing", "no corner", "garbled"])
+    (CASES / "limits_bad_res.toml", "corner ss_cold in .* has res = 'typical', not one of nom, high, low"),
+    (CASES / "limits_bad_cap.toml", "corner ff_hot in .* has cap = 'lowest', not one of nom, high, low"),
+], ids=["missing", "no corner", "garbled", "res", "cap"])
 def test_corners_bad(path, message):
     log.info("reading %s", path.name)
     with pytest.raises(CharacteriseError, match=message):
@@ -143,11 +160,156 @@ def test_plan():
     jobs = characterise.plan(characterise.corners_from_limits(LIMITS))
     kinds = Counter(job.kind for job in jobs)
     log.info("%d jobs: %s", len(jobs), dict(kinds))
-    assert len(jobs) == 2 * 5 + 5 * 2 * 6 + 5 + 5 + 1 + 6 == 87
-    assert kinds == {"device": 10, "pair": 60, "follower": 5, "junction": 5, "mismatch": 7}
+    assert len(jobs) == 2 * 5 + 5 * 2 * 6 + 5 + 5 + 5 + 1 + 6 == 92
+    assert kinds == {"device": 10, "pair": 60, "follower": 5, "junction": 5, "capacitor": 5, "mismatch": 7}
     assert len({job.name for job in jobs}) == len(jobs)
     for mismatch in (job for job in jobs if job.kind == "mismatch"):
         assert (mismatch.library, mismatch.corner.process, mismatch.corner.temp) == ("tt_mm", "tt", 27)
+    capacitors = {job.name: (job.library, job.corner.res, job.corner.cap) for job in jobs if job.kind == "capacitor"}
+    assert capacitors == {"capacitor.tt": ("tt", "nom", "nom"), "capacitor.ss_cold": ("ss", "high", "high"),
+                          "capacitor.ff_hot": ("ff", "low", "low"), "capacitor.tt_cold": ("tt", "nom", "nom"),
+                          "capacitor.tt_hot": ("tt", "nom", "nom")}
+
+
+def test_plan_capacitor_only():
+    jobs = characterise.plan(characterise.corners_from_limits(LIMITS), ["capacitor"])
+    log.info("capacitor jobs: %s", ", ".join(job.name for job in jobs))
+    assert [job.kind for job in jobs] == ["capacitor"] * 5
+
+
+# Device decks
+
+@pytest.mark.parametrize("kind", ["nfet", "pfet"])
+def test_device_deck(kind):
+    deck, outputs = characterise.device_deck(kind, TT)
+    instances = re.findall(rf"^x(\S+) d g 0 b {characterise.DEVICES[kind]} w=(\S+) l=(\S+) ", deck, re.M)
+    log.info("%s deck: %d devices, %d output files", kind, len(instances), len(outputs))
+    sizes = Counter((float(w), float(l)) for _, w, l in instances)
+    assert sizes == Counter((w, l) for w in characterise.DEVICE_W for l in characterise.DEVICE_L)
+    assert len({name for name, _, _ in instances}) == len(instances) == 45
+
+    # Expect every probe of every device to be saved and written once
+    saved = [vector for line in deck.splitlines() if line.startswith("save ") for vector in line.split()[1:]]
+    written = [vector for vectors, _ in outputs.values() for vector in vectors[1:]]
+    assert len(saved) == 1 + 45 * len(characterise.DEVICE_FIELDS) == len(set(saved))
+    assert sorted(saved[1:]) == sorted(set(written)) and len(written) == 15 * len(saved[1:])
+    assert len(outputs) == 5 * 5 * 3 and {rows for _, rows in outputs.values()} == {73}
+
+
+def synthetic_device_arrays(scale):
+    """Wrdata arrays of a device deck in which each width carries scale(W) times the figures at W = 1 um."""
+    vgs = np.array(characterise.DEVICE_VGS)
+    arrays = {}
+    for m, width in enumerate(characterise.DEVICE_W):
+        for i in range(len(characterise.DEVICE_VSB)):
+            for j in range(len(characterise.DEVICE_VDS)):
+                columns = [vgs, vgs]
+                for k, length in enumerate(characterise.DEVICE_L):
+                    for f, name in enumerate(characterise.DEVICE_FIELDS):
+                        base = (1 + f) * 1e-6 * (1 + vgs) * (k + 1) * (1 + i + 10 * j)
+                        columns.append(base if name in ("vth", "vdsat") else scale(width) * base)
+                arrays[f"w{m}_vsb{i}_vds{j}.txt"] = np.column_stack(columns)
+    return arrays
+
+
+def test_device_table():
+    table = characterise._device_table("nfet", TT, synthetic_device_arrays(lambda width: width))[1]
+    log.info("synthetic device run scaled by W: id %s, w %s", table["id"].shape, table["w"].tolist())
+    assert table["w"].tolist() == list(characterise.DEVICE_W)
+    for name in characterise.DEVICE_FIELDS:
+        assert table[name].shape == (5, 9, 73, 5, 3) and table[name].dtype == np.float32
+
+        # Expect equal figures per um at every width, and the stored sign of Cgs and Cgd turned
+        assert np.array_equal(table[name], np.broadcast_to(table[name][:1], table[name].shape))
+    assert np.all(table["cgs"] < 0) and np.all(table["id"] > 0)
+    assert table["id"][2, 0, 0, 0, 0] == pytest.approx(1e-6, rel=1e-6)
+
+
+def test_device_table_binned():
+    table = characterise._device_table("pfet", TT, synthetic_device_arrays(lambda width: width ** 0.8))[1]
+    ratios = table["gm"][:, 0, 10, 0, 0] / table["gm"][0, 0, 10, 0, 0]
+    log.info("synthetic device run scaled by W^0.8: gm per um relative to W = 1 um %s", np.round(ratios, 4).tolist())
+    assert ratios == pytest.approx(np.array(characterise.DEVICE_W) ** -0.2, rel=1e-6)
+    assert np.array_equal(table["vth"][0], table["vth"][4])
+
+
+# Model lines of each kind
+
+@pytest.mark.parametrize("kind, present, absent", [
+    ("capacitor", ["parameters_cap_high.spice", "parameters_res_high.spice", "res_high__cap_high.spice"], [".lib "]),
+    ("junction", [".lib "], ["parameters_cap_", "rescap/"]),
+], ids=["capacitor", "junction"])
+def test_model_lines(tmp_path, monkeypatch, kind, present, absent):
+    decks = []
+    monkeypatch.setattr(characterise.spice, "run", lambda deck, **options: decks.append(deck))
+    corner = characterise.corners_from_limits(LIMITS)[1]
+    deck, outputs = (characterise.capacitor_deck if kind == "capacitor" else characterise.junction_deck)(corner)
+    log.info("building the %s deck of %s (res %s, cap %s)", kind, corner.name, corner.res, corner.cap)
+    characterise._simulate(Job(kind, f"{kind}.test", corner, deck, corner.process, outputs), deck, tmp_path,
+                           None, None)
+    models = [line for line in decks[0].splitlines() if line.startswith((".lib", ".include"))]
+    for text in present:
+        assert any(text in line for line in models), text
+    for text in absent:
+        assert not any(text in line for line in models), text
+
+
+# Capacitor fit
+
+def kit_limits():
+    """Smallest and largest side of cap_mim_m3_1 in the kit's Magic device generator."""
+    kit = os.environ.get("PDK", "sky130A")
+    path = Path(os.environ["PDK_ROOT"]) / kit / "libs.tech" / "magic" / f"{kit}.tcl"
+    text = path.read_text()
+    match = re.search(r"proc sky130::sky130_fd_pr__cap_mim_m3_1_defaults \{\} \{(.*?)\n\}", text, re.S)
+    assert match, f"{path} has no defaults of sky130_fd_pr__cap_mim_m3_1"
+    values = dict(re.findall(r"\b([wl](?:min|max)) ([\d.]+)", match.group(1)))
+    return {name: float(values[name]) for name in ("wmin", "wmax", "lmin", "lmax")}
+
+
+def test_capacitor_sizes():
+    limits = kit_limits()
+    log.info("kit: W %g to %g um, L %g to %g um; sizes %s", limits["wmin"], limits["wmax"], limits["lmin"],
+             limits["lmax"], characterise.CAPACITOR_SIZES)
+    for w, l in characterise.CAPACITOR_SIZES:
+        assert limits["wmin"] <= w <= limits["wmax"] and limits["lmin"] <= l <= limits["lmax"]
+
+
+def test_fit_capacitance():
+    w, l = (np.array(side) for side in zip(*characterise.CAPACITOR_SIZES))
+    exact = 2.1e-15 * w * l + 1.7e-16 * 2 * (w + l)
+    c_area, c_perimeter, residual = characterise.fit_capacitance(w, l, exact)
+    log.info("exact data: c_area %.6g F/um2, c_perimeter %.6g F/um, residual %.2g", c_area, c_perimeter, residual)
+    assert c_area == pytest.approx(2.1e-15, rel=1e-9) and c_perimeter == pytest.approx(1.7e-16, rel=1e-9)
+    assert residual < 1e-9
+
+    # Move one size by 1 %, which the residual must show
+    moved = exact.copy()
+    moved[3] *= 1.01
+    residual = characterise.fit_capacitance(w, l, moved)[2]
+    log.info("one size 1 %% high: residual %.4f", residual)
+    assert 0.003 < residual < 0.01
+
+
+@pytest.mark.parametrize("w, l, values, message", [
+    ((10, 20), (10, 20), (2e-13, 8e-13), "2 capacitor sizes leave no residual"),
+    ((10, 20, 30), (10, 20, 30), (2e-13, 8e-13), "differ in number"),
+    ((10, 20, 30), (10, 20, 30), (2e-13, -8e-13, 1.8e-12), "not positive"),
+    ((10, 20, 30), (10, 20, 30), (2e-13, float("nan"), 1.8e-12), "not positive"),
+    ((10, 20, 30), (10, 20, 30), (9e-13, 8e-13, 2e-13), "capacitance per area of -"),
+], ids=["two sizes", "lengths", "negative", "nan", "falling"])
+def test_fit_capacitance_bad(w, l, values, message):
+    log.info("expecting: %s", message)
+    with pytest.raises(CharacteriseError, match=message):
+        characterise.fit_capacitance(w, l, values)
+
+
+def test_capacitor_frequency():
+    count = len(characterise.CAPACITOR_SIZES)
+    data = np.array([[2e3] + [0.0, -1e-9] * count])
+    log.info("a capacitor run at 2 kHz")
+    with pytest.raises(CharacteriseError, match="is at 2000 Hz, not 1000 Hz"):
+        characterise._capacitor_table(TT, {"capacitors.txt": data})
 
 
 # End to end
@@ -159,6 +321,26 @@ def test_junction_tables(tmp_path):
     written = characterise.characterise(LIMITS, tmp_path / "out", tmp_path / "work", 2, kinds=["junction"],
                                         arguments="--limits signoff/khn.limits.toml")
     assert written == [f"junction.{corner}.npz" for corner in ("ff_hot", "ss_cold", "tt", "tt_cold", "tt_hot")]
+    for name in written:
+        log.info("comparing %s with the committed table", name)
+        assert (tmp_path / "out" / name).read_bytes() == (TABLES / name).read_bytes()
+
+
+def test_capacitor_tables(tmp_path, monkeypatch):
+    log.info("running khn characterise --only capacitor over 2 workers")
+
+    # Run from the top, so that the header names the default limits file as the committed tables do
+    monkeypatch.chdir(ROOT)
+    spice_log = logging.getLogger("khn.spice")
+    level = spice_log.level
+    try:
+        status = characterise.main(["--out", str(tmp_path / "out"), "--work", str(tmp_path / "work"),
+                                    "--jobs", "2", "--only", "capacitor"])
+    finally:
+        spice_log.setLevel(level)
+    assert status == 0
+    written = sorted(path.name for path in (tmp_path / "out").iterdir())
+    assert written == [f"capacitor.{corner}.npz" for corner in ("ff_hot", "ss_cold", "tt", "tt_cold", "tt_hot")]
     for name in written:
         log.info("comparing %s with the committed table", name)
         assert (tmp_path / "out" / name).read_bytes() == (TABLES / name).read_bytes()

@@ -155,3 +155,31 @@ def test_failed_measure_not_listed(tmp_path):
     log.info("running the same deck with another figure in may_fail")
     with pytest.raises(spice.SpiceError, match="vin_at_5v"):
         spice.run(case("failed_measure.sp"), timeout=20, folder=tmp_path, may_fail=["vout_max"])
+
+
+def test_resistor_and_capacitor_corners_are_included_one_by_one():
+    deck = spice.build_deck(case("divider_bench.sp"), corner="ss", temp=-40, res="high", cap="high")
+    lines = deck.splitlines()
+    assert not any(line.startswith(".lib ") for line in lines)
+    included = [line.split("combined/")[1] for line in lines if line.startswith(".include")]
+    assert included[:3] == ["continuous/parameters_fet_ss.spice", "continuous/parameters_res_high.spice",
+                            "continuous/parameters_cap_high.spice"]
+    assert included[-2:] == ["rescap/res_high__cap_high.spice", "rescap/res_high__cap_high__lin.spice"]
+    nominal = spice.build_deck(case("divider_bench.sp"), corner="tt", res="nom", cap="nom")
+    assert "rescap/res_typical__cap_typical.spice" in nominal
+
+
+@pytest.mark.parametrize("arguments, message", [
+    ({"res": "high"}, "both res and cap"),
+    ({"res": "nom", "cap": "high"}, "nominal"),
+    ({"res": "highest", "cap": "high"}, "unknown res corner"),
+    ({"corner": "tt_mm", "res": "low", "cap": "low"}, "no resistor and capacitor corners"),
+])
+def test_wrong_resistor_and_capacitor_corners_fail(arguments, message):
+    with pytest.raises(ValueError, match=message):
+        spice.build_deck(case("divider_bench.sp"), **arguments)
+
+
+def test_corner_files_of_a_missing_kit_fail():
+    with pytest.raises(FileNotFoundError):
+        spice.build_deck(case("divider_bench.sp"), kit="nokit", res="low", cap="low")

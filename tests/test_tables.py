@@ -9,7 +9,8 @@ import numpy as np
 import pytest
 
 from khn import characterise, spice
-from khn.tables import DeviceTable, FollowerTable, JunctionTable, MismatchTable, PairTable, TableError, read
+from khn.tables import (CapacitorTable, DeviceTable, FollowerTable, JunctionTable, MismatchTable, PairTable,
+                        TableError, read)
 
 log = logging.getLogger(__name__)
 
@@ -32,7 +33,8 @@ def fresh_run(case, folder, corner, temp, expect=()):
 def tt():
     return {"nfet": DeviceTable.load("nfet", "tt", TABLES), "pfet": DeviceTable.load("pfet", "tt", TABLES),
             "pair": PairTable.load("tt", TABLES), "follower": FollowerTable.load("tt", TABLES),
-            "junction": JunctionTable.load("tt", TABLES), "mismatch": MismatchTable.load(TABLES)}
+            "junction": JunctionTable.load("tt", TABLES), "mismatch": MismatchTable.load(TABLES),
+            "capacitor": CapacitorTable.load("tt", TABLES)}
 
 
 # Fresh runs
@@ -50,6 +52,26 @@ def test_device_point(tmp_path, corner, process, temp):
             log.info("%s %s: fresh %.4g, table %.4g (%+.1f %%)", device, field, fresh, looked_up,
                      100 * (looked_up / fresh - 1))
             assert looked_up == pytest.approx(fresh, rel=0.1)
+
+
+@pytest.mark.parametrize("corner, process, temp", [("tt", "tt", 27), ("ss_cold", "ss", -40)])
+def test_device_width_point(tmp_path, corner, process, temp):
+    log.info("nfet 8/1 at VGS 0.5375, VDS 0.3, VSB 0.1 and pfet 4/2 at 0.8875, 0.65, 0.2, corner %s", corner)
+    figures = fresh_run("table_device_width_point.sp", tmp_path, process, temp,
+                        expect=("nfet_id", "nfet_gm", "pfet_id", "pfet_gm"))
+    points = {"nfet": (8.0, (1.0, 0.5375, 0.3, 0.1)), "pfet": (4.0, (2.0, 0.8875, 0.65, 0.2))}
+    for device, (width, point) in points.items():
+        table = DeviceTable.load(device, corner, TABLES)
+        for field in ("id", "gm"):
+            fresh = figures[f"{device}_{field}"] / width
+            looked_up, unit_width = table.look(field, *point, w=width), table.look(field, *point)
+            log.info("%s %s per um: fresh %.4g, table %.4g (%+.1f %%), table at W = 1 um %.4g (%+.1f %%)", device,
+                     field, fresh, looked_up, 100 * (looked_up / fresh - 1), unit_width, 100 * (unit_width / fresh - 1))
+            assert looked_up == pytest.approx(fresh, rel=0.1)
+
+            # Expect the pfet's figures at W = 1 um to miss, so that a lookup that drops W fails
+            if device == "pfet":
+                assert unit_width != pytest.approx(fresh, rel=0.1)
 
 
 def test_pair_point(tmp_path, tt):
@@ -91,6 +113,25 @@ def test_mismatch_point(tmp_path, tt):
     log.info("sigma of the current ratio: fresh %.4f, table %.4f, ratio %.2f", fresh, looked_up, looked_up / fresh)
     assert len(set(ratios)) == 30
     assert 0.6 < looked_up / fresh < 1.6
+
+
+@pytest.mark.parametrize("corner, process, temp, rescap", [("tt", "tt", 27, "nom"), ("ss_cold", "ss", -40, "high")])
+def test_capacitor_point(tmp_path, corner, process, temp, rescap):
+    log.info("two MIM units of 22 um x 22 um, corner %s with res and cap %s", corner, rescap)
+    deck = spice.build_deck((CASES / "mim_pair_c.sp").read_text(), corner=process, temp=temp, res=rescap, cap=rescap)
+    fresh = spice.run(deck, TIMEOUT, tmp_path, expect=("c_f",))["c_f"]
+    looked_up = CapacitorTable.load(corner, TABLES).capacitance(22, 22, units=2)
+    log.info("C: fresh %.4g F, table %.4g F (%+.2f %%)", fresh, looked_up, 100 * (looked_up / fresh - 1))
+    assert looked_up == pytest.approx(fresh, rel=0.01)
+
+
+def test_capacitor_corners():
+    values = {corner: CapacitorTable.load(corner, TABLES).capacitance(22, 22, units=2)
+              for corner in ("ff_hot", "tt", "ss_cold")}
+    log.info("two 22 um units: %s", ", ".join(f"{corner} {value:.4g} F" for corner, value in values.items()))
+
+    # Expect cap low, nominal and cap high to lie well apart, so that a table of the wrong corner fails
+    assert values["ff_hot"] < 0.9 * values["tt"] and values["ss_cold"] > 1.1 * values["tt"]
 
 
 # Hand check
@@ -153,6 +194,87 @@ def test_missing_field(tmp_path):
         DeviceTable(path)
 
 
+def unit_width_arrays():
+    """The arrays of the tt nfet table as a table without the W axis would hold them, at W = 1 um."""
+    arrays = dict(np.load(TABLES / "nfet_01v8.tt.npz"))
+    header = str(arrays.pop("header"))
+    first = list(arrays["w"]).index(1.0)
+    for field in characterise.DEVICE_FIELDS:
+        arrays[field] = arrays[field][first]
+    return header, arrays
+
+
+@pytest.mark.parametrize("w", [np.array(1.0), None], ids=["scalar w", "no w"])
+def test_device_without_width(tmp_path, w):
+    header, arrays = unit_width_arrays()
+    if w is None:
+        del arrays["w"]
+    else:
+        arrays["w"] = w
+    path = tmp_path / "nfet_01v8.tt.npz"
+    characterise.write_table(path, header, arrays)
+    log.info("reading a device table of shape %s with %s", arrays["id"].shape, "no w" if w is None else "w = 1")
+    with pytest.raises(TableError, match="has no W axis .*run khn characterise --only device"):
+        DeviceTable(path)
+
+
+def test_device_short_width(tmp_path):
+    header, arrays = unit_width_arrays()
+    arrays["w"] = np.array([1.0])
+    path = tmp_path / "nfet_01v8.tt.npz"
+    characterise.write_table(path, header, arrays)
+    log.info("reading a device table with a W axis of one value and no W dimension in its fields")
+    with pytest.raises(TableError, match=re.escape("id has shape (9, 73, 5, 3), not ... x (1, 9, 73, 5, 3)")):
+        DeviceTable(path)
+
+
+@pytest.mark.parametrize("device", ["nfet", "pfet"])
+@pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot", "tt_cold", "tt_hot"])
+def test_device_shape(device, corner):
+    with np.load(TABLES / f"{device}_01v8.{corner}.npz") as table:
+        log.info("%s %s: w %s, id %s", device, corner, table["w"].tolist(), table["id"].shape)
+        assert table["w"].tolist() == list(characterise.DEVICE_W)
+        for field in characterise.DEVICE_FIELDS:
+            assert table[field].shape == (5, 9, 73, 5, 3) and table[field].dtype == np.float32
+
+
+def test_garbled_capacitor(tmp_path):
+    path = tmp_path / "capacitor.tt.npz"
+    path.write_bytes(np.random.default_rng(11).bytes(2048))
+    log.info("reading %d random bytes as a capacitor table", path.stat().st_size)
+    with pytest.raises(TableError, match="cannot be read"):
+        CapacitorTable(path)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda arrays: arrays.pop("c_area"), "lacks c_area"),
+    (lambda arrays: arrays.update(c=arrays["c"][:-1]), "w, l and c must be lists of one length"),
+    (lambda arrays: arrays.update(c_perimeter=np.array([1e-16, 2e-16])), "must be single values"),
+    (lambda arrays: arrays.update(c_area=np.array(-2e-15)), "no positive c_area"),
+], ids=["no c_area", "short c", "two perimeters", "negative area"])
+def test_bad_capacitor(tmp_path, change, message):
+    arrays = dict(np.load(TABLES / "capacitor.tt.npz"))
+    header = str(arrays.pop("header"))
+    change(arrays)
+    path = tmp_path / "capacitor.tt.npz"
+    characterise.write_table(path, header, arrays)
+    log.info("expecting: %s", message)
+    with pytest.raises(TableError, match=message):
+        CapacitorTable(path)
+
+
+def test_missing_capacitor_corner():
+    log.info("loading the capacitor table of corner ss_hot")
+    with pytest.raises(TableError, match="no capacitor table for corner ss_hot.*it has .*ss_cold"):
+        CapacitorTable.load("ss_hot", TABLES)
+
+
+def test_capacitor_other_kit():
+    log.info("loading the tt capacitor table for the kit nokit")
+    with pytest.raises(TableError, match="made for kit sky130A, not nokit"):
+        CapacitorTable.load("tt", TABLES, kit="nokit")
+
+
 def test_missing_corner():
     log.info("loading the nfet table of corner ss_hot")
     with pytest.raises(TableError, match="no nfet_01v8 table for corner ss_hot.*it has .*ss_cold"):
@@ -193,6 +315,10 @@ OUTSIDE = [
     (lambda t: t["nfet"].look("id", 2, 0.9, vds=0.049), "VDS = 0.049 is outside"),
     (lambda t: t["pfet"].look("id", 2, 0.9, vds=1.81), "VDS = 1.81 is outside"),
     (lambda t: t["nfet"].look("id", 2, 0.9, vsb=0.81), "VSB = 0.81 is outside"),
+    (lambda t: t["nfet"].look("id", 2, 0.9, w=0.99), "W = 0.99 is outside the table's grid, 1 to 16"),
+    (lambda t: t["nfet"].look("gm", 2, 0.9, w=16.01), "W = 16.01 is outside the table's grid, 1 to 16"),
+    (lambda t: t["pfet"].look("id", 2, 0.9, w=0.99), "W = 0.99 is outside the table's grid, 1 to 16"),
+    (lambda t: t["pfet"].look("id/w", 2, gm_id=10, w=16.01), "W = 16.01 is outside the table's grid, 1 to 16"),
     (lambda t: t["pair"].at((2, 2), (1, 2), "a", 0.099, 0.7, 0.8), "sp = 0.099 is outside"),
     (lambda t: t["pair"].at((2, 2), (1, 2), "a", 0.801, 0.7, 0.8), "sp = 0.801 is outside"),
     (lambda t: t["pair"].at((2, 2), (1, 2), "a", 0.5, 0.399, 0.8), "sn = 0.399 is outside"),
@@ -222,6 +348,12 @@ OUTSIDE = [
     (lambda t: t["nfet"].look("gm/vgs", 2, 0.9), "unknown expression 'gm/vgs'"),
     (lambda t: t["follower"].shift("x", 0.2, 0.8), "side must be 'p' or 'n'"),
     (lambda t: DeviceTable.load("nmos", "tt", TABLES), "no device table kind 'nmos'"),
+    (lambda t: t["capacitor"].capacitance(4.99, 10), "W = 4.99 is outside"),
+    (lambda t: t["capacitor"].capacitance(30.01, 10), "W = 30.01 is outside"),
+    (lambda t: t["capacitor"].capacitance(10, 4.99), "L = 4.99 is outside"),
+    (lambda t: t["capacitor"].capacitance(10, 30.01), "L = 30.01 is outside"),
+    (lambda t: t["capacitor"].capacitance(10, 10, units=0), "units = 0 is not a positive whole number"),
+    (lambda t: t["capacitor"].capacitance(10, 10, units=1.5), "units = 1.5 is not a positive whole number"),
 ]
 
 
@@ -235,6 +367,9 @@ def test_outside(tt, call, message):
 EDGES = [
     ("L 0.15, VGS 1.8, VDS 1.8, VSB 0.8", lambda t: t["nfet"].look("id", 0.15, 1.8, vds=1.8, vsb=0.8)),
     ("L 8, VGS 0, VDS 0.05", lambda t: t["pfet"].look("gm/id", 8, 0.0, vds=0.05)),
+    ("W 1, L 8, VGS 0.9", lambda t: t["nfet"].look("gm/id", 8, 0.9, w=1)),
+    ("W 16, L 0.15, VGS 1.8", lambda t: t["pfet"].look("id", 0.15, 1.8, vds=1.8, vsb=0.8, w=16)),
+    ("W 16, gm/ID 10", lambda t: t["nfet"].look("id/w", 2, gm_id=10, w=16)),
     ("pair at its upper corner", lambda t: t["pair"].at((2, 2), (1, 2), "a", 0.8, 0.9, 1.1, vab=0.04).rg),
     ("pair at its lower corner", lambda t: t["pair"].at((2, 4), (1, 4), "vdd", 0.1, 0.4, 0.5, vab=-0.04).rg),
     ("follower at its lower corner", lambda t: t["follower"].shift("p", 0.0, 0.4, ibn=0.5e-6)),
@@ -243,6 +378,8 @@ EDGES = [
     ("junction at -0.1 V", lambda t: t["junction"].diffusion("psd_nwell_same", -0.1, 1.0)),
     ("mirror at 0.5 uA", lambda t: t["mismatch"].mirror("nfet", 1, 8, 0.5e-6)),
     ("pair mismatch at sp 0.6", lambda t: t["mismatch"].pair((1, 2), (1, 4), 0.6)),
+    ("capacitor 5 x 5 um", lambda t: t["capacitor"].capacitance(5, 5)),
+    ("capacitor 30 x 30 um, two units", lambda t: t["capacitor"].capacitance(30, 30, units=2)),
 ]
 
 
@@ -267,14 +404,14 @@ def test_unsolved_sweep(vab):
 # gm/ID inversion
 
 def synthetic_table(folder, curve):
-    """A device table whose gm/ID follows curve along VGS at every L, VDS and VSB."""
+    """A device table whose gm/ID follows curve along VGS at every W, L, VDS and VSB."""
     vgs = 0.1 * np.arange(len(curve))
-    shape = (2, len(curve), 2, 2)
+    shape = (2, 2, len(curve), 2, 2)
     fields = {name: np.ones(shape) for name in characterise.DEVICE_FIELDS}
-    fields["gm"] = np.broadcast_to(np.array(curve, float)[None, :, None, None], shape)
+    fields["gm"] = np.broadcast_to(np.array(curve, float)[None, None, :, None, None], shape)
     path = folder / "nfet_01v8.tt.npz"
-    characterise.write_table(path, HEADER, {"l": np.array([1.0, 2.0]), "vgs": vgs, "vds": np.array([0.05, 0.9]),
-                                            "vsb": np.array([0.0, 0.4]), **fields})
+    characterise.write_table(path, HEADER, {"w": np.array([1.0, 4.0]), "l": np.array([1.0, 2.0]), "vgs": vgs,
+                                            "vds": np.array([0.05, 0.9]), "vsb": np.array([0.0, 0.4]), **fields})
     return DeviceTable(path)
 
 
@@ -285,7 +422,7 @@ def synthetic_table(folder, curve):
 ])
 def test_falling_branch(tmp_path, curve, expected):
     table = synthetic_table(tmp_path, curve)
-    vgs = table.vgs_at(22.5, 1.5, vds=0.5, vsb=0.2)
+    vgs = table.vgs_at(22.5, 1.5, vds=0.5, vsb=0.2, w=2.0)
     log.info("gm/ID %s along VGS: 22.5 /V at %.4f V", curve, vgs)
     assert vgs == pytest.approx(expected, abs=1e-6)
 

@@ -3,6 +3,7 @@
 import argparse
 import io
 import logging
+import math
 import os
 import re
 import subprocess
@@ -21,6 +22,7 @@ from khn import spice
 log = logging.getLogger(__name__)
 
 # Grids
+DEVICE_W = (1.0, 2.0, 4.0, 8.0, 16.0)
 DEVICE_L = (0.15, 0.25, 0.35, 0.5, 1.0, 2.0, 4.0, 6.0, 8.0)
 DEVICE_VGS = tuple(round(0.025 * k, 3) for k in range(73))
 DEVICE_VDS = (0.05, 0.15, 0.4, 0.9, 1.8)
@@ -64,6 +66,12 @@ MISMATCH_PAIR_VA = 0.8
 MISMATCH_PAIR_VAB = (-0.001, 0.001)
 MISMATCH_SEEDS = {"mirrors": 101, "pairs": 102}
 
+# MIM capacitor sizes (W, L in um), inside the 2 to 30 um a side of the kit's Magic device generator
+CAPACITOR = "sky130_fd_pr__cap_mim_m3_1"
+CAPACITOR_SIZES = ((10.0, 10.0), (20.0, 20.0), (30.0, 30.0), (5.0, 30.0), (30.0, 5.0))
+CAPACITOR_FREQUENCY = 1e3
+CAPACITOR_VOLTS = 1.0
+
 # Extra corners of the tables, beyond the locked ones
 EXTRA_CORNERS = (("tt_cold", "tt", -40.0), ("tt_hot", "tt", 85.0))
 
@@ -90,6 +98,7 @@ MISMATCH_OPTIONS = PAIR_OPTIONS.replace("abstol=1e-20", "abstol=1e-19")
 # Keep gmin below the followers' and the devices' smallest subthreshold currents
 DEVICE_OPTIONS = ".options gmin=1e-21 abstol=1e-21 reltol=1e-6 vntol=1e-9 itl1=2000 itl2=200"
 
+KINDS = ("device", "pair", "follower", "junction", "mismatch", "capacitor")
 RUN_TIMEOUT = 900
 SWEEP_MARK = "khn-sweep"
 FALLBACK = "Transient op started"
@@ -106,6 +115,8 @@ class Corner:
     process: str
     temp: float
     vdd: float
+    res: str = "nom"
+    cap: str = "nom"
 
 
 @dataclass
@@ -120,7 +131,10 @@ class Job:
 
 
 def corners_from_limits(path):
-    """The locked corners of a limits file, then tt at -40 C and 85 C."""
+    """The locked corners of a limits file, then tt at -40 C and 85 C.
+
+    A corner's res and cap (the resistor and capacitor corners) are "nom" where the file leaves them out.
+    """
     path = Path(path)
     try:
         limits = tomllib.loads(path.read_text())
@@ -134,9 +148,15 @@ def corners_from_limits(path):
     corners = []
     for entry in entries:
         try:
-            corners.append(Corner(entry["name"], entry["process"], float(entry["temp"]), float(entry["vdd"])))
+            corner = Corner(entry["name"], entry["process"], float(entry["temp"]), float(entry["vdd"]),
+                            entry.get("res", "nom"), entry.get("cap", "nom"))
         except (KeyError, TypeError, ValueError) as error:
             raise CharacteriseError(f"corner {entry!r} in {path} is incomplete: {error}") from None
+        for name, value in (("res", corner.res), ("cap", corner.cap)):
+            if not isinstance(value, str) or value not in spice.RESCAP:
+                raise CharacteriseError(f"corner {corner.name} in {path} has {name} = {value!r}, "
+                                        f"not one of {', '.join(spice.RESCAP)}")
+        corners.append(corner)
     vdd = corners[0].vdd
     names = {corner.name for corner in corners}
     corners += [Corner(name, process, temp, vdd) for name, process, temp in EXTRA_CORNERS if name not in names]
@@ -167,23 +187,31 @@ CONTROL_HEAD = ["set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
 # Decks
 
 def device_deck(kind, corner):
-    """gm/ID deck of one device kind at unit width: every L at once, VGS swept for each VDS and VSB."""
+    """gm/ID deck of one device kind: every W and L at once, VGS swept for each VDS and VSB.
+
+    The kit's models are binned in W, so each width is a device of its own and not a scaled copy of W = 1 um.
+    """
     sign = 1 if kind == "nfet" else -1
-    lines = [f"* {DEVICES[kind]} at unit width, corner {corner.name}",
+    lines = [f"* {DEVICES[kind]} over W and L, corner {corner.name}",
              "vg g 0 0", "vd d 0 0", "vb b 0 0"]
-    for index, length in enumerate(DEVICE_L):
-        lines.append(_fet(f"l{index}", kind, "d", "g", "0", "b", 1.0, length))
+    for m, width in enumerate(DEVICE_W):
+        for index, length in enumerate(DEVICE_L):
+            lines.append(_fet(f"w{m}l{index}", kind, "d", "g", "0", "b", width, length))
     lines += [DEVICE_OPTIONS, ".control", *CONTROL_HEAD]
-    vectors = ["v(g)"] + [_probe(f"l{i}", kind, p) for i in range(len(DEVICE_L)) for p in DEVICE_FIELDS]
-    lines.append("save " + " ".join(vectors))
+
+    # Write one file a width, to keep the lines of each file short
+    vectors = {m: ["v(g)"] + [_probe(f"w{m}l{i}", kind, p) for i in range(len(DEVICE_L)) for p in DEVICE_FIELDS]
+               for m in range(len(DEVICE_W))}
+    lines += ["save " + " ".join(vectors[m] if m == 0 else vectors[m][1:]) for m in vectors]
     outputs = {}
     for i, vsb in enumerate(DEVICE_VSB):
         lines.append(f"alter vb = {-sign * vsb:g}")
         for j, vds in enumerate(DEVICE_VDS):
-            filename = f"vsb{i}_vds{j}.txt"
             lines += [f"alter vd = {sign * vds:g}", f"dc vg 0 {sign * 1.8:g} {sign * 0.025:g}"]
-            lines += _wrdata(filename, vectors)
-            outputs[filename] = (vectors, len(DEVICE_VGS))
+            for m in vectors:
+                filename = f"w{m}_vsb{i}_vds{j}.txt"
+                lines += _wrdata(filename, vectors[m])
+                outputs[filename] = (vectors[m], len(DEVICE_VGS))
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", outputs
 
@@ -306,6 +334,23 @@ def junction_deck(corner):
     return "\n".join(lines) + "\n", outputs
 
 
+def capacitor_deck(corner):
+    """MIM capacitors of several sizes, each driven by an AC source of its own at one frequency."""
+    lines = [f"* {CAPACITOR} sizes, corner {corner.name} (res {corner.res}, cap {corner.cap})"]
+    vectors = []
+    for index, (w, l) in enumerate(CAPACITOR_SIZES):
+        lines += [f"v{index} t{index} 0 dc 0 ac {CAPACITOR_VOLTS:g}",
+                  f"x{index} t{index} 0 {CAPACITOR} w={w:g} l={l:g}"]
+        vectors.append(f"i(v{index})")
+    frequency = f"{CAPACITOR_FREQUENCY:g}"
+    lines += [".control", *CONTROL_HEAD, f"ac lin 1 {frequency} {frequency}", *_wrdata("capacitors.txt", vectors),
+              ".endc", ".end"]
+
+    # Expect two columns of each current, because wrdata writes the real and imaginary parts of a complex vector
+    columns = [vector for vector in vectors for _ in range(2)]
+    return "\n".join(lines) + "\n", {"capacitors.txt": (columns, 1)}
+
+
 def mirror_mismatch_deck(seed):
     """Unit mirror pairs with mismatch: device b copies device a's gate voltage and drain voltage."""
     lines = [f"* unit mirror pairs with mismatch, seed {seed}", "vdd vdd 0 1.8", f".options seed={seed}"]
@@ -360,7 +405,7 @@ def pair_mismatch_deck(seed, geometry):
 
 def plan(corners, kinds=None):
     """Every ngspice run of a full characterisation, in a fixed order."""
-    kinds = set(kinds or ("device", "pair", "follower", "junction", "mismatch"))
+    kinds = set(kinds or KINDS)
     jobs = []
     for corner in corners:
         if "device" in kinds:
@@ -380,6 +425,9 @@ def plan(corners, kinds=None):
         if "junction" in kinds:
             deck, outputs = junction_deck(corner)
             jobs.append(Job("junction", f"junction.{corner.name}", corner, deck, corner.process, outputs))
+        if "capacitor" in kinds:
+            deck, outputs = capacitor_deck(corner)
+            jobs.append(Job("capacitor", f"capacitor.{corner.name}", corner, deck, corner.process, outputs))
     if "mismatch" in kinds:
         nominal = _mismatch_corner(corners)
         deck, outputs = mirror_mismatch_deck(MISMATCH_SEEDS["mirrors"])
@@ -432,8 +480,10 @@ def run_job(job, work, pdk_root=None, kit=None):
 
 
 def _simulate(job, deck, folder, pdk_root, kit):
+    # Give only the capacitor runs the resistor and capacitor corners, so the other decks keep the library's section
+    rescap = {"res": job.corner.res, "cap": job.corner.cap} if job.kind == "capacitor" else {}
     deck = spice.build_deck(deck, corner=job.library, temp=job.corner.temp, vdd=job.corner.vdd,
-                            pdk_root=pdk_root, kit=kit)
+                            pdk_root=pdk_root, kit=kit, **rescap)
     try:
         spice.run(deck, timeout=RUN_TIMEOUT, folder=folder, unbuffered=True)
     except spice.SpiceError as error:
@@ -498,25 +548,32 @@ def _vector_name(name):
 # Tables
 
 def assemble(jobs, results, corners):
-    """The tables of a characterisation, as a dict of file name to (title, arrays)."""
+    """The tables of a characterisation, as a dict of file name to (title, arrays, corner).
+
+    The corner is given only for a table whose runs included the model files one by one with its resistor and
+    capacitor corners, and is None for a table made with the library's section.
+    """
     tables = {}
     for corner in corners:
         for device in DEVICES:
             job = _find(jobs, f"{device}.{corner.name}")
             if job:
-                tables[f"{device}_01v8.{corner.name}.npz"] = _device_table(device, corner, results[job.name])
+                tables[f"{device}_01v8.{corner.name}.npz"] = (*_device_table(device, corner, results[job.name]), None)
         pair_jobs = [job for job in jobs if job.kind == "pair" and job.corner == corner]
         if pair_jobs:
-            tables[f"pair.{corner.name}.npz"] = _pair_table(corner, pair_jobs, results)
+            tables[f"pair.{corner.name}.npz"] = (*_pair_table(corner, pair_jobs, results), None)
         job = _find(jobs, f"follower.{corner.name}")
         if job:
-            tables[f"follower.{corner.name}.npz"] = _follower_table(corner, results[job.name])
+            tables[f"follower.{corner.name}.npz"] = (*_follower_table(corner, results[job.name]), None)
         job = _find(jobs, f"junction.{corner.name}")
         if job:
-            tables[f"junction.{corner.name}.npz"] = _junction_table(corner, results[job.name])
+            tables[f"junction.{corner.name}.npz"] = (*_junction_table(corner, results[job.name]), None)
+        job = _find(jobs, f"capacitor.{corner.name}")
+        if job:
+            tables[f"capacitor.{corner.name}.npz"] = (*_capacitor_table(corner, results[job.name]), corner)
     mismatch_jobs = [job for job in jobs if job.kind == "mismatch"]
     if mismatch_jobs:
-        tables["mismatch.tt.npz"] = _mismatch_table(mismatch_jobs, results)
+        tables["mismatch.tt.npz"] = (*_mismatch_table(mismatch_jobs, results), None)
     return tables
 
 
@@ -530,20 +587,26 @@ def _corner_arrays(corner):
 
 
 def _device_table(device, corner, arrays):
-    shape = (len(DEVICE_L), len(DEVICE_VGS), len(DEVICE_VDS), len(DEVICE_VSB))
+    shape = (len(DEVICE_W), len(DEVICE_L), len(DEVICE_VGS), len(DEVICE_VDS), len(DEVICE_VSB))
     fields = {name: np.zeros(shape) for name in DEVICE_FIELDS}
-    for i in range(len(DEVICE_VSB)):
-        for j in range(len(DEVICE_VDS)):
-            data = arrays[f"vsb{i}_vds{j}.txt"]
-            for k in range(len(DEVICE_L)):
-                for f, name in enumerate(DEVICE_FIELDS):
-                    fields[name][k, :, j, i] = data[:, 2 + k * len(DEVICE_FIELDS) + f]
+    for m in range(len(DEVICE_W)):
+        for i in range(len(DEVICE_VSB)):
+            for j in range(len(DEVICE_VDS)):
+                data = arrays[f"w{m}_vsb{i}_vds{j}.txt"]
+                for k in range(len(DEVICE_L)):
+                    for f, name in enumerate(DEVICE_FIELDS):
+                        fields[name][m, k, :, j, i] = data[:, 2 + k * len(DEVICE_FIELDS) + f]
+
+    # Divide the currents, conductances and capacitances by W, so that every width gives per-um figures
+    widths = np.array(DEVICE_W)[:, None, None, None, None]
+    for name in ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd"):
+        fields[name] /= widths
 
     # Store -dQg/dVs and -dQg/dVd, which are positive where ngspice reports them negative
     fields["cgs"] = -fields["cgs"]
     fields["cgd"] = -fields["cgd"]
-    title = f"{DEVICES[device]} at W = 1 um, corner {corner.name}"
-    return title, {**_corner_arrays(corner), "device": np.array(DEVICES[device]), "w": np.array(1.0),
+    title = f"{DEVICES[device]} per um of width over W and L, corner {corner.name}"
+    return title, {**_corner_arrays(corner), "device": np.array(DEVICES[device]), "w": np.array(DEVICE_W),
                    "l": np.array(DEVICE_L), "vgs": np.array(DEVICE_VGS), "vds": np.array(DEVICE_VDS),
                    "vsb": np.array(DEVICE_VSB), **{name: value.astype(np.float32) for name, value in fields.items()}}
 
@@ -627,6 +690,46 @@ def _junction_table(corner, arrays):
             table[f"{kind}_{name}"] = value
     title = f"junction reverse current per um2, per um of perimeter and per um of gate edge, corner {corner.name}"
     return title, {**_corner_arrays(corner), "kinds": np.array(JUNCTION_KINDS), **table}
+
+
+def _capacitor_table(corner, arrays):
+    data = arrays["capacitors.txt"]
+    if not math.isclose(data[0, 0], CAPACITOR_FREQUENCY, rel_tol=1e-6):
+        raise CharacteriseError(f"the capacitor run of {corner.name} is at {data[0, 0]:g} Hz, "
+                                f"not {CAPACITOR_FREQUENCY:g} Hz")
+
+    # Take C = |I| / (2 pi f V) from the real and imaginary parts of each source's current
+    current = np.hypot(data[0, 1::2], data[0, 2::2])
+    capacitance = current / (2 * math.pi * CAPACITOR_FREQUENCY * CAPACITOR_VOLTS)
+    w, l = (np.array(side) for side in zip(*CAPACITOR_SIZES))
+    try:
+        c_area, c_perimeter, residual = fit_capacitance(w, l, capacitance)
+    except CharacteriseError as error:
+        raise CharacteriseError(f"the capacitor run of {corner.name}: {error}") from None
+    title = (f"{CAPACITOR} at {CAPACITOR_FREQUENCY:g} Hz, C = c_area W L + c_perimeter 2 (W + L), "
+             f"corner {corner.name} (res {corner.res}, cap {corner.cap})")
+    return title, {**_corner_arrays(corner), "res": np.array(corner.res), "cap": np.array(corner.cap),
+                   "device": np.array(CAPACITOR), "frequency": np.array(CAPACITOR_FREQUENCY), "w": w, "l": l,
+                   "c": capacitance, "c_area": np.array(c_area), "c_perimeter": np.array(c_perimeter),
+                   "residual": np.array(residual)}
+
+
+def fit_capacitance(w, l, capacitance):
+    """Least-squares c_area (F/um2) and c_perimeter (F/um) of C = c_area W L + c_perimeter 2 (W + L), W and L
+    in um, and the largest residual as a share of the measured C."""
+    w, l, capacitance = (np.asarray(value, float) for value in (w, l, capacitance))
+    if not w.shape == l.shape == capacitance.shape or w.ndim != 1:
+        raise CharacteriseError("the capacitor sizes and values differ in number")
+    if len(w) < 3:
+        raise CharacteriseError(f"{len(w)} capacitor sizes leave no residual for a fit of two terms")
+    if not np.all(np.isfinite(capacitance)) or np.any(capacitance <= 0):
+        raise CharacteriseError("a measured capacitance is not positive")
+    terms = np.column_stack([w * l, 2 * (w + l)])
+    (c_area, c_perimeter), *_ = np.linalg.lstsq(terms, capacitance, rcond=None)
+    if c_area <= 0:
+        raise CharacteriseError(f"the fit gives a capacitance per area of {c_area:g} F/um2")
+    residual = float(np.max(np.abs(terms @ (c_area, c_perimeter) / capacitance - 1)))
+    return float(c_area), float(c_perimeter), residual
 
 
 def _mismatch_table(jobs, results):
@@ -735,11 +838,15 @@ def characterise(limits, out, work, workers, kit=None, pdk_root=None, kinds=None
 
     # Write the tables
     tables = assemble(jobs, results, corners)
-    for filename, (title, arrays) in tables.items():
+    for filename, (title, arrays, rescap) in tables.items():
+        models = f"$PDK_ROOT/{kit}/{spice.MODEL_LIBRARY}"
+        if rescap is not None:
+            models = (f"$PDK_ROOT/{kit}/{Path(spice.MODEL_LIBRARY).parent}, files of {rescap.process} "
+                      f"with res {rescap.res} and cap {rescap.cap}")
         header = (f"Generated by khn characterise; do not edit.\n"
                   f"Arguments: {arguments}\n"
                   f"Table: {title}\n"
-                  f"Models: $PDK_ROOT/{kit}/{spice.MODEL_LIBRARY}, {version}\n")
+                  f"Models: {models}, {version}\n")
         write_table(Path(out) / filename, header, {**arrays, "kit": np.array(kit)})
         log.info("wrote %s", Path(out) / filename)
     log.info("characterisation took %.0f s", time.monotonic() - start)
@@ -760,7 +867,7 @@ def main(argv=None):
     parser.add_argument("--out", default="data/tables", help="folder of the tables")
     parser.add_argument("--work", default="build/characterise", help="folder of the ngspice runs")
     parser.add_argument("--jobs", type=int, default=workers_available(), help="ngspice runs at once")
-    parser.add_argument("--only", action="append", choices=("device", "pair", "follower", "junction", "mismatch"),
+    parser.add_argument("--only", action="append", choices=KINDS,
                         help="characterise only this kind (repeatable)")
     options = parser.parse_args(argv)
     logging.basicConfig(level=logging.INFO, format="%(message)s")

@@ -128,13 +128,47 @@ def _excerpt(errors, output, count=5):
     return "".join(f"\n  {line}" for line in lines)
 
 
-def build_deck(bench, netlists=(), corner="tt", temp=27, vdd=1.8, pdk_root=None, kit=None):
+RESCAP = {"nom": ("nom", "typical"), "high": ("high", "high"), "low": ("low", "low")}
+CONTINUOUS = ("models_global", "models_fet", "models_bjt", "models_diodes", "models_resistors", "models_capacitors")
+
+
+def corner_lines(library, process, res, cap):
+    """Model lines of a process with its own resistor and capacitor corners, as the sign-off writes them."""
+    for name, value in (("res", res), ("cap", cap)):
+        if value not in RESCAP:
+            raise ValueError(f"unknown {name} corner {value!r}, use one of {', '.join(RESCAP)}")
+    if (res == "nom") != (cap == "nom"):
+        raise ValueError("the kit has no file of a nominal resistor corner with another capacitor corner")
+    folder = library.parent
+    lines = [f".param {name}=0" for name in ("MC_MM_SWITCH", "MC_PR_SWITCH")]
+    lines += [f".param {name}=1" for name in ("corner_factor", "process_mc_factor", "mismatch_factor")]
+    files = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{RESCAP[res][0]}.spice",
+             f"continuous/parameters_cap_{RESCAP[cap][0]}.spice"]
+    files += [f"continuous/{name}.spice" for name in CONTINUOUS]
+    files += [f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice"]
+    rescap = f"rescap/res_{RESCAP[res][1]}__cap_{RESCAP[cap][1]}"
+    files += [f"{rescap}.spice", f"{rescap}__lin.spice"]
+    for name in files:
+        path = folder / name
+        if not path.is_file():
+            raise FileNotFoundError(f"model file {path} does not exist")
+        lines.append(f".include {path.resolve()}")
+    return lines
+
+
+def build_deck(bench, netlists=(), corner="tt", temp=27, vdd=1.8, pdk_root=None, kit=None, res=None, cap=None):
     """A stand-alone deck made of a bench with the model library, netlists, .temp and .param vdd after its title.
 
-    pdk_root and kit default to the PDK_ROOT and PDK variables (PDK to sky130A).
+    pdk_root and kit default to the PDK_ROOT and PDK variables (PDK to sky130A). With res and cap
+    ("nom", "high" or "low"), the process's model files are included one by one with those resistor
+    and capacitor corners, as in the sign-off's decks, instead of the library's section.
     """
     if corner not in CORNERS:
         raise ValueError(f"unknown corner {corner!r}, the kit has {', '.join(CORNERS)}")
+    if (res is None) != (cap is None):
+        raise ValueError("give both res and cap, or neither")
+    if res is not None and corner not in ("tt", "ss", "ff", "sf", "fs"):
+        raise ValueError(f"corner {corner!r} has no resistor and capacitor corners of its own")
 
     # Find the model library
     pdk_root = pdk_root or os.environ.get("PDK_ROOT")
@@ -148,7 +182,10 @@ def build_deck(bench, netlists=(), corner="tt", temp=27, vdd=1.8, pdk_root=None,
         raise FileNotFoundError(f"model library {library} does not exist")
 
     # Insert the lines after the title
-    lines = [f".lib {library.resolve()} {corner}"]
+    if res is None:
+        lines = [f".lib {library.resolve()} {corner}"]
+    else:
+        lines = corner_lines(library, corner, res, cap)
     for netlist in map(Path, netlists):
         if not netlist.is_file():
             raise FileNotFoundError(f"netlist {netlist} does not exist")

@@ -81,19 +81,27 @@ def _check_shape(path, arrays, field, axes):
 # Devices
 
 class DeviceTable:
-    """gm/ID table of one device kind at one corner, at W = 1 um (per-um figures)."""
+    """gm/ID table of one device kind at one corner over W, L, VGS, VDS and VSB.
 
-    AXES = ("l", "vgs", "vds", "vsb")
+    id, gm, gds, gmbs and the capacitances are per um of width, so a device of width W carries W times them.
+    The kit's models are binned in W, so the figures per um change with W, and the lookup interpolates
+    in ln W between the characterised widths.
+    """
+
+    AXES = ("w", "l", "vgs", "vds", "vsb")
 
     def __init__(self, path, kit=None):
         self.path = Path(path)
         self.header, arrays = read(path, ("l", "vgs", "vds", "vsb", *DEVICE_FIELDS), kit)
+        if "w" not in arrays or arrays["w"].ndim != 1:
+            raise TableError(f"table {path} has no W axis (a table of W = 1 um only, from an older khn "
+                             f"characterise); run khn characterise --only device")
         for field in DEVICE_FIELDS:
             _check_shape(path, arrays, field, self.AXES)
         self.corner = str(arrays.get("corner", ""))
-        self.l, self.vgs, self.vds, self.vsb = (arrays[axis].astype(float) for axis in self.AXES)
+        self.w, self.l, self.vgs, self.vds, self.vsb = (arrays[axis].astype(float) for axis in self.AXES)
         self.fields = {field: arrays[field].astype(float) for field in DEVICE_FIELDS}
-        self._axes = (np.log(self.l), self.vgs, self.vds, self.vsb)
+        self._axes = (np.log(self.w), np.log(self.l), self.vgs, self.vds, self.vsb)
         self._interpolators = {}
 
     @classmethod
@@ -103,10 +111,10 @@ class DeviceTable:
             raise TableError(f"no device table kind {device!r}; the kinds are nfet and pfet")
         return cls(_table_path(folder, name, corner), kit)
 
-    def _field(self, name, l, vgs, vds, vsb):
+    def _field(self, name, l, vgs, vds, vsb, w):
         value = self.fields[name]
-        point = (math.log(_check(self.l, "L", l)), vgs, vds, vsb)
-        names = ("ln L", "VGS", "VDS", "VSB")
+        point = (math.log(_check(self.w, "W", w)), math.log(_check(self.l, "L", l)), vgs, vds, vsb)
+        names = ("ln W", "ln L", "VGS", "VDS", "VSB")
 
         # Interpolate the logarithm of the currents and conductances, which are exponential in VGS
         logarithmic = name in ("id", "gm", "gds", "gmbs") and bool(np.all(value > 0))
@@ -115,33 +123,33 @@ class DeviceTable:
         result = _interpolate(self._axes, names, self._interpolators[name], point)
         return math.exp(result) if logarithmic else result
 
-    def look(self, expression, l, vgs=None, vds=0.9, vsb=0.0, gm_id=None):
-        """A field or ratio (id, gm, ..., gm/id, gm/gds, id/w, gm/cgg) at L and either VGS or gm/ID.
+    def look(self, expression, l, vgs=None, vds=0.9, vsb=0.0, gm_id=None, w=1.0):
+        """A field or ratio (id, gm, ..., gm/id, gm/gds, id/w, gm/cgg) at W, L and either VGS or gm/ID.
 
-        Voltages are magnitudes for the pfet. id and the capacitances are per um of width.
+        Voltages are magnitudes for the pfet. id, the conductances and the capacitances are per um of width.
         """
         if (vgs is None) == (gm_id is None):
             raise TableError("give exactly one of vgs and gm_id")
         if gm_id is not None:
-            vgs = self.vgs_at(gm_id, l, vds, vsb)
+            vgs = self.vgs_at(gm_id, l, vds, vsb, w)
         if expression in DEVICE_FIELDS:
-            return self._field(expression, l, vgs, vds, vsb)
+            return self._field(expression, l, vgs, vds, vsb, w)
         if expression not in RATIOS:
             raise TableError(f"unknown expression {expression!r}; use one of "
                              f"{', '.join(DEVICE_FIELDS + tuple(RATIOS))}")
         top, bottom = RATIOS[expression]
-        numerator = self._field(top, l, vgs, vds, vsb)
-        return numerator if bottom is None else numerator / self._field(bottom, l, vgs, vds, vsb)
+        numerator = self._field(top, l, vgs, vds, vsb, w)
+        return numerator if bottom is None else numerator / self._field(bottom, l, vgs, vds, vsb, w)
 
-    def vgs_at(self, gm_id, l, vds=0.9, vsb=0.0):
+    def vgs_at(self, gm_id, l, vds=0.9, vsb=0.0, w=1.0):
         """The VGS at which gm/ID takes a value, on the branch above the VGS of the largest gm/ID."""
-        curve = np.array([self._field("gm", l, v, vds, vsb) / self._field("id", l, v, vds, vsb)
+        curve = np.array([self._field("gm", l, v, vds, vsb, w) / self._field("id", l, v, vds, vsb, w)
                           for v in self.vgs])
         peak = int(np.argmax(curve))
         branch, volts = curve[peak:], self.vgs[peak:]
         if not branch[-1] <= gm_id <= branch[0]:
             raise TableError(f"gm/ID = {gm_id:g} /V is outside {branch[-1]:.3g} to {branch[0]:.3g} /V "
-                             f"at L = {l:g} um, VDS = {vds:g} V, VSB = {vsb:g} V")
+                             f"at W = {w:g} um, L = {l:g} um, VDS = {vds:g} V, VSB = {vsb:g} V")
         index = int(np.searchsorted(-branch, -gm_id))
         index = min(max(index, 1), len(branch) - 1)
         high, low = branch[index - 1], branch[index]
@@ -338,3 +346,35 @@ class MismatchTable:
         order = np.argsort(self.pair_sp)
         value = _check(self.pair_sp[order], "sp", sp)
         return float(np.interp(value, self.pair_sp[order], self.pair_sigma[self.geometries.index(key)][order]))
+
+
+# MIM capacitors
+
+class CapacitorTable:
+    """MIM capacitance per um2 and per um of perimeter at one corner, fitted to the characterised sizes."""
+
+    def __init__(self, path, kit=None):
+        self.path = Path(path)
+        self.header, arrays = read(path, ("w", "l", "c", "c_area", "c_perimeter", "residual"), kit)
+        self.corner = str(arrays.get("corner", ""))
+        sizes = [arrays[name] for name in ("w", "l", "c")]
+        if any(size.ndim != 1 or size.shape != sizes[0].shape for size in sizes) or len(sizes[0]) < 3:
+            raise TableError(f"table {path}: w, l and c must be lists of one length, at least 3")
+        self.w, self.l, self.c = (size.astype(float) for size in sizes)
+        terms = [arrays[name] for name in ("c_area", "c_perimeter", "residual")]
+        if any(term.shape != () for term in terms):
+            raise TableError(f"table {path}: c_area, c_perimeter and residual must be single values")
+        self.c_area, self.c_perimeter, self.residual = (float(term) for term in terms)
+        if not (math.isfinite(self.c_perimeter) and self.c_area > 0):
+            raise TableError(f"table {path} has no positive c_area and finite c_perimeter")
+
+    @classmethod
+    def load(cls, corner, folder=None, kit=None):
+        return cls(_table_path(folder, "capacitor", corner), kit)
+
+    def capacitance(self, w, l, units=1):
+        """C in F of units capacitors of W x L um each, with each side inside the characterised ones."""
+        if isinstance(units, bool) or not isinstance(units, int) or units < 1:
+            raise TableError(f"units = {units!r} is not a positive whole number")
+        w, l = _check(np.sort(self.w), "W", float(w)), _check(np.sort(self.l), "L", float(l))
+        return units * (self.c_area * w * l + self.c_perimeter * 2 * (w + l))

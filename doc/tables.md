@@ -1,6 +1,6 @@
 # Characterisation tables
 
-The sizing engine does not simulate the filter while it searches. It reads tables of the devices and of the pseudo-resistor, which `khn characterise` makes from the kit's models with many small ngspice runs. The tables are generated files: they are committed under `data/tables/`, each begins with a header member that names its generator, its arguments, the model library and the ngspice version, and the sign-off's `rebuilt` check holds them equal, byte for byte, to a fresh run in `build/tables/`.
+The sizing engine does not simulate the filter while it searches. It reads tables of the devices, of the pseudo-resistor and of the MIM capacitor, which `khn characterise` makes from the kit's models with many small ngspice runs. The tables are generated files: they are committed under `data/tables/`, each begins with a header member that names its generator, its arguments, the model library and the ngspice version, and the sign-off's `rebuilt` check holds them equal, byte for byte, to a fresh run in `build/tables/`.
 
 To rebuild the tables after a change to the characterisation, run
 
@@ -9,17 +9,17 @@ make tables                      # fresh tables in build/tables
 .venv/bin/khn characterise       # rewrite data/tables, then commit them
 ```
 
-`khn characterise` reads its corners from the locked limits file (`--limits`, by default `signoff/khn.limits.toml`) and adds tt at -40 C and 85 C. `--jobs` sets the number of ngspice runs at once (by default the cores that the process may use), `--only` runs one kind of table, and `--kit` names a kit under `PDK_ROOT` other than `PDK`.
+`khn characterise` reads its corners from the locked limits file (`--limits`, by default `signoff/khn.limits.toml`), each with its resistor and capacitor corner (`res` and `cap`, nominal where the file leaves them out), and adds tt at -40 C and 85 C. `--jobs` sets the number of ngspice runs at once (by default the cores that the process may use), `--only` runs one kind of table (`device`, `pair`, `follower`, `junction`, `mismatch` or `capacitor`), and `--kit` names a kit under `PDK_ROOT` other than `PDK`.
 
 ## Corners
 
-| corner | process | temperature | VDD |
-| --- | --- | --- | --- |
-| tt | tt | 27 C | 1.8 V |
-| ss_cold | ss | -40 C | 1.8 V |
-| ff_hot | ff | 85 C | 1.8 V |
-| tt_cold | tt | -40 C | 1.8 V |
-| tt_hot | tt | 85 C | 1.8 V |
+| corner | process | temperature | VDD | res | cap |
+| --- | --- | --- | --- | --- | --- |
+| tt | tt | 27 C | 1.8 V | nominal | nominal |
+| ss_cold | ss | -40 C | 1.8 V | high | high |
+| ff_hot | ff | 85 C | 1.8 V | low | low |
+| tt_cold | tt | -40 C | 1.8 V | nominal | nominal |
+| tt_hot | tt | 85 C | 1.8 V | nominal | nominal |
 
 Mismatch is sampled at tt and 27 C only, with the kit's `tt_mm` library.
 
@@ -27,17 +27,20 @@ Mismatch is sampled at tt and 27 C only, with the kit's `tt_mm` library.
 
 | file | contents | axes |
 | --- | --- | --- |
-| `nfet_01v8.<corner>.npz`, `pfet_01v8.<corner>.npz` | ID, gm, gds, gmb, Cgg, Cgs, Cgd, VTH and VDSAT at W = 1 um | L (0.15 to 8 um, 9 values), VGS (0 to 1.8 V in 25 mV steps), VDS (0.05, 0.15, 0.4, 0.9, 1.8 V), VSB (0, 0.4, 0.8 V) |
+| `nfet_01v8.<corner>.npz`, `pfet_01v8.<corner>.npz` | ID, gm, gds, gmb, Cgg, Cgs and Cgd per um of width, VTH and VDSAT | W (1, 2, 4, 8, 16 um), L (0.15 to 8 um, 9 values), VGS (0 to 1.8 V in 25 mV steps), VDS (0.05, 0.15, 0.4, 0.9, 1.8 V), VSB (0, 0.4, 0.8 V) |
 | `pair.<corner>.npz` | current into the node at B of the pair (the pfet's channel current and the junction current from its well) | six geometries (pfet 1/2, 2/2, 2/4 with nfet 1/2, 1/4), well tie (on A, on VDD), pfet gate shift sp (0.1 to 0.8 V in 25 mV steps), nfet gate shift sn (0.4 to 0.9 V), V(A) (0.5 to 1.1 V), V(A) - V(B) (-40 to 40 mV, 9 values) |
 | `follower.<corner>.npz` | shift of each gate from A, sp = V(A) - V(GP) against VCP and sn = V(GN) - V(A) against VCN | VCP or VCN (0 to 0.35 V in 10 mV steps), V(A) (0.4 to 1.2 V in 50 mV steps), current into the VBN diode (0.5, 1, 2 uA) |
 | `junction.<corner>.npz` | reverse current per um2, per um of perimeter and per um of gate edge | reverse bias, for n+ in p-substrate, p+ in an n-well at the same potential (-0.1 to 0.1 V), p+ in an n-well at VDD and n-well in p-substrate (-0.1 to 1.9 V) |
+| `capacitor.<corner>.npz` | C of `cap_mim_m3_1` measured at 1 kHz, and c_area (F/um2) and c_perimeter (F/um) of the least-squares fit C = c_area W L + c_perimeter 2 (W + L), with its largest residual as a share of C | five sizes W x L (10 x 10, 20 x 20, 30 x 30, 5 x 30 and 30 x 5 um) |
 | `mismatch.tt.npz` | sigma of the current ratio of unit mirror pairs, and sigma of ln RG of each pair geometry | ten mirror units at 0.5, 1 and 2 uA; six pair geometries at sp of 0.3, 0.45 and 0.6 V |
+
+The device tables have a W axis because the kit's `nfet_01v8` and `pfet_01v8` models are binned in W (bin edges at 1.0, 1.26, 1.68, 2.0, 3.0, 5.0 and 7.0 um), so a wide device is not a scaled copy of a 1 um one. In an ngspice run of the cell bench's bias, the FVF source (two pfet 4/2 units mirrored from the 8/2 VBP diode at 2 uA) carried 2.38 uA, where tables at W = 1 um scaled by width predict 2.0 uA. The tables with the W axis give 2.38 uA at tt with the source at VDS = 0.9 V.
 
 Device voltages of the pfet are magnitudes. Cgs and Cgd are stored as -dQg/dVs and -dQg/dVd, so they are positive in normal operation. The devices of the pair and of the followers are drawn with the diffusion that the schematics give them (0.29 um beyond the gate, so AD = 0.29 W and PD = 2 (W + 0.29)). The followers are sized as in `khn_prres`, with VBN made by a 4/2 nfet diode.
 
 ## Lookup
 
-`khn.tables` answers the usual questions in one call and interpolates on the grid (in ln L, and in the logarithm of the currents and conductances). A point outside the grid is refused with a `TableError` that names the axis and its range.
+`khn.tables` answers the usual questions in one call and interpolates on the grid (in ln W and ln L, and in the logarithm of the currents and conductances). A point outside the grid is refused with a `TableError` that names the axis and its range.
 
 ```python
 from khn import tables
@@ -46,6 +49,7 @@ nfet = tables.DeviceTable.load("nfet", "tt")
 nfet.look("gm/id", l=1, vgs=0.6)                  # 1/V
 nfet.look("id/w", l=1, gm_id=15, vds=0.9)         # A/um on the branch above the gm/ID peak
 nfet.look("gm/gds", l=8, vgs=0.55, vds=0.3, vsb=0.0)
+tables.DeviceTable.load("pfet", "tt").look("id", l=2, vgs=1.13, w=4)    # A/um of a 4/2 pfet
 
 pair = tables.PairTable.load("ss_cold")
 point = pair.at(pfet=(2, 2), nfet=(1, 2), tie="a", sp=0.52, sn=0.66, va=0.8)
@@ -54,13 +58,22 @@ point.rg, point.leak, point.drop                  # ohm, A into B at V(A) = V(B)
 tables.FollowerTable.load("tt").shift("p", 0.19, va=0.8, ibn=1e-6)
 tables.JunctionTable.load("ff_hot").diffusion("psd_nwell_vdd", 1.0, width=2)
 tables.MismatchTable.load().pair((2, 2), (1, 2), sp=0.45)
+tables.CapacitorTable.load("ss_cold").capacitance(22, 22, units=2)    # F
 ```
+
+`w` is the width of one device (1 um when it is left out), and a width between two characterised ones is interpolated in ln W. A device of W = 4 um and 2 units carries 8 um times the figure per um at `w=4`.
 
 The pair's RG at V(A) = V(B) is the small-signal value from the points at -1 mV and +1 mV. At another voltage across, it is that voltage over the change of current from zero. `leak` is the current that the pair drives into B when the voltage across it is zero, so `drop` is where the node at B settles when nothing else loads it.
 
+The capacitance is taken from the fit, so W and L can take any value between the smallest and the largest side that was characterised (5 to 30 um, inside the 2 to 30 um that the kit's Magic device generator allows). `units` counts the capacitors of that size in parallel.
+
 ## How the runs are made
 
-A full characterisation is 87 ngspice runs: one a device kind and corner (every L at once), one a pair geometry, well tie and corner, one a corner for the followers and for the junctions, and seven for mismatch. Each run has its own folder under `build/characterise/`, one thread and, for mismatch, a fixed seed (101 for the mirrors, 102 to 107 for the pair geometries). A process pool spreads the runs over the cores and prints each one as it ends.
+A full characterisation is 92 ngspice runs: one a device kind and corner (every W and L at once, 45 devices), one a pair geometry, well tie and corner, one a corner for the followers, for the junctions and for the capacitors, and seven for mismatch. Each run has its own folder under `build/characterise/`, one thread and, for mismatch, a fixed seed (101 for the mirrors, 102 to 107 for the pair geometries). A process pool spreads the runs over the cores and prints each one as it ends.
+
+In runs of the working tree on top of commit 4ae4145 on 2 cores (`taskset -c 2,3`), `khn characterise --only device` took 27 s with each device run taking 4.0 to 8.2 s, and a full characterisation took 258 s with each device run taking 3.9 to 7.8 s. Each device table is about 1.5 MB.
+
+The capacitor runs include the process's model files one by one with the corner's resistor and capacitor files, as the sign-off's decks do, and their headers name those files. Every other run reads the library's section of its process, whose resistor and capacitor files are nominal.
 
 The pair passes about 1e-19 A at its largest RG, so its runs use `gmin=1e-24` and `abstol=1e-20`. The pfet's own channel and junction currents are read, because the branch current of a source at B resolves only about 4e-19 A. The channel current, which ngspice reports as a magnitude, takes the sign of V(M) - V(B). The junction runs hold every node with a source, so they use `gmin` and `abstol` of 1e-30 to reach the leakage at -40 C.
 
@@ -91,5 +104,7 @@ Mismatch sigma at tt, 30 samples:
 | pfet 4/8 | 1.57 % | 0.87 % | 0.90 % |
 
 The sigma of ln RG, with the well on A, lies between 0.048 and 0.139 over the six pair geometries and three shifts; the drawn pair (2/2 with 1/2) gives 0.084, 0.093 and 0.076 at sp of 0.6, 0.45 and 0.3 V, under the 0.1 that the plan asks for.
+
+Two MIM units of 22 um x 22 um give 1.962 pF at tt, tt_cold and tt_hot, 2.207 pF at ss_cold and 1.732 pF at ff_hot, and the fit leaves at most 0.022 % at any characterised size (from a `khn characterise --only capacitor` run of the working tree on top of commit 4ae4145, before these tables were committed).
 
 One pair sweep at tt_cold (pfet 2/4, nfet 1/2, well on A, sn 0.5 V, V(A) 0.9 V, -1 mV across) could not be solved by any retry, and is NaN in the table.
