@@ -1,0 +1,408 @@
+"""Cell area from the layout pitches."""
+
+import math
+import re
+from dataclasses import dataclass
+from numbers import Integral, Real
+from pathlib import Path
+
+LAYOUT = Path(__file__).resolve().parents[2] / "layout"
+
+# Geometry of the kit's device generators, measured from the built GDS (um)
+DIFFUSION_END = 0.29  # diffusion past the gate on each side of a contacted single finger
+POLY_ENDCAP = 0.13  # poly past the diffusion on the side without the gate contact
+GATE_HEAD = {"nfet": 0.44, "pfet": 0.485}  # poly of the gate contact past the diffusion
+IMPLANT = 0.125  # psdm and nsdm past a tap, written by the kit's GDS output rules
+CAPACITOR_MARGIN = 1.86  # bottom plate of cap_mim_m3_1 past the MIM in x (0.2 and 1.66 at its via3 strip)
+CAPACITOR_RIM = 0.4  # bottom plate of cap_mim_m3_1 past the MIM in y (0.2 on each side)
+NWELL_ENCLOSURE = 0.18  # n-well past p+ diffusion
+NDIFF_TO_NWELL = 0.34  # n+ diffusion to n-well
+MET3_SPACE = 0.3  # between the bottom plates of two capacitor pairs (met3.2)
+
+# Offsets written inline in the expressions of khn_lpf.tcl (um)
+RAIL = 0.41  # height of the tap rails at the bottom and top
+FIRST_TRACK = 0.86  # bottom rail to the VBP track
+GATE_BAR = 0.45  # VBF track to the gate bar of the lower rows
+GATE_REACH = 0.39  # gate bar or gate edge to the diffusion of a row
+ROW_TO_TRACK = 0.5  # diffusion of a row to the nearest track of the stack
+GATE_TO_TRACK = 0.46  # gate edge of row A to YG, and G to the top rail
+BLOCK_CLEARANCE = 0.6  # top of khn_prres to the OCA track
+COLUMN_TO_ROW = 0.5  # jumper column to the end of a row
+TAP_OVERHANG = 0.2  # rail taps past the VSS column
+TAP_SHORT = 0.1  # top rail tap short of the right edge
+VDD_STUB = 0.16  # half the via1 pad on the VDD column, inside the well of the source row
+STACK_TRACKS = ("VDD", "VSSB", "OUT", "Y", "OCB", "XB", "OCA", "XA", "VSSA")
+LEFT_COLUMNS = 4  # VSS, Y, X, OC
+RIGHT_COLUMNS = 3  # VSSR, YR, G
+
+# Offset written inline in khn_prres.tcl (um)
+VBN_STEP = 0.005  # VBN track past its clearance from the VSS rail
+
+# Capacitor units drawn by khn_lpf.tcl (XC1 and XC2)
+DRAWN_CAPACITOR_UNITS = 2
+
+# Devices of khn_prres and their dummies
+PRRES_NFETS = ("XMN", "XMFN", "XMSP", "XMSC", "DN1", "DN2")
+PRRES_PFETS = ("XMP", "XMFP", "XMSN", "XMDP", "DP1", "DP2")
+PRRES_DEVICES = ("XMN", "XMP", "XMFN", "XMSP", "XMFP", "XMSN", "XMDP", "XMSC")
+PRRES_DUMMIES = {"DN1": "XMSC", "DN2": "XMFN", "DP1": "XMDP", "DP2": "XMSN"}
+
+DEVICES = {"nfet": "nfet", "pfet": "pfet", "nfet_01v8": "nfet", "pfet_01v8": "pfet"}
+
+SET = re.compile(r"^set\s+(\S+)(.*)$")
+ARRAY_START = re.compile(r"^array\s+set\s+(\w+)\s+\{")
+ARRAY = re.compile(r"^array\s+set\s+(\w+)\s+\{([^{}]*)\}\s*(;\s*#.*)?$")
+VALUE = re.compile(r"^(\{[^{}]*\}|\S+)\s*(;\s*#.*)?$")
+NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
+
+
+class LayoutScriptError(ValueError):
+    """A constant that a layout script lacks, or gives in a form that cannot be read."""
+
+
+# Script constants
+
+class Script:
+    """The numeric top-level `set` and `array set` lines of one Tcl layout script."""
+
+    def __init__(self, path):
+        self.path = Path(path)
+        if not self.path.is_file():
+            raise LayoutScriptError(f"layout script {self.path} does not exist")
+        self.lines = {}
+        self.broken_arrays = {}
+        for number, line in enumerate(self.path.read_text().splitlines(), 1):
+            if match := SET.match(line):
+                name, rest = match.groups()
+                self.lines.setdefault(name, []).append((number, rest.strip()))
+            elif match := ARRAY.match(line):
+                array, body, _ = match.groups()
+                words = body.split()
+                if len(words) % 2:
+                    self.broken_arrays[array] = number
+                for key, value in zip(words[::2], words[1::2]):
+                    self.lines.setdefault(f"{array}({key})", []).append((number, value))
+            elif match := ARRAY_START.match(line):
+                self.broken_arrays[match.group(1)] = number
+
+    def number(self, name):
+        """The value of a constant, which must be set to one number at the top level."""
+        array = name.split("(")[0]
+        if array in self.broken_arrays and "(" in name:
+            line = self.broken_arrays[array]
+            raise LayoutScriptError(f"{self.path}: constant {name} is in a garbled 'array set {array}' "
+                                    f"on line {line}")
+        if name not in self.lines:
+            raise LayoutScriptError(f"{self.path}: constant {name} is missing (no 'set {name}' line)")
+        values = set()
+        for line, text in self.lines[name]:
+            match = VALUE.match(text)
+            word = match.group(1).strip("{}").strip() if match else ""
+            if not NUMBER.fullmatch(word):
+                raise LayoutScriptError(f"{self.path}: constant {name} on line {line} is garbled "
+                                        f"(expected one number, found {text!r})")
+            values.add(float(word))
+        if len(values) > 1:
+            raise LayoutScriptError(f"{self.path}: constant {name} is set to different values "
+                                    f"{sorted(values)}")
+        return values.pop()
+
+    def count(self, name):
+        """The value of a constant that counts units, a whole number of at least one."""
+        value = self.number(name)
+        if value != int(value) or value < 1:
+            raise LayoutScriptError(f"{self.path}: constant {name} is {value:g}, not a count of units")
+        return int(value)
+
+
+class Generators:
+    """The three layout scripts of one folder."""
+
+    def __init__(self, folder=LAYOUT):
+        self.folder = Path(folder)
+        self.common = Script(self.folder / "common.tcl")
+        self.lpf = Script(self.folder / "khn_lpf.tcl")
+        self.prres = Script(self.folder / "khn_prres.tcl")
+
+    def snap(self, value):
+        grid = self.common.number("grid")
+        if grid <= 0:
+            raise LayoutScriptError(f"{self.common.path}: constant grid is {grid:g}, not a grid")
+        return round(value / grid) * grid
+
+
+@dataclass(frozen=True)
+class Outline:
+    """Bounding box of a cell or block (um, um2)."""
+    width: float
+    height: float
+    area: float
+
+    @classmethod
+    def of(cls, generators, left, bottom, right, top):
+        width = generators.snap(right) - generators.snap(left)
+        height = generators.snap(top) - generators.snap(bottom)
+        return cls(round(width, 6), round(height, 6), round(width * height, 6))
+
+
+# Arguments
+
+def _count(name, value, least=1):
+    if isinstance(value, bool) or not isinstance(value, Integral):
+        raise ValueError(f"{name} must be a whole number of units, not {value!r}")
+    if value < least:
+        raise ValueError(f"{name} must be at least {least}, not {value}")
+    return int(value)
+
+
+def _length(name, value):
+    if isinstance(value, bool) or not isinstance(value, Real) or not math.isfinite(value) or value <= 0:
+        raise ValueError(f"{name} must be a positive length in um, not {value!r}")
+    return float(value)
+
+
+def _size(name, size):
+    try:
+        w, l = size
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} must be a (W, L) pair in um, not {size!r}") from None
+    return _length(f"{name} W", w), _length(f"{name} L", l)
+
+
+@dataclass(frozen=True)
+class Capacitor:
+    """MIM units of C, each w by l um."""
+    w: float
+    l: float
+    units: int = DRAWN_CAPACITOR_UNITS
+
+    def __post_init__(self):
+        object.__setattr__(self, "w", _length("capacitor W", self.w))
+        object.__setattr__(self, "l", _length("capacitor L", self.l))
+        object.__setattr__(self, "units", _count("capacitor units", self.units))
+
+
+@dataclass(frozen=True)
+class LpfCounts:
+    """Unit counts and unit sizes (W, L in um) of one khn_lpf cell, with its capacitor or None."""
+    m1_units: int
+    output_units: int
+    follower_units: int
+    source_units: int
+    m1: tuple
+    output: tuple
+    follower: tuple
+    cascode: tuple
+    source: tuple
+    capacitor: Capacitor | None
+
+    def __post_init__(self):
+        for name in ("m1_units", "output_units", "follower_units", "source_units"):
+            object.__setattr__(self, name, _count(name, getattr(self, name)))
+        for name in ("m1", "output", "follower", "cascode", "source"):
+            object.__setattr__(self, name, _size(name, getattr(self, name)))
+        if self.capacitor is not None and not isinstance(self.capacitor, Capacitor):
+            raise ValueError(f"capacitor must be a Capacitor or None, not {self.capacitor!r}")
+
+
+def drawn_lpf(generators=None):
+    """The counts and sizes that khn_lpf.tcl draws."""
+    script = (generators or Generators()).lpf
+    units = script.count("unit_count")
+
+    def size(prefix):
+        return script.number(f"{prefix}_w"), script.number(f"{prefix}_l")
+
+    return LpfCounts(units, units, units, units, size("m1"), size("out"), size("follower"), size("cascode"),
+                     size("bias"), Capacitor(script.number("cap_w"), script.number("cap_l")))
+
+
+# Rows
+
+def _row_length(slots, l, gap):
+    return slots * (l + 2 * DIFFUSION_END + gap) - gap
+
+
+def mirror_row(units, w, l, device, generators=None):
+    """Outline of a row of units with a dummy at each end, at the pitch of khn_lpf.tcl.
+
+    The outline holds the diffusion, the gates with their contacts and, for a pfet, its n-well.
+    The tracks above and below the row are not counted.
+    """
+    units = _count("units", units)
+    w, l = _length("W", w), _length("L", l)
+    if device not in DEVICES:
+        raise ValueError(f"device must be one of {', '.join(DEVICES)}, not {device!r}")
+    kind = DEVICES[device]
+    generators = generators or Generators()
+    script = generators.lpf
+    gap = script.number("device_gap")
+
+    length = _row_length(units + 2, l, gap)
+    left, bottom, right, top = 0.0, -POLY_ENDCAP, length, w + GATE_HEAD[kind]
+    if kind == "pfet":
+        margin = NWELL_ENCLOSURE + script.number("well_margin")
+        left, bottom, right, top = -margin, min(bottom, -margin), length + margin, max(top, w + margin)
+    return Outline.of(generators, left, bottom, right, top)
+
+
+# Pseudo-resistor block
+
+def prres_block(generators=None):
+    """Outline of khn_prres, computed from its script as the script places its devices."""
+    generators = generators or Generators()
+    get = generators.prres.number
+    width = {name: get(f"width({name})") for name in PRRES_DEVICES}
+    length = {name: get(f"length({name})") for name in PRRES_DEVICES}
+    for dummy, twin in PRRES_DUMMIES.items():
+        width[dummy] = width[twin]
+        length[dummy] = get("dummy_length")
+    kind = {**dict.fromkeys(PRRES_NFETS, "nfet"), **dict.fromkeys(PRRES_PFETS, "pfet")}
+    pad_offset = {"nfet": get("pad_offset(nfet)"), "pfet": get("pad_offset(pfet)")}
+    diffusion_end, diffusion_space = get("diffusion_end"), get("diffusion_space")
+    contact_offset, strip_half = get("contact_offset"), get("strip_half")
+    poly_to_diffusion, ptap_to_nwell = get("poly_to_diffusion"), get("ptap_to_nwell")
+    contact_to_tap, contact_half = get("contact_to_tap"), get("contact_half")
+    nwell_space, nwell_enclosure = get("nwell_space"), get("nwell_enclosure")
+    tap_width, metal_space, pad_size = get("tap_width"), get("metal_space"), get("pad_size")
+    edge_margin, implant_margin = get("edge_margin"), get("implant_margin")
+    centre = {}
+
+    def gate_left(name):
+        return centre[name] - length[name] / 2
+
+    def gate_right(name):
+        return centre[name] + length[name] / 2
+
+    def diffusion_left(name):
+        return gate_left(name) - diffusion_end
+
+    def diffusion_right(name):
+        return gate_right(name) + diffusion_end
+
+    def next_to(previous, name):
+        return diffusion_right(previous) + diffusion_space + diffusion_end + length[name] / 2
+
+    def shared_with(previous, name, shift=0.0):
+        return gate_right(previous) + 2 * contact_offset + shift + length[name] / 2
+
+    # Sink row above the VSS rail
+    rail_top = implant_margin + get("rail_height")
+    vbn_y = rail_top + VBN_STEP + max(metal_space + pad_size / 2, contact_to_tap + contact_half)
+    sink_width = max(width["XMSP"], width["XMSC"])
+    row_n = vbn_y + sink_width / 2 + pad_offset["nfet"]
+    centre["DN1"] = edge_margin + diffusion_end + length["DN1"] / 2
+    centre["XMSC"] = next_to("DN1", "XMSC")
+    centre["XMSP"] = next_to("XMSC", "XMSP")
+    centre["XMFN"] = shared_with("XMSP", "XMFN", poly_to_diffusion)
+    centre["DN2"] = next_to("XMFN", "DN2")
+    cell_width = diffusion_right("DN2") + edge_margin
+
+    # Pair inside the guard ring
+    ring_x1 = gate_left("XMSC") - contact_offset + strip_half + metal_space + (pad_size - tap_width) / 2
+    ring_y1 = row_n + sink_width / 2 + diffusion_space
+    well_a_x1 = ring_x1 + tap_width + ptap_to_nwell
+    tap_a_x2 = well_a_x1 + nwell_enclosure + tap_width
+    centre["XMP"] = tap_a_x2 + diffusion_space + diffusion_end + length["XMP"] / 2
+    well_a_x2 = diffusion_right("XMP") + nwell_enclosure
+    centre["XMN"] = well_a_x2 + get("ndiff_to_nwell") + diffusion_end + length["XMN"] / 2
+    ring_x2 = diffusion_right("XMN") + diffusion_space + tap_width
+    row_g = ring_y1 + tap_width + contact_to_tap + contact_half + width["XMP"] / 2 + pad_offset["pfet"]
+    well_a_y2 = row_g + width["XMP"] / 2 + nwell_enclosure
+    pad_top_xmn = row_g + width["XMN"] / 2 + pad_offset[kind["XMN"]]
+    ring_y2 = max(well_a_y2 + ptap_to_nwell, pad_top_xmn + contact_half + contact_to_tap) + tap_width
+
+    # Follower in the GN well
+    well_gn_x1 = max(ring_x2 + ptap_to_nwell, well_a_x2 + nwell_space)
+    centre["XMFP"] = well_gn_x1 + nwell_enclosure + diffusion_end + length["XMFP"] / 2
+    well_gn_x2 = diffusion_right("XMFP") + diffusion_space + tap_width + nwell_enclosure
+    well_gn_y2 = row_g + width["XMFP"] / 2 + nwell_enclosure
+    gn_y = ring_y2 - tap_width / 2
+
+    # Mirror row in the VDD well
+    centre["XMDP"] = gate_left("XMSC") + length["XMDP"] / 2
+    centre["DP1"] = diffusion_left("XMDP") - diffusion_space - diffusion_end - length["DP1"] / 2
+    mirror_width = max(width["XMDP"], width["XMSN"])
+    mirror_shift = 0.0 if width["XMDP"] == width["XMSN"] else poly_to_diffusion
+    centre["XMSN"] = shared_with("XMDP", "XMSN", mirror_shift)
+    centre["DP2"] = next_to("XMSN", "DP2")
+    row_p = max(max(well_a_y2, well_gn_y2) + nwell_space + nwell_enclosure + mirror_width / 2,
+                gn_y + pad_size / 2 + metal_space + get("pad_half") + mirror_width / 2 + pad_offset["pfet"])
+    vdd_tap_y2 = row_p + mirror_width / 2 + diffusion_space + get("rail_height")
+    well_vdd_x1 = diffusion_left("DP1") - nwell_enclosure
+    well_vdd_x2 = diffusion_right("DP2") + nwell_enclosure
+    cell_height = vdd_tap_y2 + nwell_enclosure
+
+    left = min(0.0, well_vdd_x1)
+    right = max(cell_width, ring_x2, well_gn_x2, well_vdd_x2)
+    return Outline.of(generators, left, 0.0, right, cell_height)
+
+
+# Low-pass cell
+
+def _capacitor_span(capacitor, gap):
+    """Width of the MIM units, laid in mirrored pairs whose top plates face a gap of the given size."""
+    unit = capacitor.w + CAPACITOR_MARGIN
+    pairs, single = divmod(capacitor.units, 2)
+    groups = pairs + single
+    return capacitor.units * unit + (pairs + single / 2) * gap + (groups - 1) * MET3_SPACE
+
+
+def lpf_cell(counts, generators=None):
+    """Outline of khn_lpf for the given counts, arranged as khn_lpf.tcl arranges its own.
+
+    Row A holds M1 and the output group, row B the followers and the output cascodes, and row C
+    the pMOS sources of Ibf in their n-well, each row with a dummy at both ends. The tracks of
+    the stack run between rows B and A. khn_prres stands below the stack at the right end of
+    row A, and the MIM units lie over the rows, centred on row A. When rows B and C reach past
+    the left edge of khn_prres, the block and the right-hand columns move right.
+    """
+    if not isinstance(counts, LpfCounts):
+        raise ValueError(f"counts must be LpfCounts, not {counts!r}")
+    generators = generators or Generators()
+    get = generators.lpf.number
+    gap, well_margin = get("device_gap"), get("well_margin")
+    track_pitch, column_pitch = get("track_pitch"), get("column_pitch")
+    block = prres_block(generators)
+
+    # Rows
+    row_a_w = max(counts.m1[0], counts.output[0])
+    row_a_l = max(counts.m1[1], counts.output[1])
+    row_b_w = max(counts.follower[0], counts.cascode[0])
+    row_b_l = max(counts.follower[1], counts.cascode[1])
+    row_a_length = _row_length(counts.m1_units + counts.output_units + 2, row_a_l, gap)
+    row_b_length = _row_length(counts.follower_units + counts.output_units + 2, row_b_l, gap)
+    row_c_length = _row_length(counts.source_units + 2, counts.source[1], gap)
+
+    # Columns and row ends
+    column_vss = get("column_x(VSS)")
+    row_x0 = column_vss + (LEFT_COLUMNS - 1) * column_pitch + COLUMN_TO_ROW
+    row_a_end = row_x0 + row_a_length
+    row_c_x0 = row_x0 + row_b_length + NDIFF_TO_NWELL + NWELL_ENCLOSURE + well_margin + COLUMN_TO_ROW
+    well_c_x2 = row_c_x0 + row_c_length + COLUMN_TO_ROW + VDD_STUB + well_margin
+    block_right = max(row_a_end, well_c_x2 + well_margin + block.width)
+    right_edge = block_right + COLUMN_TO_ROW + (RIGHT_COLUMNS - 1) * column_pitch + COLUMN_TO_ROW
+
+    # Stack heights from the bottom rail up
+    def oca_track(y0):
+        row_b_top = y0 + FIRST_TRACK + track_pitch + GATE_BAR + GATE_REACH + max(row_b_w, counts.source[0])
+        return row_b_top + ROW_TO_TRACK + STACK_TRACKS.index("OCA") * track_pitch
+
+    y0 = max(NWELL_ENCLOSURE + well_margin, block.height + BLOCK_CLEARANCE - oca_track(0.0))
+    vssa = oca_track(y0) + (len(STACK_TRACKS) - 1 - STACK_TRACKS.index("OCA")) * track_pitch
+    track_g = vssa + ROW_TO_TRACK + row_a_w + GATE_REACH + GATE_TO_TRACK + track_pitch
+    rail_top = track_g + GATE_TO_TRACK + RAIL
+
+    left = min(0.0, column_vss - TAP_OVERHANG - IMPLANT)
+    right = max(right_edge, right_edge - TAP_SHORT + IMPLANT)
+    bottom = min(0.0, y0 - NWELL_ENCLOSURE - well_margin, y0 - IMPLANT)
+    top = max(rail_top + IMPLANT, block.height)
+
+    # Capacitor units over the rows
+    if counts.capacitor is not None:
+        centre = (row_x0 + row_a_end) / 2
+        span = _capacitor_span(counts.capacitor, get("cap_gap"))
+        left, right = min(left, centre - span / 2), max(right, centre + span / 2)
+        top = max(top, counts.capacitor.l + CAPACITOR_RIM)
+
+    return Outline.of(generators, left, bottom, right, top)
