@@ -18,7 +18,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 LIMITS := signoff/khn.limits.toml
 
-.PHONY: all venv views netlists layouts licon tables signoff test check clean
+.PHONY: all venv views netlists layouts licon tables predict signoff test check clean
 
 all: signoff
 
@@ -60,6 +60,10 @@ build/tables/.done: $(VENV)/installed src/khn/characterise.py src/khn/spice.py $
 	$(PYTHON) -m khn characterise --limits $(LIMITS) --out build/tables --work build/characterise
 	@touch $@
 
+# Predictions of the engine model for the design, which the proof test holds against ngspice
+predict: $(VENV)/installed
+	$(PYTHON) -m khn predict --sizing design/khn.toml --limits $(LIMITS) --out build/predict
+
 # Licon over neither poly, diff nor tap, which the kit's decks let pass
 licon: layouts
 	$(PYTHON_EXE) layout/licon_check.py $(LAYOUTS)
@@ -71,7 +75,7 @@ signoff: venv views licon tables
 test: venv netlists layouts
 	$(PYTHON) -m pytest -v tests
 
-check: test signoff
+check: test predict signoff
 
 clean:
 	rm -rf build

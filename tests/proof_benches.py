@@ -1,0 +1,258 @@
+"""Ngspice benches of the proof test"""
+
+import logging
+import re
+import time
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from khn import spice
+from khn.characterise import Corner, corners_from_limits
+
+log = logging.getLogger(__name__)
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+LIMITS = ROOT / "signoff" / "khn.limits.toml"
+CONFIG = ROOT / "signoff" / "khn.toml"
+LPF_NETLIST = ROOT / "build" / "netlist" / "khn_lpf.spice"
+PRRES_NETLIST = ROOT / "build" / "netlist" / "khn_prres.spice"
+TIMEOUT = 900
+SETTLE_LIMIT_MV = 0.1
+PLAN_GAINS = {"h": 1.0, "a1": 2.0, "a0": 5.0, "hbp": 1.0}
+SWEEP_RATIO = 100
+
+# Picked from run_sfg sweeps of 0.03 V to 0.35 V in 20 mV steps: every point settled, f0 near 40, 20 and 10 Hz.
+PROOF_VCPS = {
+    "tt": (0.16, 0.18, 0.20),
+    "ss_cold": (0.045, 0.06, 0.075),
+    "ff_hot": (0.27, 0.30, 0.33),
+}
+
+# Picked from run_pair_drop at ff_hot and VA = 0.85 V: |drop_vdd_mv| about 8, 17 and 31 mV.
+PAIR_DROP_VA = 0.85
+PAIR_DROP_VCPS = (0.09, 0.12, 0.15)
+
+SFG_FIGURES = ("vcp_v", "g_op_mv", "g_ac_mv", "g_settle_mv", "idd_ua", "lp_dc",
+               "y1_v", "y2_v", "y3_v", "x1_v", "x2_v", "x3_v")
+SFG_SETTLED_FIGURES = ("f0_hz", "q")
+CELL_DC_FIGURES = ("vcp_v", "vout_v", "dc_err_pct", "im1_ua", "iout_ua", "ibf_ua", "y_v", "x_v", "oc_v",
+                   "g_settle_mv")
+PAIR_DROP_FIGURES = ("vcp_v", "va_v", "vcn_v", "drop_vdd_mv", "drop_a_mv", "seed_spread_mv")
+CELL_THD_FIGURES = ("vcp_v", "modulation", "ibf_ua", "g_op_mv", "g_tran_mv", "g_settle_mv", "yg_max_mv",
+                    "span_s", "thd_pct", "h2_pct", "h3_pct")
+
+
+@dataclass(frozen=True)
+class Point:
+    """The figures of one operating point, and whether G was settled at it.
+
+    An unsettled point keeps every figure that was printed, and the caller must refuse its figures.
+    """
+    figures: dict
+    settled: bool
+
+    def __getitem__(self, name):
+        return self.figures[name]
+
+
+# Set-up
+
+def corner_entry(corner, limits=LIMITS):
+    """A corner of the limits file by name, or a Corner as it is."""
+    if isinstance(corner, Corner):
+        return corner
+    found = {entry.name: entry for entry in corners_from_limits(limits)}
+    if corner not in found:
+        raise ValueError(f"no corner {corner!r} in {limits}, it has {', '.join(found)}")
+    return found[corner]
+
+
+def simulator_options(reltol_scale=1.0, config=CONFIG):
+    """The sign-off's [spice] options with reltol divided by reltol_scale."""
+    if not reltol_scale > 0:
+        raise ValueError(f"reltol_scale must be positive, not {reltol_scale!r}")
+    try:
+        options = tomllib.loads(Path(config).read_text())["spice"]["options"]
+    except (KeyError, TypeError) as error:
+        raise spice.SpiceError(f"{config} has no [spice] options: {error}") from None
+    fields = options.split()
+    names = [field.partition("=")[0] for field in fields]
+    if names.count("reltol") != 1:
+        raise spice.SpiceError(f"[spice] options of {config} hold no single reltol: {options!r}")
+    if reltol_scale == 1:
+        return options
+    for index, field in enumerate(fields):
+        name, _, value = field.partition("=")
+        if name == "reltol":
+            fields[index] = f"reltol={float(value) / reltol_scale:.6g}"
+    return " ".join(fields)
+
+
+def set_lines(text, **values):
+    """A deck with each named .param or set line given a new value; each name must have exactly one line."""
+    for name, value in values.items():
+        if isinstance(value, (tuple, list)):
+            value = "( " + " ".join(_number(item) for item in value) + " )"
+        elif not isinstance(value, str):
+            value = _number(value)
+        pattern = rf"^(\s*(?:\.param|set) {re.escape(name)} = ).*$"
+        text, count = re.subn(pattern, lambda match: match.group(1) + value, text, flags=re.M)
+        if count != 1:
+            raise ValueError(f"the deck has {count} lines that set {name}, not one")
+    return text
+
+
+def _number(value):
+    return f"{float(value):.9g}"
+
+
+def well_at_vdd_netlist(text):
+    """khn_prres renamed khn_prres_well_vdd, with the body of XMP on VDD instead of A."""
+    text, count = re.subn(r"^\.subckt khn_prres ", ".subckt khn_prres_well_vdd ", text, flags=re.M | re.I)
+    if count != 1:
+        raise ValueError("the netlist holds no single .subckt khn_prres")
+    text, count = re.subn(r"^(XMP\s+B\s+GP\s+M\s+)A(\s)", r"\1VDD\2", text, flags=re.M)
+    if count != 1:
+        raise ValueError("the netlist holds no single XMP B GP M A line")
+    return text
+
+
+def _run(case, netlists, corner, reltol_scale, folder, values, expect=(), may_fail=()):
+    corner = corner_entry(corner)
+    text = set_lines((CASES / case).read_text(), **values)
+    deck = spice.build_deck(text, netlists, corner=corner.process, temp=corner.temp, vdd=corner.vdd,
+                            res=corner.res, cap=corner.cap)
+    title, _, body = deck.partition("\n")
+    deck = f"{title}\n.option {simulator_options(reltol_scale)}\n{body}"
+    log.info(f"{case} at {corner.name}, reltol scaled by {reltol_scale:g}")
+    start = time.monotonic()
+    figures = spice.run(deck, TIMEOUT, folder, expect=expect, may_fail=may_fail)
+    log.info(f"{case} at {corner.name} took {time.monotonic() - start:.1f} s")
+    return figures
+
+
+def _require(figures, names, where):
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise spice.MissingFigure(f"{where}: ngspice printed no {', '.join(missing)}")
+
+
+def _settled(figures):
+    return figures["g_settle_mv"] <= SETTLE_LIMIT_MV
+
+
+# Signal-flow graph
+
+def sfg_points(figures, vcps):
+    """The points of an SFG run by VCP, from its printed figures."""
+    _require(figures, ("f_start_hz",), "sfg run")
+    points = {}
+    for k, vcp in enumerate(vcps, start=1):
+        prefix = f"p{k}_"
+        own = {name[len(prefix):]: value for name, value in figures.items() if name.startswith(prefix)}
+        _require(own, SFG_FIGURES, f"sfg point {k}")
+        if abs(own["vcp_v"] - vcp) > 1e-9:
+            raise spice.SpiceError(f"sfg point {k} ran at VCP = {own['vcp_v']} V, not {vcp} V")
+        settled = _settled(own)
+
+        # An unsettled point may leave no 90 degree turn in the band
+        if settled:
+            _require(own, SFG_SETTLED_FIGURES, f"sfg point {k}")
+            if own["f0_hz"] < SWEEP_RATIO * figures["f_start_hz"]:
+                raise spice.SpiceError(f"sfg point {k}: f0 = {own['f0_hz']:.4g} Hz is less than {SWEEP_RATIO} "
+                                       f"times the sweep's start at {figures['f_start_hz']:g} Hz")
+        points[vcp] = Point(own, settled)
+    return points
+
+
+def run_sfg(corner, vcps, gains, folder, reltol_scale=1.0):
+    """f0, Q, supply current, Y and X of the three-cell signal-flow graph at each VCP.
+
+    gains holds h, a1, a0 and hbp, or is None for the plan's values. Returns the points by VCP and the log folder.
+    """
+    vcps = tuple(float(vcp) for vcp in vcps)
+    if not vcps or len(set(vcps)) != len(vcps):
+        raise ValueError(f"give distinct VCP values, not {vcps!r}")
+    gains = dict(PLAN_GAINS if gains is None else gains)
+    if set(gains) != set(PLAN_GAINS):
+        raise ValueError(f"gains must name exactly {', '.join(PLAN_GAINS)}, not {', '.join(gains)}")
+
+    values = {name: float(value) for name, value in gains.items()}
+    values.update(vcp_list=vcps, point_list=tuple(range(1, len(vcps) + 1)), vcp_lo=min(vcps))
+    may_fail = [f"p{k}_f0_hz" for k in range(1, len(vcps) + 1)]
+    folder = Path(folder)
+    figures = _run("proof_sfg.sp", [LPF_NETLIST], corner, reltol_scale, folder, values, may_fail=may_fail)
+    points = sfg_points(figures, vcps)
+    for vcp, point in points.items():
+        log.info(f"VCP {vcp:g} V: f0 {point.figures.get('f0_hz', float('nan')):.4g} Hz, "
+                 f"q {point.figures.get('q', float('nan')):.4g}, g_settle {point['g_settle_mv']:.3g} mV"
+                 + ("" if point.settled else ", unsettled"))
+    return points, folder
+
+
+# Cell alone
+
+def cell_dc_point(figures):
+    _require(figures, CELL_DC_FIGURES, "cell DC run")
+    return Point(dict(figures), _settled(figures))
+
+
+def run_cell_dc(corner, vcp, vout, folder, reltol_scale=1.0):
+    """DC output error of one khn_lpf against M1's drain current, IN at zero and OUT held at vout."""
+    folder = Path(folder)
+    figures = _run("proof_cell_dc.sp", [LPF_NETLIST], corner, reltol_scale, folder,
+                   {"vcp_run": vcp, "vout_run": vout})
+    point = cell_dc_point(figures)
+    if abs(point["vcp_v"] - vcp) > 1e-9 or abs(point["vout_v"] - vout) > 1e-9:
+        raise spice.SpiceError(f"cell DC run at VCP {point['vcp_v']} V and OUT {point['vout_v']} V, "
+                               f"not {vcp} V and {vout} V")
+    log.info(f"dc_err {point['dc_err_pct']:.4g} %, g_settle {point['g_settle_mv']:.3g} mV")
+    return point, folder
+
+
+def cell_thd_point(figures):
+    _require(figures, CELL_THD_FIGURES, "cell THD run")
+
+    # Expect exactly two periods of 5 Hz, less one sample of 0.5 ms
+    if abs(figures["span_s"] - 0.3995) > 1e-6:
+        raise spice.SpiceError(f"the Fourier sum spans {figures['span_s']} s, not two periods")
+    return Point(dict(figures), _settled(figures))
+
+
+def run_cell_thd(corner, vcp, modulation, folder, reltol_scale=1.0):
+    """THD, second and third harmonic of one khn_lpf at 5 Hz, IN = modulation times Ibf."""
+    folder = Path(folder)
+    figures = _run("proof_cell_thd.sp", [LPF_NETLIST], corner, reltol_scale, folder,
+                   {"vcp_run": vcp, "modulation": modulation})
+    point = cell_thd_point(figures)
+    log.info(f"THD {point['thd_pct']:.4g} %, H2 {point['h2_pct']:.4g} %, H3 {point['h3_pct']:.4g} %, "
+             f"g_settle {point['g_settle_mv']:.3g} mV")
+    return point, folder
+
+
+# Pseudo-resistor pair
+
+def pair_drop_point(figures):
+    """Drops of the pair; the point is settled when a second seed of B gives the same drops within 0.1 mV."""
+    _require(figures, PAIR_DROP_FIGURES, "pair drop run")
+    return Point(dict(figures), figures["seed_spread_mv"] <= SETTLE_LIMIT_MV)
+
+
+def run_pair_drop(corner, vcp, va, folder, reltol_scale=1.0, vcn=0.3):
+    """V(A) - V(B) of khn_prres with B floating, as drawn and with the pfet well on VDD."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    copy = folder / "khn_prres_well_vdd.spice"
+    copy.write_text("* khn_prres with the pfet well on VDD, made by tests/proof_benches.py\n"
+                    + well_at_vdd_netlist(PRRES_NETLIST.read_text()))
+    figures = _run("proof_pair_drop.sp", [PRRES_NETLIST, copy], corner, reltol_scale, folder,
+                   {"vcp_run": vcp, "va_run": va, "vcn_run": vcn})
+    point = pair_drop_point(figures)
+    if abs(point["vcp_v"] - vcp) > 1e-9 or abs(point["va_v"] - va) > 1e-9 or abs(point["vcn_v"] - vcn) > 1e-9:
+        raise spice.SpiceError(f"pair drop run at VCP {point['vcp_v']} V, VA {point['va_v']} V and VCN "
+                               f"{point['vcn_v']} V, not {vcp} V, {va} V and {vcn} V")
+    log.info(f"VCP {vcp:g} V: drop with the well on VDD {point['drop_vdd_mv']:.4g} mV, "
+             f"as drawn {point['drop_a_mv']:.4g} mV")
+    return point, folder

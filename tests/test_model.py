@@ -1,0 +1,293 @@
+"""Engine model"""
+
+import copy
+import logging
+import math
+import shutil
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+import sympy
+
+from khn import graph, model, predict, spice
+
+log = logging.getLogger(__name__)
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+SIZING = ROOT / "design" / "khn.toml"
+LIMITS = ROOT / "signoff" / "khn.limits.toml"
+TABLES = ROOT / "data" / "tables"
+
+# Unequal cells and gains of the ideal-block deck
+IDEAL = {"psi1": 100.0, "psi2": 150.0, "h": 1.0, "a1": 3.0, "a0": 2.0, "hbp": 2.0}
+
+
+def design():
+    return tomllib.loads(SIZING.read_text())
+
+
+# Signal-flow graph
+
+def test_closed_form_matches_a_hand_derivation():
+    # By hand: D = (s + p1)(s + p2) + a1 p1 (s + p2) + HBP a0 p1 p2
+    values = {graph.psi1: 100, graph.psi2: 150, graph.a1: 3, graph.a0: 2, graph.HBP: 2}
+    w0 = math.sqrt(100 * 150 * (1 + 3 + 2 * 2))
+    q = w0 / ((1 + 3) * 100 + 150)
+    form = graph.closed_form()
+    log.info(f"w0 {float(form['w0'].subs(values)):.4f} rad/s against {w0:.4f}, Q {float(form['q'].subs(values)):.5f} "
+             f"against {q:.5f}")
+    assert float(form["w0"].subs(values)) == pytest.approx(w0, rel=1e-12)
+    assert float(form["q"].subs(values)) == pytest.approx(q, rel=1e-12)
+
+    # Equal cells give the plan's expressions
+    equal = {graph.psi1: graph.psi, graph.psi2: graph.psi}
+    assert sympy.simplify(form["q"].subs(equal) - sympy.sqrt(1 + graph.a1 + graph.HBP * graph.a0) / (2 + graph.a1)) == 0
+    assert sympy.simplify(form["w0"].subs(equal) - graph.psi * sympy.sqrt(1 + graph.a1 + graph.HBP * graph.a0)) == 0
+
+
+def test_psi_mismatch_moves_q_as_the_plan_says():
+    form = graph.closed_form()
+    for k in (0.4, 1.0, 1.73):
+        q = float(form["q"].subs({graph.psi1: k, graph.psi2: 1, graph.a1: 2, graph.a0: 5, graph.HBP: 1}))
+        assert q == pytest.approx(math.sqrt(8 * k) / (1 + 3 * k), rel=1e-12)
+
+
+def test_graph_matches_an_ngspice_ac_run_of_ideal_blocks(tmp_path):
+    log.info("running the signal-flow graph of ideal blocks with unequal cells")
+    figures = spice.run((CASES / "sfg_ideal.sp").read_text(), 60, tmp_path, expect=("f0_hz", "q", "bp_reject_db"))
+    gains = graph.Gains(h=IDEAL["h"], a1=IDEAL["a1"], a0=IDEAL["a0"], hbp=IDEAL["hbp"])
+    frequencies = np.logspace(-2, 3, 5001)
+    jw = 2j * math.pi * frequencies
+    response = graph.response(gains, IDEAL["psi1"] / (jw + IDEAL["psi1"]), IDEAL["psi2"] / (jw + IDEAL["psi2"]))
+    f0, q = graph.f0_and_q(frequencies, response["lp"])
+    bp = np.abs(graph.response(gains, *[p / (2j * math.pi * np.array([1.0, f0]) + p)
+                                         for p in (IDEAL["psi1"], IDEAL["psi2"])])["bp"])
+    reject = 20 * math.log10(bp[1] / bp[0])
+    log.info(f"f0 {f0:.4f} Hz against {figures['f0_hz']:.4f}, Q {q:.5f} against {figures['q']:.5f}, "
+             f"BP rejection {reject:.3f} dB against {figures['bp_reject_db']:.3f}")
+    assert f0 == pytest.approx(figures["f0_hz"], rel=2e-3)
+    assert q == pytest.approx(figures["q"], rel=2e-3)
+    assert reject == pytest.approx(figures["bp_reject_db"], abs=0.05)
+
+
+def test_dc_offsets_follow_the_plan():
+    gains = graph.Gains(h=1, a1=2, a0=5, hbp=1)
+    cases = {(1, 0, 0): (1 / 8, 1 / 8, 0), (0, 1, 0): (-5 / 8, 3 / 8, -1), (0, 0, 1): (7 / 8, -1 / 8, 1)}
+    for offsets, (y1, y2, bp) in cases.items():
+        values = graph.offset_values(gains, offsets)
+        assert (values["y1"], values["y2"], values["bp"]) == pytest.approx((y1, y2, bp), abs=1e-12)
+
+    # Equal offsets e: HP goes to -e and LP to 3e/8 with compensation
+    values = graph.offset_values(gains, (1, 1, 1))
+    assert values["hp"] == pytest.approx(-1) and values["lp"] == pytest.approx(3 / 8)
+    assert graph.offset_values(gains, (1, 1, 1), compensate=False)["bp"] == pytest.approx(-1)
+
+
+@pytest.mark.parametrize("signs", [{"sign_a1": 1}, {"sign_hbp": -1}, {"sign_a0": 1}])
+def test_a_regenerative_loop_is_refused(signs):
+    with pytest.raises(graph.GraphError, match="regenerative"):
+        graph.Gains(h=1, a1=2, a0=5, hbp=1, **signs)
+
+
+def test_both_loops_inverted_together_still_work():
+    gains = graph.Gains(h=1, a1=2, a0=5, hbp=1, sign_hbp=-1, sign_a0=1)
+    frequencies = np.logspace(-1, 3, 2001)
+    p = 2 * math.pi * 20 / math.sqrt(8)
+    cell = p / (2j * math.pi * frequencies + p)
+    f0, q = graph.f0_and_q(frequencies, graph.response(gains, cell, cell)["lp"])
+    assert f0 == pytest.approx(20, rel=0.01) and q == pytest.approx(0.7071, rel=0.01)
+
+
+# Sizing
+
+@pytest.mark.parametrize("gain, entry, message", [
+    ("a1", {"units": 0, "sign": -1}, "at least one unit"),
+    ("hbp", {"units": 2.5, "sign": 1}, "whole number"),
+    ("a0", {"units": 10, "mirror": [2, 0], "sign": -1}, "at least one unit"),
+    ("a1", {"units": 4, "sign": 0}, "sign"),
+    ("a1", {"units": 4, "sign": 1}, "regenerative"),
+])
+def test_wrong_gains_are_refused(gain, entry, message):
+    data = design()
+    data["gains"][gain] = entry
+    with pytest.raises(model.ModelError, match=message):
+        model.sizing_from(data)
+
+
+def test_sizing_gains_are_count_ratios():
+    sizing = model.load_sizing(SIZING)
+    assert (sizing.gains.h, sizing.gains.a1, sizing.gains.a0, sizing.gains.hbp) == (1, 2, 5, 1)
+    assert sizing.gains.hlp == 0.5
+
+
+def test_sizing_matches_the_drawn_cell():
+    netlist = (ROOT / "build" / "netlist" / "khn_lpf.spice").read_text()
+    sizing = model.load_sizing(SIZING)
+    parameters = dict(item.split("=") for line in netlist.splitlines()
+                      if line.startswith((".param", "+ w_cap")) for item in line.split()[1 if line.startswith(".param") else 1:]
+                      if "=" in item)
+    expected = {"w_m1": sizing.m1.w, "l_m1": sizing.m1.l, "w_out": sizing.output.w, "l_out": sizing.output.l,
+                "w_mf": sizing.follower.w, "l_mf": sizing.follower.l, "w_casc": sizing.cascode.w,
+                "l_casc": sizing.cascode.l, "w_mb": sizing.source.w, "l_mb": sizing.source.l,
+                "w_cap": sizing.capacitor.w, "l_cap": sizing.capacitor.l}
+    for name, value in expected.items():
+        assert float(parameters[name]) == value, name
+
+
+def test_missing_sizing_and_missing_key_fail(tmp_path):
+    with pytest.raises(model.ModelError, match="does not exist"):
+        model.load_sizing(tmp_path / "absent.toml")
+    broken = tmp_path / "broken.toml"
+    broken.write_text(SIZING.read_text().replace("[cell]", "[cells]"))
+    with pytest.raises(model.ModelError, match="has no"):
+        model.load_sizing(broken)
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[bias\nib = ")
+    with pytest.raises(model.ModelError, match="cannot be read"):
+        model.load_sizing(garbled)
+
+
+# Tables
+
+def test_a_corner_missing_from_the_tables_fails(tmp_path):
+    sizing = model.load_sizing(SIZING)
+    for path in TABLES.glob("*.npz"):
+        if ".ff_hot." not in path.name:
+            shutil.copy(path, tmp_path / path.name)
+    corner = model.corners(LIMITS)["ff_hot"]
+    with pytest.raises(model.ModelError, match="ff_hot"):
+        model.CellModel(sizing, corner, folder=tmp_path)
+    unknown = model.Corner("nokit", "tt", 27.0, 1.8)
+    with pytest.raises(model.ModelError, match="nokit"):
+        model.CellModel(sizing, unknown)
+
+
+@pytest.mark.parametrize("vcp", [0.36, -0.01])
+def test_a_vcp_outside_the_tables_fails(vcp):
+    sizing = model.load_sizing(SIZING)
+    cell = model.CellModel(sizing, model.corners(LIMITS)["tt"])
+    with pytest.raises(model.ModelError, match="VCP"):
+        cell.point(vcp)
+
+
+def test_rg_falls_as_the_pfet_drive_rises():
+    sizing = model.load_sizing(SIZING)
+    cell = model.CellModel(sizing, model.corners(LIMITS)["tt"])
+    low, high = cell.point(0.10), cell.point(0.20)
+    assert high.sp < low.sp and high.rg > low.rg
+    assert 1.0 < high.n_factor < 2.0
+
+
+def test_psi_is_one_over_rg_c_by_hand():
+    sizing = model.load_sizing(SIZING)
+    point = model.CellModel(sizing, model.corners(LIMITS)["tt"]).point(0.18)
+    c = 2 * (22 * 22 * 2.0e-15 + 2 * 44 * 0.151e-15)
+    assert point.c == pytest.approx(c, rel=0.01)
+    assert point.psi == pytest.approx(1 / (point.rg * (point.c + point.c_parasitic)), rel=1e-9)
+
+
+def test_idd_of_a_cell_is_ibf_and_the_drive():
+    sizing = model.load_sizing(SIZING)
+    point = model.CellModel(sizing, model.corners(LIMITS)["tt"]).point(0.18)
+    assert point.idd == pytest.approx(point.ibf + point.follower_p + point.mirror_n + point.follower_n)
+    assert 0 < point.idd - point.ibf < 0.02 * point.ibf
+
+
+# Rows
+
+def rows():
+    return predict.rows(LIMITS)
+
+
+def just_past(row, inside):
+    """A value just inside or just past the row's binding limit."""
+    step = 1e-6
+    if row.high is not None:
+        return row.high - step if inside else row.high + step
+    return row.low + step if inside else row.low - step
+
+
+def test_each_row_misses_just_past_its_limit():
+    for row in rows():
+        for inside in (True, False):
+            predictions = {"corners": {"tt": {row.figure: just_past(row, inside)}}}
+            verdict = predict.judge(predictions, [row])[0]["verdict"]
+            assert verdict == ("met" if inside else "miss"), (row.name, inside)
+
+
+def test_a_lower_limit_of_a_two_sided_row_is_judged():
+    row = next(row for row in rows() if row.low is not None and row.high is not None)
+    predictions = {"corners": {"tt": {row.figure: row.low - 1e-6}}}
+    assert predict.judge(predictions, [row])[0]["verdict"] == "miss"
+
+
+@pytest.mark.parametrize("order", [("tt", "ss_cold"), ("ss_cold", "tt")])
+def test_the_worst_corner_is_picked_in_either_order(order):
+    row = next(row for row in rows() if row.name == "supply_current")
+    values = dict(zip(order, (80.0, 95.0)))
+    corner, value = predict.worst(row, values)
+    assert (corner, value) == (order[1], 95.0)
+
+    low = next(row for row in rows() if row.name == "f0_reaches_30hz")
+    values = dict(zip(order, (45.0, 31.0)))
+    assert predict.worst(low, values) == (order[1], 31.0)
+
+    both = next(row for row in rows() if row.name == "q_at_20hz")
+    values = dict(zip(order, (0.70, 0.62)))
+    assert predict.worst(both, values) == (order[1], 0.62)
+
+
+def test_a_row_without_a_prediction_is_listed_not_passed():
+    row = next(row for row in rows() if row.figure == "noise.lp_noise_pct")
+    entry = predict.judge({"corners": {"tt": {}}, "not_predicted": predict.NOT_PREDICTED}, [row])[0]
+    assert entry["verdict"] == "not predicted"
+
+
+def test_limits_without_rows_fail(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('kind = "analog"\n')
+    with pytest.raises(predict.PredictError, match="no \\[\\[spec\\]\\]"):
+        predict.rows(path)
+    with pytest.raises(predict.PredictError, match="does not exist"):
+        predict.rows(tmp_path / "absent.toml")
+
+
+# Command
+
+def test_khn_predict_writes_its_predictions(tmp_path):
+    log.info("running khn predict without the distortion model")
+    assert predict.main(["--sizing", str(SIZING), "--limits", str(LIMITS), "--out", str(tmp_path), "--no-thd"]) == 0
+    text = (tmp_path / "predictions.md").read_text()
+    assert "supply_current" in text and "q_at_20hz" in text
+    assert (tmp_path / "predictions.json").stat().st_size > 0
+
+
+def test_khn_predict_fails_on_a_bad_sizing(tmp_path, capsys):
+    data = copy.deepcopy(SIZING.read_text()).replace("a1 = { units = 4, sign = -1 }", "a1 = { units = 0, sign = -1 }")
+    path = tmp_path / "bad.toml"
+    path.write_text(data)
+    assert predict.main(["--sizing", str(path), "--out", str(tmp_path), "--no-thd"]) == 1
+    assert "at least one unit" in capsys.readouterr().err
+
+
+def test_headroom_at_ss_cold_and_1v71_by_hand():
+    sizing = model.load_sizing(SIZING)
+    room = predict.headroom(sizing, limits=LIMITS)
+    cell = model.CellModel(sizing, model.corners(LIMITS)["ss_cold"], vdd=1.71)
+    x, y, _ = cell.solve_xy()
+    devices = room["devices"]
+    assert devices["M1"]["vds"] == pytest.approx(x)
+    assert devices["Ibf source"]["vds"] == pytest.approx(1.71 - y)
+    assert devices["VBP diode gate node"]["vds"] == pytest.approx(1.71 - cell.bias.vbp)
+    for entry in devices.values():
+        assert entry["margin"] == pytest.approx(entry["vds"] - entry["vdsat"])
+
+
+def test_short_headroom_is_listed_in_either_order():
+    for order in (("a", "b"), ("b", "a")):
+        devices = dict(zip(order, ({"vds": 0.5, "vdsat": 0.2, "margin": 0.3},
+                                   {"vds": 0.4, "vdsat": 0.6, "margin": -0.2})))
+        assert predict.short_of_headroom({"headroom": {"devices": devices}}) == [order[1]]

@@ -1,0 +1,175 @@
+"""Engine predictions against ngspice"""
+
+import logging
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+from khn import model
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import proof_benches as benches  # noqa: E402
+
+log = logging.getLogger(__name__)
+
+ROOT = Path(__file__).resolve().parents[1]
+SIZING = ROOT / "design" / "khn.toml"
+LIMITS = ROOT / "signoff" / "khn.limits.toml"
+TOLERANCE = 0.20
+RELTOL_MOVE = 0.01
+RELTOL_SCALE = 10
+CORNERS = ("tt", "ss_cold", "ff_hot")
+DC_VOUT = 0.9
+THD_POINT = ("tt", 0.18, 0.2)
+
+# Figures that miss their 20 % and stay listed, with the reason
+KNOWN_MISSES = {
+    "dc_err tt": "the error is 1.2e-5 of Ibf, set by the output group's drain sitting 0.43 mV above X in ngspice "
+                 "and 0.59 mV in the model, which reads it between the table's VDS points",
+    "dc_err ff_hot": "G sits 21 uV below Y in the model and 10 uV from Y in ngspice, and each uV at G moves the "
+                     "output by about 0.002 %, more than the error itself",
+}
+
+
+@pytest.fixture(scope="module")
+def sizing():
+    return model.load_sizing(SIZING)
+
+
+@pytest.fixture(scope="module")
+def corners():
+    return model.corners(LIMITS)
+
+
+def _gains(sizing):
+    g = sizing.gains
+    return {"h": g.h, "a1": g.a1, "a0": g.a0, "hbp": g.hbp}
+
+
+def _measure(sizing, folder, reltol_scale):
+    """Every compared figure from the benches, by name."""
+    figures = {}
+    for corner in CORNERS:
+        points, _ = benches.run_sfg(corner, benches.PROOF_VCPS[corner], _gains(sizing),
+                                    folder / f"sfg_{corner}", reltol_scale)
+        for vcp, point in points.items():
+            if not point.settled:
+                raise AssertionError(f"{corner} VCP {vcp} V is unsettled ({point['g_settle_mv']:.3g} mV)")
+            figures[f"f0 {corner} {vcp:g}"] = point["f0_hz"]
+            figures[f"q {corner} {vcp:g}"] = point["q"]
+        middle = benches.PROOF_VCPS[corner][1]
+        figures[f"idd {corner}"] = points[middle]["idd_ua"]
+
+        point, _ = benches.run_cell_dc(corner, middle, DC_VOUT, folder / f"dc_{corner}", reltol_scale)
+        if not point.settled:
+            raise AssertionError(f"the cell DC run at {corner} is unsettled")
+        figures[f"dc_err {corner}"] = point["dc_err_pct"]
+
+    for vcp in benches.PAIR_DROP_VCPS:
+        point, _ = benches.run_pair_drop("ff_hot", vcp, benches.PAIR_DROP_VA, folder / f"drop_{vcp:g}", reltol_scale)
+        if not point.settled:
+            raise AssertionError(f"the pair drop run at VCP {vcp} V is unsettled")
+        figures[f"drop ff_hot {vcp:g}"] = point["drop_vdd_mv"]
+    return figures
+
+
+def _predict(sizing, corners):
+    figures = {}
+    for corner in CORNERS:
+        filter_model = model.FilterModel(sizing, corners[corner])
+        for vcp in benches.PROOF_VCPS[corner]:
+            f0, q = filter_model.f0_q(vcp)
+            figures[f"f0 {corner} {vcp:g}"] = f0
+            figures[f"q {corner} {vcp:g}"] = q
+        middle = benches.PROOF_VCPS[corner][1]
+
+        # The test deck's supply carries the three cells only
+        figures[f"idd {corner}"] = 3e6 * filter_model.point(middle).idd
+        cell = model.CellModel(sizing, corners[corner])
+        figures[f"dc_err {corner}"] = 100 * cell.point(middle, vout=DC_VOUT).dc_error
+
+    cell = model.CellModel(sizing, corners["ff_hot"])
+    for vcp in benches.PAIR_DROP_VCPS:
+        figures[f"drop ff_hot {vcp:g}"] = 1e3 * cell.pair_drop(vcp, benches.PAIR_DROP_VA, tie="vdd")
+    return figures
+
+
+@pytest.fixture(scope="module")
+def measured(sizing, tmp_path_factory):
+    log.info("the whole filter is not built yet, so f0, Q and the supply current are held on a test deck of the "
+             "signal-flow graph built from three khn_lpf cells with ideal mirrors")
+    return _measure(sizing, tmp_path_factory.mktemp("proof"), 1.0)
+
+
+def compare(predicted, measured, tolerance=TOLERANCE, known=KNOWN_MISSES):
+    """Rows of (name, predicted, measured, ratio, verdict); a verdict is 'met', 'listed miss' or 'miss'."""
+    rows = []
+    for name in measured:
+        if name not in predicted:
+            raise KeyError(f"no prediction of {name}")
+        guess, value = predicted[name], measured[name]
+        ratio = guess / value if value != 0 else math.inf
+        within = math.isfinite(ratio) and abs(ratio - 1) <= tolerance
+        verdict = "met" if within else ("listed miss" if name in known else "miss")
+        rows.append((name, guess, value, ratio, verdict))
+    return rows
+
+
+def test_predictions_hold_within_20_percent(sizing, corners, measured):
+    predicted = _predict(sizing, corners)
+    rows = compare(predicted, measured)
+    log.info(f"{'figure':<22} {'predicted':>12} {'ngspice':>12} {'ratio':>8}  verdict")
+    for name, guess, value, ratio, verdict in rows:
+        log.info(f"{name:<22} {guess:12.5g} {value:12.5g} {ratio:8.4f}  {verdict}")
+    for name, *_, verdict in rows:
+        if verdict == "listed miss":
+            log.info(f"listed miss: {name}: {KNOWN_MISSES[name]}")
+    misses = [row for row in rows if row[-1] == "miss"]
+    for name, guess, value, ratio, _ in misses:
+        kind = name.split()[0]
+        print(f"{kind} miss: {name} predicted {guess:.5g}, ngspice {value:.5g} (ratio {ratio:.3f})")
+    assert not misses, f"{len(misses)} predictions miss by more than {TOLERANCE:.0%}: " + ", ".join(
+        row[0] for row in misses)
+
+
+def test_cell_distortion_matches_a_transient(sizing, corners, tmp_path):
+    corner, vcp, modulation = THD_POINT
+    point, _ = benches.run_cell_thd(corner, vcp, modulation, tmp_path)
+    assert point.settled
+    cell = model.CellModel(sizing, corners[corner])
+    predicted = model.cell_thd(cell, vcp, modulation)
+    log.info(f"cell THD at {corner}, VCP {vcp} V, {modulation:.0%} modulation: predicted {predicted['thd_pct']:.3f} %, "
+             f"ngspice {point['thd_pct']:.3f} %; H2 {predicted['h2_pct']:.3f} % against {point['h2_pct']:.3f} %")
+    assert abs(predicted["thd_pct"] / point["thd_pct"] - 1) <= TOLERANCE
+    assert abs(predicted["h2_pct"] / point["h2_pct"] - 1) <= TOLERANCE
+
+
+def test_compared_figures_move_under_1_percent_with_reltol_ten_times_tighter(sizing, measured, tmp_path):
+    tight = _measure(sizing, tmp_path, RELTOL_SCALE)
+    moves = {name: abs(tight[name] / measured[name] - 1) for name in measured}
+    for name, move in moves.items():
+        log.info(f"{name:<22} {measured[name]:12.6g} {tight[name]:12.6g} moved {100 * move:.4f} %")
+    moved = [name for name, move in moves.items() if move >= RELTOL_MOVE]
+    assert not moved, "figures moved by 1 % or more: " + ", ".join(moved)
+
+
+# The comparison itself
+
+def test_compare_marks_a_figure_just_past_20_percent():
+    rows = compare({"f0 tt 0.1": 12.0, "f0 tt 0.2": 12.01}, {"f0 tt 0.1": 10.0, "f0 tt 0.2": 10.0}, known={})
+    assert [row[-1] for row in rows] == ["met", "miss"]
+    rows = compare({"f0 tt 0.1": 8.0, "f0 tt 0.2": 7.99}, {"f0 tt 0.1": 10.0, "f0 tt 0.2": 10.0}, known={})
+    assert [row[-1] for row in rows] == ["met", "miss"]
+
+
+def test_compare_lists_only_named_misses():
+    rows = compare({"a": 2.0, "b": 2.0}, {"a": 1.0, "b": 1.0}, known={"a": "reason"})
+    assert [row[-1] for row in rows] == ["listed miss", "miss"]
+
+
+def test_compare_fails_on_a_missing_prediction_and_a_zero_measurement():
+    with pytest.raises(KeyError):
+        compare({}, {"f0 tt 0.1": 10.0})
+    assert compare({"x": 1.0}, {"x": 0.0}, known={})[0][-1] == "miss"
