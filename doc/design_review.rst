@@ -27,8 +27,12 @@ Findings of the design review
      - The ``lpf`` bench prints ``thd_mid_pct`` and ``thd_set_pct`` at three corners (stretch rows
        ``lpf_thd_mid_vcp`` and ``lpf_thd_set_vcp``), and ``test_thd_matches_fourier`` holds the
        bench's own Fourier sum against ngspice's ``fourier``. The tracking drive does not bring the
-       cell under 2 % at a 20 % modulation: see "Open points" below. The filter's ``thd`` bench is
-       not built yet.
+       cell under 2 % at a 20 % modulation: see "Open points" below. The engine's large-signal model
+       (``khn.model``, guide Engine model and predictions) integrates each cell's G with the pair's
+       own I-V curve from the tables. ``test_cell_distortion_matches_a_transient`` holds its cell THD
+       against an ngspice transient at tt (6.39 % predicted, 6.34 % in ngspice, VCP 0.18 V, 20 %
+       modulation), and ``khn predict`` gives an LP THD at 5 Hz of 0.89 %, 0.97 % and 0.84 % at tt,
+       ss_cold and ff_hot (CI run of commit c5ba716). The filter's ``thd`` bench is not built yet.
    * - 2
      - The drain-voltage difference between mirror groups, not the RG drop, sets the BP offset.
      - An uncascoded 2/2 copy at 0.9 V against M1 at 0.3 V carries about 5 % more current.
@@ -36,7 +40,11 @@ Findings of the design review
      - The output group of ``khn_lpf`` is cascoded with its gate at VBF, so its drain sits at X
        like M1's.
      - The ``lpf`` bench prints ``dc_err_pct`` (stretch row ``lpf_dc_error``), under 0.005 % at all
-       three corners in the CI run of commit a12b13b. The filter's ``offset`` bench is not built
+       three corners in the CI run of commit a12b13b. The engine's offset model takes each cell's DC
+       error from the drain voltages of its output group and cascode and from the drop at G, and
+       ``test_predictions_hold_within_20_percent`` holds it against one cell at OUT = 0.9 V. The
+       error is about 1e-5 of Ibf there, and the prediction meets its 20 % at ss_cold only (listed
+       misses at tt and ff_hot, CI run of commit c5ba716). The filter's ``offset`` bench is not built
        yet.
    * - 3
      - An RG table without a Y axis misses f0 by a factor of 3.
@@ -49,14 +57,19 @@ Findings of the design review
        of a fresh ngspice run (4.09e10 ohm in both at tt). ``test_subthreshold_slope`` holds the
        pfet's slope in the pair table (78.9 mV per decade) against n kT/q ln 10 from the device
        table's own gm/ID (81.9 mV per decade). Both figures are from the CI run of commit 449f166.
-       The f0 prediction test is not built yet.
+       ``test_predictions_hold_within_20_percent`` holds the model's f0, with RG at the cell's own
+       Y, on a test deck of three ``khn_lpf`` cells at three VCP values at each corner: every f0
+       lies within 0.1 % to 3.7 % of ngspice (CI run of commit c5ba716).
    * - 4
      - The RG drop of the well-at-Y pair is solver noise.
      - The drop changed sign with gmin and reltol.
      - High, proof undecidable
      - gmin, reltol, abstol and vntol are set explicitly in the sign-off's ``[spice] options``
        (``gmin=1e-21 reltol=1e-5 abstol=1e-15 vntol=1e-8``).
-     - Not built yet (the offset prediction test and the reltol test).
+     - The offset proof uses the drop of the well-at-VDD pair at ff_hot: predicted 7.1, 15.0 and
+       28.1 mV against 7.7, 16.6 and 31.0 mV in ngspice at VCP 0.09, 0.12 and 0.15 V. The
+       reltol test reruns every compared bench with reltol ten times tighter, and the largest move
+       was 0.69 % (Q at tt and VCP 0.18 V). Both from the CI run of commit c5ba716.
    * - 5
      - One fixed Vcn cannot keep the nfet of the pair in weak inversion at every corner.
      - With Vcn = 1.0 V, psi at Vcp = 0 spread from 0.07 Hz to 1.9 kHz over the corners.
@@ -74,7 +87,10 @@ Findings of the design review
      - About 178 uA at Ib = 2 uA.
      - High, supply row
      - Budget recounted branch by branch.
-     - Not built yet (``supply`` bench, current prediction).
+     - The engine counts the supply current branch by branch (86.0 uA at ss_cold, the worst
+       corner, for the plan's gains at Ib = 1 uA). The current prediction test holds the three
+       cells' own current on the test deck within 0.3 % (7.14 uA against 7.14 uA at tt), both in
+       the CI run of commit c5ba716. The ``supply`` bench is not built yet.
    * - 7
      - CI time was budgeted on 8 cores.
      - About 100 minutes on 2 cores against 60.
@@ -105,7 +121,10 @@ Findings of the design review
      - A 2/2 pMOS diode at 2 uA leaves its node at 0.48 V at ss_cold.
      - Medium
      - Wider pMOS diodes and a headroom constraint in the engine.
-     - Not built yet (the engine's headroom check).
+     - ``khn predict`` reports VDS less VDSAT of each signal device of the cell, and the VBP
+       diode's gate node against 0.6 V, at ss_cold and 1.71 V. Every device keeps at least
+       0.22 V, but the 8/2 VBP diode of the benches leaves its node at 0.47 V, 0.13 V short
+       (CI run of commit c5ba716). The sizing must draw that diode wider.
 
 Findings of the second plan review
 ----------------------------------
@@ -185,7 +204,9 @@ Findings of the third review
      - High, binding row through the engine
      - The engine models each cell's second and third harmonic and their transfer at 2f and 3f, holds
        it against the ``thd`` bench at one corner, and picks the modulation depth from it.
-     - Not built yet (the engine's THD model and the ``thd`` bench). The cell's own THD at a 20 %
+     - The engine's large-signal model of the two cells at 5 Hz gives 0.84 % to 0.97 % LP THD and
+       10.8 % to 11.4 % BP THD at 20 Hz over the corners (CI run of commit c5ba716). The ``thd``
+       bench is not built yet. The cell's own THD at a 20 %
        modulation is printed by the ``lpf`` bench: 6.0 %, 6.7 % and 5.4 % at the 20 Hz setting in
        the CI run of commit ae5d570.
    * - 16
@@ -196,7 +217,8 @@ Findings of the third review
      - Medium, binding row
      - Budget of 71 uA at Ib = 1 uA, nominal IBIAS 1 uA, and branches counted from the emitted
        groups.
-     - Not built yet (the ``supply`` bench and the current prediction test).
+     - The engine counts 3 a0 Ibf for the a0 path, and its current prediction is held on the
+       three cells of the test deck (finding 6). The ``supply`` bench is not built yet.
    * - 17
      - BP now cancels two full biases, so its mismatch sigma reaches the stretch limit.
      - With a unit-pair sigma of 2.0 %, the BP offset sigma is 3.9 % against 3 %.

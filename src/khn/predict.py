@@ -5,6 +5,7 @@ import json
 import logging
 import math
 import sys
+import time
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -338,6 +339,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     logging.basicConfig(level=logging.INFO, format="%(message)s")
 
+    start = time.monotonic()
     try:
         sizing = model.load_sizing(arguments.sizing)
         predictions = predict(sizing, arguments.limits, arguments.tables, thd=not arguments.no_thd)
@@ -356,4 +358,5 @@ def main(argv=None):
     print(f"predicted misses: {', '.join(misses) if misses else 'none'}")
     short = short_of_headroom(predictions)
     print(f"short of headroom at {HEADROOM_CORNER} and {HEADROOM_VDD:g} V: {', '.join(short) if short else 'none'}")
+    print(f"khn predict took {time.monotonic() - start:.0f} s")
     return 0

@@ -4,28 +4,28 @@ CI runs `.ci/run`, which finds a Python of 3.11 or newer and calls `make check`.
 
 ## Whole CI run on 2 cores
 
-The times below come from one run of `.ci/run` on a fresh clone of commit 449f166, on 23 December 2026, started as `taskset -c 0,1 env HOME= CI=true bash .ci/run`. Other work ran on the machine's other cores at the same time, not on cores 0 and 1. The step times are the ones that `.ci/run` prints, and the times inside `make check` are the ones that pytest, `khn characterise` and `signoff` print in the same log.
+The times below come from one run of `.ci/run` on a fresh clone of commit c5ba716, on 23 December 2026, started as `taskset -c 0,1 env HOME= CI=true bash .ci/run`. Other work ran on the machine's other cores at the same time, not on cores 0 and 1. The step times are the ones that `.ci/run` prints, and the times inside `make check` are the ones that pytest, `khn characterise` and `signoff` print in the same log.
 
 | step | time |
 | --- | --- |
-| machine, system packages, EDA tools | 1 s |
-| Python environment (`make venv`: fresh `.venv`, `pip install -e '.[test]'`) | 32 s |
-| `make check` | 380 s |
-| whole `.ci/run` (sum of its step times) | 413 s |
+| machine, system packages, EDA tools | 0 s |
+| Python environment (`make venv`: fresh `.venv`, `pip install -e '.[test]'`) | 19 s |
+| `make check` | 453 s |
+| whole `.ci/run` (sum of its step times) | 472 s |
 
-Inside `make check`, pytest took 105 s for 138 tests. The seven ngspice runs of `tests/test_lpf.py` and the fresh runs of `tests/test_tables.py` take most of it, together with one run of `khn characterise` for the junction tables alone (13 s). The full characterisation (`make tables`, 87 ngspice runs over the 2 cores) took 222 s. The sign-off reported these check times, which overlap because `signoff` runs its checks side by side:
+Inside `make check`, pytest took 127 s for 342 tests. The ngspice runs of `tests/test_lpf.py`, the fresh runs of `tests/test_tables.py`, the proof test (`tests/test_proof.py`, about 20 s for its decks at three corners, run twice) and one run of `khn characterise` for the junction tables alone take most of it. `khn predict` then runs once (its time was not printed in that run; a run of the same command on cores 0 and 1 took 36 s). The full characterisation (`make tables`, 92 ngspice runs over the 2 cores) took 224 s. The sign-off reported these check times, which overlap because `signoff` runs its checks side by side:
 
 | check | time |
 | --- | --- |
-| lock | 0 s (N/A in a clone with no `../shared/lock` beside it) |
-| rebuilt (26 tables against `data/tables`) | 0 s |
-| drc (KLayout deck and Magic, both cells) | 7 s |
-| lvs (both cells) | 2 s |
-| pex (both cells, with wire resistance) | 4 s |
-| spec (`lpf` bench at tt, ss_cold and ff_hot on the extracted netlist) | 31 s |
-| faults (four planted layout faults) | 19 s |
+| lock | N/A in a clone with no `../shared/lock` beside it |
+| rebuilt (31 tables against `data/tables`) | 0 s |
+| drc (KLayout deck and Magic, both cells) | 4 s |
+| lvs (both cells) | 1 s |
+| pex (both cells, with wire resistance) | 3 s |
+| spec (`lpf` bench at tt, ss_cold and ff_hot on the extracted netlist) | 21 s |
+| faults (four planted layout faults and the `rg_slope_flip` patch, whose proof test runs on a clean and on a patched copy) | 44 s |
 
-In the characterisation, 78 of the 87 runs took 2.7 to 7.2 s each on one core, of which about 3.6 s is the loading of the model library where it is loaded once. The mirror mismatch run took 11 s, and the seven pair runs that ran a sweep again alone (see the guide Characterisation tables) took 11 to 41 s.
+In the characterisation, the device runs took 4.3 to 4.8 s each on one core, of which about 3.6 s is the loading of the model library. The pair runs that ran a sweep again alone (see the guide Characterisation tables) took 10 to 31 s.
 
 ## Build steps alone
 

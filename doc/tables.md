@@ -34,7 +34,7 @@ Mismatch is sampled at tt and 27 C only, with the kit's `tt_mm` library.
 | `capacitor.<corner>.npz` | C of `cap_mim_m3_1` measured at 1 kHz, and c_area (F/um2) and c_perimeter (F/um) of the least-squares fit C = c_area W L + c_perimeter 2 (W + L), with its largest residual as a share of C | five sizes W x L (10 x 10, 20 x 20, 30 x 30, 5 x 30 and 30 x 5 um) |
 | `mismatch.tt.npz` | sigma of the current ratio of unit mirror pairs, and sigma of ln RG of each pair geometry | ten mirror units at 0.5, 1 and 2 uA; six pair geometries at sp of 0.3, 0.45 and 0.6 V |
 
-The device tables have a W axis because the kit's `nfet_01v8` and `pfet_01v8` models are binned in W (bin edges at 1.0, 1.26, 1.68, 2.0, 3.0, 5.0 and 7.0 um), so a wide device is not a scaled copy of a 1 um one. In an ngspice run of the cell bench's bias, the FVF source (two pfet 4/2 units mirrored from the 8/2 VBP diode at 2 uA) carried 2.38 uA, where tables at W = 1 um scaled by width predict 2.0 uA. The tables with the W axis give 2.38 uA at tt with the source at VDS = 0.9 V.
+The device tables have a W axis because the kit's `nfet_01v8` and `pfet_01v8` models are binned in W (bin edges at 1.0, 1.26, 1.68, 2.0, 3.0, 5.0 and 7.0 um), so a wide device is not a scaled copy of a 1 um one. In a run of the proof test's cell bench (`tests/cases/proof_cell_dc.sp`) at tt, made while commit c5ba716 was prepared, the FVF source (two pfet 4/2 units mirrored from the 8/2 VBP diode at 2 uA) carried 2.38 uA, where tables at W = 1 um scaled by width predict 2.0 uA. The tables with the W axis give 2.38 uA at tt with the source at VDS = 0.9 V.
 
 Device voltages of the pfet are magnitudes. Cgs and Cgd are stored as -dQg/dVs and -dQg/dVd, so they are positive in normal operation. The devices of the pair and of the followers are drawn with the diffusion that the schematics give them (0.29 um beyond the gate, so AD = 0.29 W and PD = 2 (W + 0.29)). The followers are sized as in `khn_prres`, with VBN made by a 4/2 nfet diode.
 
@@ -71,7 +71,7 @@ The capacitance is taken from the fit, so W and L can take any value between the
 
 A full characterisation is 92 ngspice runs: one a device kind and corner (every W and L at once, 45 devices), one a pair geometry, well tie and corner, one a corner for the followers, for the junctions and for the capacitors, and seven for mismatch. Each run has its own folder under `build/characterise/`, one thread and, for mismatch, a fixed seed (101 for the mirrors, 102 to 107 for the pair geometries). A process pool spreads the runs over the cores and prints each one as it ends.
 
-In runs of the working tree on top of commit 4ae4145 on 2 cores (`taskset -c 2,3`), `khn characterise --only device` took 27 s with each device run taking 4.0 to 8.2 s, and a full characterisation took 258 s with each device run taking 3.9 to 7.8 s. Each device table is about 1.5 MB.
+In the CI run of commit c5ba716 on 2 cores, the full characterisation took 224 s, and each device run took 4.3 to 4.8 s. Each device table is about 1.5 MB.
 
 The capacitor runs include the process's model files one by one with the corner's resistor and capacitor files, as the sign-off's decks do, and their headers name those files. Every other run reads the library's section of its process, whose resistor and capacitor files are nominal.
 
@@ -105,6 +105,6 @@ Mismatch sigma at tt, 30 samples:
 
 The sigma of ln RG, with the well on A, lies between 0.048 and 0.139 over the six pair geometries and three shifts; the drawn pair (2/2 with 1/2) gives 0.084, 0.093 and 0.076 at sp of 0.6, 0.45 and 0.3 V, under the 0.1 that the plan asks for.
 
-Two MIM units of 22 um x 22 um give 1.962 pF at tt, tt_cold and tt_hot, 2.207 pF at ss_cold and 1.732 pF at ff_hot, and the fit leaves at most 0.022 % at any characterised size (from a `khn characterise --only capacitor` run of the working tree on top of commit 4ae4145, before these tables were committed).
+Two MIM units of 22 um x 22 um give 1.962 pF at tt, tt_cold and tt_hot, 2.207 pF at ss_cold and 1.732 pF at ff_hot, and the fit leaves at most 0.022 % at any characterised size (tables of commit 1f11bbe, which the CI run of commit c5ba716 held equal to a fresh run).
 
 One pair sweep at tt_cold (pfet 2/4, nfet 1/2, well on A, sn 0.5 V, V(A) 0.9 V, -1 mV across) could not be solved by any retry, and is NaN in the table.
