@@ -32,7 +32,7 @@ def design():
 # Signal-flow graph
 
 def test_closed_form_matches_a_hand_derivation():
-    # By hand: D = (s + p1)(s + p2) + a1 p1 (s + p2) + HBP a0 p1 p2
+    # Expand D = (s + p1)(s + p2) + a1 p1 (s + p2) + HBP a0 p1 p2
     values = {graph.psi1: 100, graph.psi2: 150, graph.a1: 3, graph.a0: 2, graph.HBP: 2}
     w0 = math.sqrt(100 * 150 * (1 + 3 + 2 * 2))
     q = w0 / ((1 + 3) * 100 + 150)

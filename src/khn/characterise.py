@@ -103,6 +103,7 @@ RUN_TIMEOUT = 900
 SWEEP_MARK = "khn-sweep"
 FALLBACK = "Transient op started"
 DIFFUSION = 0.29
+BOLTZMANN_OVER_Q = 8.617333262e-5
 
 
 class CharacteriseError(RuntimeError):
@@ -118,6 +119,11 @@ class Corner:
     res: str = "nom"
     cap: str = "nom"
 
+    @property
+    def ut(self):
+        """kT/q (V) at the corner's temperature."""
+        return BOLTZMANN_OVER_Q * (self.temp + 273.15)
+
 
 @dataclass
 class Job:
@@ -131,7 +137,16 @@ class Job:
 
 
 def corners_from_limits(path):
-    """The locked corners of a limits file, then tt at -40 C and 85 C.
+    """The locked corners of a limits file, then tt at -40 C and 85 C."""
+    corners = limit_corners(path)
+    vdd = corners[0].vdd
+    names = {corner.name for corner in corners}
+    corners += [Corner(name, process, temp, vdd) for name, process, temp in EXTRA_CORNERS if name not in names]
+    return corners
+
+
+def limit_corners(path):
+    """The corners of a limits file alone.
 
     A corner's res and cap (the resistor and capacitor corners) are "nom" where the file leaves them out.
     """
@@ -157,9 +172,6 @@ def corners_from_limits(path):
                 raise CharacteriseError(f"corner {corner.name} in {path} has {name} = {value!r}, "
                                         f"not one of {', '.join(spice.RESCAP)}")
         corners.append(corner)
-    vdd = corners[0].vdd
-    names = {corner.name for corner in corners}
-    corners += [Corner(name, process, temp, vdd) for name, process, temp in EXTRA_CORNERS if name not in names]
     return corners
 
 

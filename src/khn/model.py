@@ -10,9 +10,8 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator, RegularGridInterpolator
 from scipy.optimize import brentq
 
-from khn import graph, tables
+from khn import characterise, graph, tables
 
-BOLTZMANN_OVER_Q = 8.617333262e-5
 DESIGN = Path("design/khn.toml")
 LIMITS = Path("signoff/khn.limits.toml")
 
@@ -26,39 +25,15 @@ class ModelError(ValueError):
 
 # Corners
 
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    temp: float
-    vdd: float
-    res: str = "nom"
-    cap: str = "nom"
-
-    @property
-    def ut(self):
-        return BOLTZMANN_OVER_Q * (self.temp + 273.15)
+Corner = characterise.Corner
 
 
 def corners(limits=LIMITS):
     """The specification's corners, by name."""
     try:
-        data = tomllib.loads(Path(limits).read_text())
-    except FileNotFoundError:
-        raise ModelError(f"limits file {limits} does not exist") from None
-    except tomllib.TOMLDecodeError as error:
-        raise ModelError(f"limits file {limits} cannot be read: {error}") from None
-    result = {}
-    for entry in data.get("corner", []):
-        try:
-            corner = Corner(entry["name"], entry["process"], float(entry["temp"]), float(entry["vdd"]),
-                            entry.get("res", "nom"), entry.get("cap", "nom"))
-        except (KeyError, TypeError, ValueError) as error:
-            raise ModelError(f"corner {entry!r} in {limits} is incomplete: {error}") from None
-        result[corner.name] = corner
-    if not result:
-        raise ModelError(f"limits file {limits} has no [[corner]]")
-    return result
+        return {corner.name: corner for corner in characterise.limit_corners(limits)}
+    except characterise.CharacteriseError as error:
+        raise ModelError(str(error)) from None
 
 
 # Sizing
