@@ -291,3 +291,14 @@ def test_short_headroom_is_listed_in_either_order():
         devices = dict(zip(order, ({"vds": 0.5, "vdsat": 0.2, "margin": 0.3},
                                    {"vds": 0.4, "vdsat": 0.6, "margin": -0.2})))
         assert predict.short_of_headroom({"headroom": {"devices": devices}}) == [order[1]]
+
+
+@pytest.mark.parametrize("order", [("tt", "ss_cold"), ("ss_cold", "tt")])
+def test_a_corner_without_a_value_is_a_miss(order):
+    row = next(row for row in rows() if row.name == "q_at_20hz")
+    predictions = {"corners": dict(zip(order, ({row.figure: 0.70}, {}))),
+                   "notes": {order[1]: {"ac": "no VCP in 0.03 V to 0.35 V gives 20 Hz"}}}
+    entry = predict.judge(predictions, [row])[0]
+    assert entry["verdict"] == "miss" and entry["corner"] == order[1]
+    assert "gives 20 Hz" in entry["reason"]
+    assert "none" in predict.report(predictions, [entry])

@@ -476,11 +476,7 @@ class CellModel:
         n_factor = pair.n_factor(sp)
 
         # G sits at Y less the drop that the junctions at G drive through RG
-        try:
-            drop = pair.drop(sp)
-        except ModelError:
-            drop = 0.0
-        g = y - drop
+        g = y - pair.drop(sp)
         i_out, oc = self.output(g, vout)
 
         # C at G: the MIM units and the output group's gate

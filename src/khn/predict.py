@@ -105,6 +105,15 @@ def judge(predictions, limit_rows):
                            "reason": reasons.get(row.figure, "the model has no term for this figure"),
                            "stretch": row.stretch})
             continue
+        # A corner without a value, where others have one, is a corner the sizing cannot serve
+        absent = [corner for corner, value in values.items() if value is None]
+        if absent:
+            notes = predictions.get("notes", {})
+            why = "; ".join(f"{corner}: {', '.join(notes.get(corner, {}).values()) or 'no value'}" for corner in absent)
+            result.append({"row": row.name, "figure": row.figure, "corner": absent[0], "value": None,
+                           "min": row.low, "max": row.high, "verdict": "miss", "reason": why,
+                           "stretch": row.stretch})
+            continue
         corner, value = worst(row, values)
         result.append({"row": row.name, "figure": row.figure, "corner": corner, "value": value,
                        "min": row.low, "max": row.high, "verdict": row.verdict(value), "stretch": row.stretch})
@@ -238,11 +247,7 @@ def corner_figures(sizing, corner, folder=None, thd=True):
     # Offsets over the VCP range, with and without compensation
     worst_values = {"lp": 0.0, "bp": 0.0}
     for vcp in (low, setting, high):
-        try:
-            values = offsets(filter_model, vcp)
-        except model.ModelError as error:
-            notes[f"offset at VCP {vcp:g} V"] = str(error)
-            continue
+        values = offsets(filter_model, vcp)
         for name in worst_values:
             worst_values[name] = max(worst_values[name], abs(values[name]))
     figures["offset.bp_offset_pct"] = 100 * worst_values["bp"] / sizing.ib
@@ -301,8 +306,10 @@ def report(predictions, verdicts):
         elif entry["max"] is None:
             limit = f"at least {entry['min']:g}"
         kind = " (stretch)" if entry["stretch"] else ""
-        lines.append(f"| {entry['row']}{kind} | `{entry['figure']}` | {entry['corner']} | {entry['value']:.4g} | "
-                     f"{limit} | {entry['verdict']} |")
+        value = "none" if entry["value"] is None else f"{entry['value']:.4g}"
+        verdict = entry["verdict"] + (f": {entry['reason']}" if "reason" in entry else "")
+        lines.append(f"| {entry['row']}{kind} | `{entry['figure']}` | {entry['corner']} | {value} | "
+                     f"{limit} | {verdict} |")
     if "headroom" in predictions:
         room = predictions["headroom"]
         lines += ["", f"Headroom at {room['corner']} and {room['vdd']:g} V:", "",
