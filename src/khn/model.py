@@ -243,21 +243,23 @@ class PairModel:
         current = table._slice(pfet, nfet, tie)
         self.sp = table.sp
         self.vab = table.vab
-        zero = int(np.flatnonzero(table.vab == 0.0)[0])
         for name, axis, value in (("sn", table.sn, sn), ("va", table.va, va)):
             tables._check(axis, name, value)
         point = np.array([[sn, va]])
 
-        # Conductance at zero across, at every sp node
-        conductance = (current[..., zero + 1] - current[..., zero - 1]) / (table.vab[zero + 1] - table.vab[zero - 1])
-        with np.errstate(divide="ignore", invalid="ignore"):
-            logs = np.where(conductance > 0, -np.log(conductance), np.nan)
-        self.ln_rg = np.array([float(RegularGridInterpolator((table.sn, table.va), logs[k])(point)[0])
-                               for k in range(len(table.sp))])
+        # RG at zero across at every sp node, NaN where the table has an unsolved sweep
+        self.ln_rg = np.array([self._ln_rg_at(table, pfet, nfet, tie, float(v), sn, va) for v in table.sp])
 
         # Current against the voltage across, at every sp node
         self.curves = np.array([[float(RegularGridInterpolator((table.sn, table.va), current[k, :, :, j])(point)[0])
                                  for j in range(len(table.vab))] for k in range(len(table.sp))])
+
+    @staticmethod
+    def _ln_rg_at(table, pfet, nfet, tie, sp, sn, va):
+        try:
+            return math.log(table.at(pfet, nfet, tie, sp, sn, va).rg)
+        except tables.TableError:
+            return math.nan
 
     def _node(self, sp):
         tables._check(self.sp, "sp", sp)
