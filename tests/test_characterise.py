@@ -1,8 +1,11 @@
 """Characterisation runner tests."""
 
 import logging
+import math
 import os
 import re
+import subprocess
+import sys
 import zipfile
 from collections import Counter
 from pathlib import Path
@@ -109,6 +112,7 @@ def job(kind):
     ("pair", "ngspice_sweep3.txt", [3]),
     ("pair", "ngspice_twice.txt", [2, 4]),
     ("mismatch", "ngspice_warm_up.txt", []),
+    ("pair", "ngspice_op_failed.txt", [95]),
 ])
 def test_fallen_back(kind, case, sweeps):
     log.info("%s job, log %s", kind, case)
@@ -120,11 +124,99 @@ def test_fallen_back(kind, case, sweeps):
     ("device", "ngspice_sweep3.txt"),
     ("device", "ngspice_warm_up.txt"),
     ("pair", "ngspice_warm_up.txt"),
+    ("device", "ngspice_op_failed.txt"),
 ])
 def test_fallen_back_fails(kind, case):
     log.info("%s job, log %s", kind, case)
     with pytest.raises(CharacteriseError, match=f"job {kind}.test fell back to a transient operating point"):
         characterise._fallen_back(job(kind), CASES / case)
+
+
+# Pair sweeps run again
+
+FAILED_START = ("Note: Transient op started\nError: Transient op failed, timestep too small\n"
+                "Error: The operating point could not be simulated successfully.\n")
+
+
+def fake_simulate(failing, retries_fail):
+    """A stand-in for ngspice that fails the start of one sweep of a pair deck and writes every other file.
+
+    failing is the sweep that fails in the job's own run, and retries_fail the number of retries that fail too.
+    """
+    def simulate(job, deck, folder, pdk_root, kit):
+        folder.mkdir(parents=True, exist_ok=True)
+        numbers = [int(line.split()[2]) for line in deck.splitlines() if line.startswith(f"echo {SWEEP}")]
+        outputs = characterise.pair_deck(job.meta["tie"], job.corner, job.meta["geometry"])[1]
+        names = list(outputs)
+        attempt = int(folder.name.rsplit("retry", 1)[1]) if "retry" in folder.name else 0
+        text = ""
+        for number in numbers:
+            text += f"{SWEEP} {number}\nNo. of Data Rows : 29\n"
+            if number == failing and attempt <= retries_fail:
+                text += FAILED_START
+                continue
+            vectors, rows = outputs[names[number - 1]]
+            lines = [" v-sweep " + " ".join(vectors)]
+            lines += [" ".join(f"{value:.7e}" for value in [0.1 + 0.025 * r] + [number * 1e-15] * len(vectors))
+                      for r in range(rows)]
+            (folder / names[number - 1]).write_text("\n".join(lines) + "\n")
+        (folder / "ngspice.log").write_text(text)
+    return simulate
+
+
+SWEEP = characterise.SWEEP_MARK
+
+
+def pair_job():
+    return next(job for job in characterise.plan([TT], ["pair"]) if job.meta == {"tie": "a", "geometry": 0})
+
+
+def test_a_sweep_whose_start_fails_is_run_again(tmp_path, monkeypatch):
+    monkeypatch.setattr(characterise, "_simulate", fake_simulate(failing=7, retries_fail=1))
+    arrays, _, retried, unsolved = characterise.run_job(pair_job(), tmp_path)
+    log.info("retried %s, unsolved %s", retried, unsolved)
+    assert retried == ["7 (retry 2)"] and unsolved == []
+    name = list(pair_job().outputs)[6]
+    assert arrays[name][0, 1] == pytest.approx(7e-15)
+    assert len(arrays) == len(pair_job().outputs)
+
+
+def test_a_sweep_whose_start_always_fails_is_left_out(tmp_path, monkeypatch):
+    monkeypatch.setattr(characterise, "_simulate", fake_simulate(failing=3, retries_fail=len(characterise.PAIR_RETRIES)))
+    arrays, _, retried, unsolved = characterise.run_job(pair_job(), tmp_path)
+    log.info("retried %s, unsolved %s", retried, unsolved)
+    assert retried == [] and unsolved == [3]
+    name = list(pair_job().outputs)[2]
+    assert np.all(np.isnan(arrays[name])) and arrays[name].shape == (len(characterise.PAIR_SP), 4)
+    assert not np.any(np.isnan(arrays[list(pair_job().outputs)[3]]))
+
+
+def host_has_fma():
+    flags = next(line for line in Path("/proc/cpuinfo").read_text().splitlines() if line.startswith("flags"))
+    return {"fma", "avx2"} <= set(flags.split())
+
+
+def test_ngspice_takes_one_libm_path_on_every_host(tmp_path):
+    deck = (CASES / "libm_paths.sp").read_text()
+    native = spice.run(deck, 60, tmp_path / "native", expect=["exp_1", "exp_2", "exp_3"])
+    pinned = spice.run(deck, 60, tmp_path / "pinned", environment=characterise.libm_baseline())
+    without_fma = spice.run(deck, 60, tmp_path / "without_fma", environment=characterise.libm_baseline(
+        {"GLIBC_TUNABLES": "glibc.cpu.hwcaps=-AVX2,-FMA"}))
+    log.info("exp in ngspice: native %s, pinned %s, on a host without FMA %s", native, pinned, without_fma)
+    assert pinned == without_fma
+
+    # Show that the pin takes effect where glibc would pick its FMA code
+    if host_has_fma():
+        log.info("this host has FMA and AVX2, so the native figures must differ from the pinned ones")
+        assert native != pinned
+    else:
+        assert native == pinned
+
+
+def test_ngspice_runs_on_the_baseline_libm():
+    assert characterise.libm_baseline({}) == {"GLIBC_TUNABLES": characterise.LIBM_BASELINE}
+    moved = characterise.libm_baseline({"GLIBC_TUNABLES": "glibc.malloc.check=3"})
+    assert moved == {"GLIBC_TUNABLES": f"glibc.malloc.check=3:{characterise.LIBM_BASELINE}"}
 
 
 # Table files
@@ -291,13 +383,45 @@ def test_fit_capacitance():
     assert 0.003 < residual < 0.01
 
 
+def test_fit_capacitance_against_numpy():
+    # Hold the exact normal equations against numpy's least squares on measured-like data
+    w, l = (np.array(side) for side in zip(*characterise.CAPACITOR_SIZES))
+    measured = 2.0e-15 * w * l + 1.5e-16 * 2 * (w + l)
+    measured *= 1 + np.array([3e-4, -2e-4, 1e-4, -4e-4, 2e-4])
+    c_area, c_perimeter, residual = characterise.fit_capacitance(w, l, measured)
+    terms = np.column_stack([w * l, 2 * (w + l)])
+    (area_lstsq, perimeter_lstsq), *_ = np.linalg.lstsq(terms, measured, rcond=None)
+    log.info("c_area %.12g against %.12g, c_perimeter %.12g against %.12g", c_area, area_lstsq, c_perimeter,
+             perimeter_lstsq)
+    assert c_area == pytest.approx(area_lstsq, rel=1e-12)
+    assert c_perimeter == pytest.approx(perimeter_lstsq, rel=1e-12)
+    assert residual == pytest.approx(np.max(np.abs(terms @ (area_lstsq, perimeter_lstsq) / measured - 1)), rel=1e-9)
+
+
+def test_natural_log_and_sample_statistics():
+    values = [1.0, 2.0, 7.3e9, 3.25e10, 1.0e-16]
+    for value in values:
+        log.info("ln %g = %.17g", value, characterise.natural_log(value))
+        assert characterise.natural_log(value) == pytest.approx(math.log(value), rel=1e-15, abs=1e-300)
+    assert characterise.natural_log(1.0) == 0.0
+
+    # Mean and sample sigma over the last axis, against numpy
+    samples = np.array([[[1.0, 1.02, 0.97, 1.01], [2.0, 2.5, 1.5, 2.25]]])
+    means = characterise._over_samples(samples, characterise.statistics.mean)
+    sigmas = characterise._over_samples(samples, characterise.statistics.stdev)
+    assert means.shape == sigmas.shape == (1, 2)
+    assert means == pytest.approx(samples.mean(axis=2), rel=1e-15)
+    assert sigmas == pytest.approx(samples.std(axis=2, ddof=1), rel=1e-14)
+
+
 @pytest.mark.parametrize("w, l, values, message", [
     ((10, 20), (10, 20), (2e-13, 8e-13), "2 capacitor sizes leave no residual"),
     ((10, 20, 30), (10, 20, 30), (2e-13, 8e-13), "differ in number"),
     ((10, 20, 30), (10, 20, 30), (2e-13, -8e-13, 1.8e-12), "not positive"),
     ((10, 20, 30), (10, 20, 30), (2e-13, float("nan"), 1.8e-12), "not positive"),
     ((10, 20, 30), (10, 20, 30), (9e-13, 8e-13, 2e-13), "capacitance per area of -"),
-], ids=["two sizes", "lengths", "negative", "nan", "falling"])
+    ((10, 10, 10), (10, 10, 10), (2e-13, 2e-13, 2e-13), "do not separate area from perimeter"),
+], ids=["two sizes", "lengths", "negative", "nan", "falling", "one size"])
 def test_fit_capacitance_bad(w, l, values, message):
     log.info("expecting: %s", message)
     with pytest.raises(CharacteriseError, match=message):
@@ -326,19 +450,24 @@ def test_junction_tables(tmp_path):
         assert (tmp_path / "out" / name).read_bytes() == (TABLES / name).read_bytes()
 
 
-def test_capacitor_tables(tmp_path, monkeypatch):
-    log.info("running khn characterise --only capacitor over 2 workers")
+# Settings that make OpenBLAS, numpy and glibc's libm (in Python and in ngspice) take another CPU's code
+HOST_SETTINGS = {
+    "openblas prescott": {"OPENBLAS_CORETYPE": "Prescott"},
+    "openblas haswell": {"OPENBLAS_CORETYPE": "Haswell"},
+    "x86-64-v2": {"GLIBC_TUNABLES": "glibc.cpu.hwcaps=-FMA,-AVX2", "NPY_DISABLE_CPU_FEATURES": "X86_V3"},
+}
 
-    # Run from the top, so that the header names the default limits file as the committed tables do
-    monkeypatch.chdir(ROOT)
-    spice_log = logging.getLogger("khn.spice")
-    level = spice_log.level
-    try:
-        status = characterise.main(["--out", str(tmp_path / "out"), "--work", str(tmp_path / "work"),
-                                    "--jobs", "2", "--only", "capacitor"])
-    finally:
-        spice_log.setLevel(level)
-    assert status == 0
+
+@pytest.mark.parametrize("setting", HOST_SETTINGS, ids=list(HOST_SETTINGS))
+def test_capacitor_tables(tmp_path, setting):
+    log.info("running khn characterise --only capacitor over 2 workers with %s", HOST_SETTINGS[setting])
+
+    # Run in a process of its own, because OpenBLAS and glibc read these settings once, as they load
+    command = [sys.executable, "-m", "khn", "characterise", "--out", str(tmp_path / "out"),
+               "--work", str(tmp_path / "work"), "--jobs", "2", "--only", "capacitor"]
+    result = subprocess.run(command, cwd=ROOT, env={**os.environ, **HOST_SETTINGS[setting]}, capture_output=True,
+                            text=True, timeout=300)
+    assert result.returncode == 0, result.stderr
     written = sorted(path.name for path in (tmp_path / "out").iterdir())
     assert written == [f"capacitor.{corner}.npz" for corner in ("ff_hot", "ss_cold", "tt", "tt_cold", "tt_hot")]
     for name in written:

@@ -106,6 +106,45 @@ def test_error_line(tmp_path):
         spice.run(case("bad_vector.sp"), timeout=20, folder=tmp_path)
 
 
+def fake_ngspice(folder, lines, status):
+    """A stand-in for ngspice that prints lines and exits with a status."""
+    script = folder / "fake-ngspice"
+    script.write_text("#!/bin/sh\n" + "".join(f'echo "{line}"\n' for line in lines) + f"exit {status}\n")
+    script.chmod(0o755)
+    return str(script)
+
+
+FAILED_START = ["Note: Transient op started", "Error: Transient op failed, timestep too small",
+                "Error: incomplete or empty netlist", "x_v = 1.5"]
+START_PATTERNS = (r"Error: Transient op failed", r"Error: incomplete or empty netlist")
+
+
+def test_allowed_errors_are_left_to_the_caller(tmp_path):
+    log.info("a run whose every error line is allowed, with exit status 1")
+    program = fake_ngspice(tmp_path, FAILED_START, 1)
+    assert spice.run("* deck\n", timeout=20, folder=tmp_path / "run", ngspice=program,
+                     allow=START_PATTERNS) == {"x_v": 1.5}
+
+
+@pytest.mark.parametrize("lines, status, allow, message", [
+    (FAILED_START, 1, START_PATTERNS[:1], "exited with 1.*\n.*incomplete or empty netlist"),
+    (FAILED_START, 2, START_PATTERNS, "exited with 2"),
+    (["x_v = 1.5"], 1, START_PATTERNS, "exited with 1"),
+    (FAILED_START, 0, START_PATTERNS[1:], "reported errors.*\n.*Transient op failed"),
+], ids=["one not allowed", "status 2", "no error line", "status 0"])
+def test_errors_outside_allow_still_fail(tmp_path, lines, status, allow, message):
+    log.info("expecting: %s", message)
+    program = fake_ngspice(tmp_path, lines, status)
+    with pytest.raises(spice.SpiceError, match=message):
+        spice.run("* deck\n", timeout=20, folder=tmp_path / "run", ngspice=program, allow=allow)
+
+
+def test_environment_reaches_ngspice(tmp_path):
+    program = fake_ngspice(tmp_path, ["x_v = $KHN_TEST_VALUE"], 0)
+    assert spice.run("* deck\n", timeout=20, folder=tmp_path / "run", ngspice=program,
+                     environment={"KHN_TEST_VALUE": "2.25"}) == {"x_v": 2.25}
+
+
 def test_non_zero_exit(tmp_path):
     log.info("running a deck that calls an unknown cell")
     with pytest.raises(spice.SpiceError, match="exited with [1-9].*\n.*nosuchcell"):

@@ -1,11 +1,13 @@
 """Device characterisation."""
 
 import argparse
+import decimal
 import io
 import logging
 import math
 import os
 import re
+import statistics
 import subprocess
 import sys
 import time
@@ -13,6 +15,7 @@ import tomllib
 import zipfile
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass, field
+from fractions import Fraction
 from pathlib import Path
 
 import numpy as np
@@ -102,6 +105,15 @@ KINDS = ("device", "pair", "follower", "junction", "mismatch", "capacitor")
 RUN_TIMEOUT = 900
 SWEEP_MARK = "khn-sweep"
 FALLBACK = "Transient op started"
+
+# A pair sweep whose transient operating point fails is run again like one that needed it. Where it was the
+# deck's only sweep, ngspice also reports that no simulation ran and exits with 1.
+FALLBACK_FAILED = (r"Error: Transient op failed", r"Error: The operating point could not be simulated successfully")
+NOTHING_RAN = r"Error: incomplete or empty netlist"
+
+# Keep glibc's libm in ngspice on its baseline code on every host. Its log and exp round differently in
+# their FMA variants, and with FMA masked every table moved and one pair sweep at tt_hot failed to start.
+LIBM_BASELINE = "glibc.cpu.hwcaps=-AVX2,-FMA,-FMA4"
 DIFFUSION = 0.29
 BOLTZMANN_OVER_Q = 8.617333262e-5
 
@@ -469,24 +481,32 @@ def run_job(job, work, pdk_root=None, kit=None):
     start = time.monotonic()
     folder = Path(work) / job.name
     _simulate(job, job.deck, folder, pdk_root, kit)
+    fallen = _fallen_back(job, folder / "ngspice.log")
+
+    # Read every sweep but those that are run again, whose files a failed start may have left unwritten
+    again = {}
+    for number in fallen:
+        deck, outputs = pair_deck(job.meta["tie"], job.corner, job.meta["geometry"], only=number)
+        (filename, _), = outputs.items()
+        again[filename] = number
     arrays = {filename: read_wrdata(folder / filename, vectors, rows)
-              for filename, (vectors, rows) in job.outputs.items()}
+              for filename, (vectors, rows) in job.outputs.items() if filename not in again}
+
     retried, unsolved = [], []
-    for number in _fallen_back(job, folder / "ngspice.log"):
+    for number in fallen:
         for attempt, (options, reverse) in enumerate(PAIR_RETRIES, start=1):
             deck, outputs = pair_deck(job.meta["tie"], job.corner, job.meta["geometry"], only=number,
                                       options=options, reverse=reverse)
+            (filename, (vectors, rows)), = outputs.items()
             retry = folder / f"sweep{number}_retry{attempt}"
             _simulate(job, deck, retry, pdk_root, kit)
             if not _fallen_back(job, retry / "ngspice.log"):
-                (filename, (vectors, rows)), = outputs.items()
                 arrays[filename] = read_wrdata(retry / filename, vectors, rows)
                 retried.append(f"{number} (retry {attempt})")
                 break
         else:
             # Leave the sweep out of the table rather than keep a point that has not settled
-            (filename, (vectors, rows)), = outputs.items()
-            arrays[filename] = np.full_like(arrays[filename], np.nan)
+            arrays[filename] = np.full((rows, len(vectors) + 1), np.nan)
             unsolved.append(number)
     return arrays, time.monotonic() - start, retried, unsolved
 
@@ -496,14 +516,22 @@ def _simulate(job, deck, folder, pdk_root, kit):
     rescap = {"res": job.corner.res, "cap": job.corner.cap} if job.kind == "capacitor" else {}
     deck = spice.build_deck(deck, corner=job.library, temp=job.corner.temp, vdd=job.corner.vdd,
                             pdk_root=pdk_root, kit=kit, **rescap)
+    allow = (*FALLBACK_FAILED, NOTHING_RAN) if job.kind == "pair" else ()
     try:
-        spice.run(deck, timeout=RUN_TIMEOUT, folder=folder, unbuffered=True)
+        spice.run(deck, timeout=RUN_TIMEOUT, folder=folder, unbuffered=True, environment=libm_baseline(),
+                  allow=allow)
     except spice.SpiceError as error:
         raise CharacteriseError(f"job {job.name}: {error}") from None
 
 
+def libm_baseline(environment=os.environ):
+    """The GLIBC_TUNABLES that ngspice runs with, the caller's own settings first."""
+    own = environment.get("GLIBC_TUNABLES")
+    return {"GLIBC_TUNABLES": f"{own}:{LIBM_BASELINE}" if own else LIBM_BASELINE}
+
+
 def _fallen_back(job, log_path):
-    """The numbers of the sweeps in a log that fell back to a transient operating point.
+    """The numbers of the sweeps in a log that fell back to a transient operating point, or failed in it.
 
     Only a mismatch deck may fall back before its first sweep, in its warm-up operating point.
     """
@@ -512,7 +540,7 @@ def _fallen_back(job, log_path):
     for line in text.splitlines():
         if line.startswith(SWEEP_MARK):
             number = int(line.split()[1])
-        elif FALLBACK in line:
+        elif FALLBACK in line or any(re.search(pattern, line) for pattern in FALLBACK_FAILED):
             if number is None and job.kind == "mismatch":
                 continue
             if number is None or job.kind != "pair":
@@ -711,8 +739,8 @@ def _capacitor_table(corner, arrays):
                                 f"not {CAPACITOR_FREQUENCY:g} Hz")
 
     # Take C = |I| / (2 pi f V) from the real and imaginary parts of each source's current
-    current = np.hypot(data[0, 1::2], data[0, 2::2])
-    capacitance = current / (2 * math.pi * CAPACITOR_FREQUENCY * CAPACITOR_VOLTS)
+    scale = 2 * math.pi * CAPACITOR_FREQUENCY * CAPACITOR_VOLTS
+    capacitance = np.array([math.hypot(re, im) / scale for re, im in zip(data[0, 1::2], data[0, 2::2])])
     w, l = (np.array(side) for side in zip(*CAPACITOR_SIZES))
     try:
         c_area, c_perimeter, residual = fit_capacitance(w, l, capacitance)
@@ -736,12 +764,29 @@ def fit_capacitance(w, l, capacitance):
         raise CharacteriseError(f"{len(w)} capacitor sizes leave no residual for a fit of two terms")
     if not np.all(np.isfinite(capacitance)) or np.any(capacitance <= 0):
         raise CharacteriseError("a measured capacitance is not positive")
-    terms = np.column_stack([w * l, 2 * (w + l)])
-    (c_area, c_perimeter), *_ = np.linalg.lstsq(terms, capacitance, rcond=None)
+
+    # Solve the normal equations in exact fractions, because numpy's least squares runs on BLAS kernels that the
+    # CPU selects and so changes the last bits of the table from one host to the next
+    area = [Fraction(a) * Fraction(b) for a, b in zip(w.tolist(), l.tolist())]
+    perimeter = [2 * (Fraction(a) + Fraction(b)) for a, b in zip(w.tolist(), l.tolist())]
+    measured = [Fraction(value) for value in capacitance.tolist()]
+    s_aa = sum(a * a for a in area)
+    s_ap = sum(a * p for a, p in zip(area, perimeter))
+    s_pp = sum(p * p for p in perimeter)
+    s_ac = sum(a * c for a, c in zip(area, measured))
+    s_pc = sum(p * c for p, c in zip(perimeter, measured))
+    determinant = s_aa * s_pp - s_ap * s_ap
+    if determinant == 0:
+        raise CharacteriseError("the capacitor sizes do not separate area from perimeter")
+    c_area = float((s_pp * s_ac - s_ap * s_pc) / determinant)
+    c_perimeter = float((s_aa * s_pc - s_ap * s_ac) / determinant)
     if c_area <= 0:
         raise CharacteriseError(f"the fit gives a capacitance per area of {c_area:g} F/um2")
-    residual = float(np.max(np.abs(terms @ (c_area, c_perimeter) / capacitance - 1)))
-    return float(c_area), float(c_perimeter), residual
+
+    # Largest residual of the rounded fit
+    fit_area, fit_perimeter = Fraction(c_area), Fraction(c_perimeter)
+    residual = max(abs((a * fit_area + p * fit_perimeter) / c - 1) for a, p, c in zip(area, perimeter, measured))
+    return c_area, c_perimeter, float(residual)
 
 
 def _mismatch_table(jobs, results):
@@ -767,9 +812,9 @@ def _mismatch_table(jobs, results):
             resistance = (MISMATCH_PAIR_VAB[1] - MISMATCH_PAIR_VAB[0]) / (low - high)
             if np.any(resistance <= 0):
                 raise CharacteriseError(f"a mismatch sample of pair geometry {g} has no positive RG")
-            logs = np.log(resistance)
-            pair_sigma[g, i] = logs.std(ddof=1)
-            pair_mean[g, i] = logs.mean()
+            logs = [natural_log(value) for value in resistance.tolist()]
+            pair_sigma[g, i] = statistics.stdev(logs)
+            pair_mean[g, i] = statistics.mean(logs)
     seeds = [MISMATCH_SEEDS["mirrors"]] + [MISMATCH_SEEDS["pairs"] + g for g in range(len(PAIR_GEOMETRIES))]
     title = (f"mismatch at tt and 27 C, {MISMATCH_SAMPLES} samples, seeds {', '.join(map(str, seeds))} "
              f"(mirrors, then each pair geometry)")
@@ -779,7 +824,8 @@ def _mismatch_table(jobs, results):
         "mirror_w": np.array([unit[1] for unit in MIRROR_UNITS]),
         "mirror_l": np.array([unit[2] for unit in MIRROR_UNITS]),
         "mirror_current": np.array(MIRROR_CURRENTS),
-        "mirror_mean": ratios.mean(axis=2), "mirror_sigma": ratios.std(axis=2, ddof=1),
+        "mirror_mean": _over_samples(ratios, statistics.mean),
+        "mirror_sigma": _over_samples(ratios, statistics.stdev),
         "pfet_w": np.array([p[0] for p, n in PAIR_GEOMETRIES]),
         "pfet_l": np.array([p[1] for p, n in PAIR_GEOMETRIES]),
         "nfet_w": np.array([n[0] for p, n in PAIR_GEOMETRIES]),
@@ -787,6 +833,23 @@ def _mismatch_table(jobs, results):
         "pair_sp": np.array(MISMATCH_PAIR_SP), "pair_sn": np.array(MISMATCH_PAIR_SN),
         "pair_va": np.array(MISMATCH_PAIR_VA),
         "pair_mean_ln_rg": pair_mean, "pair_sigma_ln_rg": pair_sigma}
+
+
+def natural_log(value):
+    """ln of a positive float in decimal arithmetic, which gives the same bits on every host.
+
+    numpy's log takes SIMD code that the CPU selects, and glibc's log has its own FMA variant.
+    """
+    with decimal.localcontext(decimal.Context(prec=40)):
+        return float(decimal.Decimal(value).ln())
+
+
+def _over_samples(values, statistic):
+    """A statistic over the last axis, taken in exact arithmetic by the statistics module."""
+    result = np.zeros(values.shape[:-1])
+    for index in np.ndindex(result.shape):
+        result[index] = statistic(values[index].tolist())
+    return result
 
 
 def write_table(path, header, arrays):

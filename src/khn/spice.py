@@ -57,7 +57,8 @@ def read_figures(text):
     return figures
 
 
-def run(deck, timeout, folder=None, expect=(), ngspice="ngspice", may_fail=(), unbuffered=False):
+def run(deck, timeout, folder=None, expect=(), ngspice="ngspice", may_fail=(), unbuffered=False, environment=None,
+        allow=()):
     """Run a deck's text with ngspice -b in a folder of its own and return the figures it prints.
 
     The deck is written to deck.sp and the output to ngspice.log in folder, which is made if needed.
@@ -65,6 +66,8 @@ def run(deck, timeout, folder=None, expect=(), ngspice="ngspice", may_fail=(), u
     expect lists the figures that must be printed. A failed .meas of a figure named in may_fail is
     not an error, as in the sign-off's bench setting of the same name; that figure is then absent.
     With unbuffered, ngspice runs under stdbuf, so that its echo lines and its notes keep their order in the log.
+    environment holds variables added to ngspice's environment, and an error line that one of the regular
+    expressions in allow matches is left for the caller to judge, as is an exit status of 1 after such lines alone.
     """
     program = shutil.which(ngspice)
     if program is None:
@@ -78,19 +81,19 @@ def run(deck, timeout, folder=None, expect=(), ngspice="ngspice", may_fail=(), u
 
     if folder is None:
         with tempfile.TemporaryDirectory(prefix="khn-spice-") as scratch:
-            return run(deck, timeout, scratch, expect, ngspice, may_fail, unbuffered)
+            return run(deck, timeout, scratch, expect, ngspice, may_fail, unbuffered, environment, allow)
 
     # Prepare the run folder
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck)
     (folder / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
-    environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
+    variables = dict(os.environ, **(environment or {}), OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
 
     # Run ngspice in its own process group, so that a time-out ends all of it
     log.info("ngspice -b %s", folder / "deck.sp")
     with subprocess.Popen(
-        command, cwd=folder, env=environment, stdin=subprocess.DEVNULL,
+        command, cwd=folder, env=variables, stdin=subprocess.DEVNULL,
         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace",
         start_new_session=True,
     ) as process:
@@ -104,10 +107,13 @@ def run(deck, timeout, folder=None, expect=(), ngspice="ngspice", may_fail=(), u
     (folder / "ngspice.log").write_text(output)
 
     # Judge the output
-    errors = [line.strip() for line in output.splitlines() if _ERROR.search(line) and not _allowed(line, may_fail)]
+    errors, allowed = [], []
+    for line in output.splitlines():
+        if _ERROR.search(line) and not _allowed(line, may_fail):
+            (allowed if any(re.search(pattern, line) for pattern in allow) else errors).append(line.strip())
     if process.returncode < 0:
         raise SpiceError(f"ngspice ended on signal {-process.returncode} in {folder}{_excerpt(errors, output)}")
-    if process.returncode > 0:
+    if process.returncode > 0 and not (process.returncode == 1 and allowed and not errors):
         raise SpiceError(f"ngspice exited with {process.returncode} in {folder}{_excerpt(errors, output)}")
     if errors:
         raise SpiceError(f"ngspice reported errors in {folder}{_excerpt(errors, output)}")

@@ -79,6 +79,27 @@ The pair passes about 1e-19 A at its largest RG, so its runs use `gmin=1e-24` an
 
 A sweep that ngspice can only start through its transient operating point is not trusted, because in test runs such a point had not settled. A pair sweep that needs one is run again alone from scratch, first with the same options, then with `abstol=1e-19` (a strong nfet's current cannot be resolved more finely than its conductance times one unit of the last place of V(M)), then reversed, then with `gmin=1e-22`. If all of them need it too, the sweep is left out of the table as NaN, and a lookup next to it is refused. Any other run that needs a transient operating point fails the characterisation, and no table is written.
 
+## Same bits on every host
+
+The tables must rebuild byte-equal on any x86-64 host, so no number in them passes through code that the CPU selects. Three kinds of such code were found:
+
+- numpy's least squares runs on OpenBLAS kernels chosen by the CPU. The capacitor fit used `np.linalg.lstsq`, and on an AMD EPYC host the rebuilt capacitor tables differed from the committed ones in the last digits of c_area, c_perimeter and the residual.
+- numpy's `log` has SIMD variants for wider vector units, which the mismatch table's ln RG went through.
+- glibc's `log` and `exp` have FMA variants that round differently from the baseline code, and ngspice calls them throughout its device models. In a full characterisation with FMA and AVX2 masked from glibc, one pair sweep at tt_hot (pfet 2/2 with nfet 1/2, well on A, sweep 95) failed to start and stopped the run. Once that was handled, the tables made with the baseline code differed from those made with the FMA code in 14 of the 31 files: the pair tables in currents near the solver's floor (such as 1e-25 A at zero volts across the pair), the follower tables by up to 4e-7 and the mismatch table by up to 3e-6.
+
+The generator therefore works as follows:
+
+| values | how they are computed |
+| --- | --- |
+| every ngspice run | with `GLIBC_TUNABLES=glibc.cpu.hwcaps=-AVX2,-FMA,-FMA4` added to its environment, so that libm takes its baseline code on every host |
+| the capacitor fit and its residual | normal equations in exact fractions, rounded once; `math.hypot` for the magnitude of the current |
+| ln RG, and the mean and sigma over the mismatch samples | ln in 40-digit decimal arithmetic; mean and sample sigma from Python's `statistics`, which sums exactly and rounds once |
+| everything else | sums, differences, products, quotients and float32 rounding of ngspice's printed values, which IEEE arithmetic fixes |
+
+A pair sweep whose transient operating point fails is run again alone, as one that needed it is, and where no retry solves it the sweep is left out as NaN.
+
+`tests/test_characterise.py` checks this in three ways. A deck prints exp of three arguments that the FMA and baseline code round apart, and ngspice must give the same bits with the characterisation's setting as on an emulated host without FMA (and, on a host that has FMA, other bits without the setting). The capacitor characterisation runs under `OPENBLAS_CORETYPE=Prescott`, under `OPENBLAS_CORETYPE=Haswell`, and as an x86-64-v2 host (`GLIBC_TUNABLES=glibc.cpu.hwcaps=-FMA,-AVX2` with `NPY_DISABLE_CPU_FEATURES=X86_V3`), and every table must equal the committed one. With the generator before this change, that test failed on the AMD EPYC host without any setting. No host with AVX-512 was available, so numpy's AVX-512 code was not run, and the generator no longer calls it for any table value.
+
 ## Figures
 
 The figures below are read from the tables committed with commit 449f166, which its CI run held equal to a fresh run.
