@@ -42,6 +42,10 @@ CELL_DC_FIGURES = ("vcp_v", "vout_v", "dc_err_pct", "im1_ua", "iout_ua", "ibf_ua
 PAIR_DROP_FIGURES = ("vcp_v", "va_v", "vcn_v", "drop_vdd_mv", "drop_a_mv", "seed_spread_mv")
 CELL_THD_FIGURES = ("vcp_v", "modulation", "ibf_ua", "g_op_mv", "g_tran_mv", "g_settle_mv", "yg_max_mv",
                     "span_s", "thd_pct", "h2_pct", "h3_pct")
+SFG_THD_OUTPUTS = {"lp": 5.0, "bp": 20.0}
+SFG_THD_FIGURES = ("hz", "g_tran_mv", "across1_mv", "across2_mv", "span_s", "fundamental_ua", "thd_pct", "h2_pct",
+                   "h3_pct")
+PLAN_OUTPUT_GAINS = {"hlp": 0.5, "hbpo": 0.5}
 
 
 @dataclass(frozen=True)
@@ -229,6 +233,52 @@ def run_cell_thd(corner, vcp, modulation, folder, reltol_scale=1.0):
     point = cell_thd_point(figures)
     log.info(f"THD {point['thd_pct']:.4g} %, H2 {point['h2_pct']:.4g} %, H3 {point['h3_pct']:.4g} %, "
              f"g_settle {point['g_settle_mv']:.3g} mV")
+    return point, folder
+
+
+# Signal-flow graph distortion
+
+def sfg_thd_point(figures, vcp, amplitude, samples):
+    """LP and BP figures of an SFG THD run, each named with its output's prefix."""
+    _require(figures, ("vcp_v", "amplitude_a", "periods", "samples", "g_op_mv", "g_settle_mv"), "sfg THD run")
+    if abs(figures["vcp_v"] - vcp) > 1e-9 or abs(figures["amplitude_a"] / amplitude - 1) > 1e-6:
+        raise spice.SpiceError(f"sfg THD run at VCP {figures['vcp_v']} V and {figures['amplitude_a']} A, "
+                               f"not {vcp} V and {amplitude} A")
+    for output, frequency in SFG_THD_OUTPUTS.items():
+        _require(figures, [f"{output}_{name}" for name in SFG_THD_FIGURES], "sfg THD run")
+        if figures[f"{output}_hz"] != frequency:
+            raise spice.SpiceError(f"the {output} output ran at {figures[f'{output}_hz']} Hz, not {frequency} Hz")
+
+        # Expect exactly two periods, less one sample
+        span = (2 - 1 / samples) / frequency
+        if abs(figures[f"{output}_span_s"] - span) > 1e-3 / (frequency * samples):
+            raise spice.SpiceError(f"the {output} Fourier sum spans {figures[f'{output}_span_s']} s, not two periods")
+    return Point(dict(figures), _settled(figures))
+
+
+def run_sfg_thd(corner, vcp, amplitude, gains, folder, reltol_scale=1.0, samples=400):
+    """THD, second and third harmonic of LP at 5 Hz and BP at 20 Hz of the three-cell graph.
+
+    IN = amplitude sin(2 pi f t). gains holds h, a1, a0, hbp, hlp and hbpo, or is None for the plan's values, and
+    samples is the number of time steps a period.
+    """
+    gains = dict({**PLAN_GAINS, **PLAN_OUTPUT_GAINS} if gains is None else gains)
+    if set(gains) != set(PLAN_GAINS) | set(PLAN_OUTPUT_GAINS):
+        raise ValueError(f"gains must name exactly {', '.join([*PLAN_GAINS, *PLAN_OUTPUT_GAINS])}, "
+                         f"not {', '.join(gains)}")
+    if not amplitude > 0 or int(samples) != samples or samples < 40:
+        raise ValueError(f"give a positive amplitude and at least 40 whole samples, not {amplitude!r}, {samples!r}")
+
+    values = {name: float(value) for name, value in gains.items()}
+    values.update(vcp_run=vcp, amplitude=amplitude, samples=int(samples), hz_list=tuple(SFG_THD_OUTPUTS.values()))
+    folder = Path(folder)
+    figures = _run("proof_sfg_thd.sp", [LPF_NETLIST], corner, reltol_scale, folder, values)
+    point = sfg_thd_point(figures, vcp, amplitude, samples)
+    for output, frequency in SFG_THD_OUTPUTS.items():
+        log.info(f"{output} at {frequency:g} Hz: THD {point[f'{output}_thd_pct']:.4g} %, "
+                 f"H2 {point[f'{output}_h2_pct']:.4g} %, H3 {point[f'{output}_h3_pct']:.4g} %, "
+                 f"across RG up to {max(point[f'{output}_across1_mv'], point[f'{output}_across2_mv']):.3g} mV")
+    log.info(f"g_settle {point['g_settle_mv']:.3g} mV")
     return point, folder
 
 

@@ -8,6 +8,7 @@ import os
 import shutil
 import struct
 import subprocess
+from numbers import Real
 from pathlib import Path
 
 import pytest
@@ -23,7 +24,12 @@ BUILT = ROOT / "build" / "gds"
 SCRIPTS = ("common.tcl", "khn_lpf.tcl", "khn_prres.tcl")
 DEFAULT_PYTHON = "/opt/eda/bin/python3"
 TIMEOUT = 120
-TOLERANCE = 0.05
+
+# Outline tolerance
+# The model and Magic both snap every edge to the 0.005 um grid of common.tcl, so a real error is a
+# whole grid step. Half a step takes up only the rounding of floats.
+GRID = 0.005
+TOLERANCE = GRID / 2
 
 # Layers
 DIFF = (65, 20)
@@ -203,6 +209,13 @@ def gds_box(path, name, skip=frozenset()):
     return tuple(round(value * unit, 6) for value in box)
 
 
+def layer_box(path, name, layers):
+    """Bounding box in um of a cell and everything it places, on the given layers only."""
+    cells, _ = read_gds(path)
+    present = {(shape["layer"], shape["datatype"]) for cell in cells.values() for shape in cell["shapes"]}
+    return gds_box(path, name, present - set(layers))
+
+
 def top_shapes(path, name, layers):
     """Boxes in um of the shapes that the cell itself holds on the given layers."""
     cells, unit = read_gds(path)
@@ -222,18 +235,42 @@ def built(name):
     return path
 
 
-def drawn(path, name, skip=frozenset()):
-    x1, y1, x2, y2 = gds_box(path, name, skip)
+def box_outline(box):
+    x1, y1, x2, y2 = box
     width, height = x2 - x1, y2 - y1
     return area.Outline(round(width, 6), round(height, 6), round(width * height, 6))
 
 
-def compare(what, predicted, measured):
-    log.info("%s: predicted %.3f x %.3f um (%.1f um2), drawn %.3f x %.3f um (%.1f um2), area %+.2f %%", what,
-             predicted.width, predicted.height, predicted.area, measured.width, measured.height, measured.area,
-             100 * (predicted.area / measured.area - 1))
+def drawn(path, name, skip=frozenset()):
+    return box_outline(gds_box(path, name, skip))
+
+
+def check_outline(what, role, outline):
+    assert isinstance(outline, area.Outline), f"{what}: the {role} outline is {outline!r}, not an Outline"
     for field in ("width", "height", "area"):
-        assert getattr(predicted, field) == pytest.approx(getattr(measured, field), rel=TOLERANCE), field
+        value = getattr(outline, field)
+        assert isinstance(value, Real) and not isinstance(value, bool) and math.isfinite(value) and value > 0, \
+            f"{what}: the {role} {field} is {value!r}, not a positive number"
+
+    # Allow 1e-6 um2, to which an outline rounds its figures
+    assert outline.area == pytest.approx(outline.width * outline.height, abs=1e-6), \
+        f"{what}: the {role} area {outline.area} is not its width times its height"
+
+
+def compare(what, predicted, measured, tolerance=TOLERANCE):
+    check_outline(what, "predicted", predicted)
+    check_outline(what, "drawn", measured)
+    log.info("%s: predicted %.3f x %.3f um (%.3f um2), drawn %.3f x %.3f um (%.3f um2), "
+             "differences %+.4f um, %+.4f um and %+.4f um2", what, predicted.width, predicted.height,
+             predicted.area, measured.width, measured.height, measured.area, predicted.width - measured.width,
+             predicted.height - measured.height, predicted.area - measured.area)
+
+    # Hold the sides only, as each area has been held to its own sides above
+    for field in ("width", "height"):
+        difference = getattr(predicted, field) - getattr(measured, field)
+        assert abs(difference) <= tolerance, (
+            f"{what}: predicted {field} {getattr(predicted, field):.4f} um is {difference:+.4f} um off the "
+            f"drawn {getattr(measured, field):.4f} um, beyond {tolerance:.4f} um")
 
 
 @pytest.fixture
@@ -289,6 +326,54 @@ def test_reader_refuses_missing_and_cut_files(tmp_path):
         read_gds(tmp_path / "short.gds")
 
 
+# Outline comparison
+
+def test_tolerance_is_half_the_script_grid():
+    assert Generators().common.number("grid") == GRID
+
+
+def moved(outline, field, step):
+    sides = {"width": outline.width, "height": outline.height}
+    sides[field] += step
+    return area.Outline(sides["width"], sides["height"], sides["width"] * sides["height"])
+
+
+@pytest.mark.parametrize("field", ["width", "height"])
+@pytest.mark.parametrize("step", [1e-9, -1e-9, TOLERANCE * 0.99, -TOLERANCE * 0.99])
+def test_compare_passes_within_the_tolerance(field, step):
+    drawn_outline = area.Outline(58.33, 16.125, 940.57125)
+    compare("inside", moved(drawn_outline, field, step), drawn_outline)
+
+
+@pytest.mark.parametrize("field", ["width", "height"])
+@pytest.mark.parametrize("step", [TOLERANCE * 1.01, -TOLERANCE * 1.01, GRID, -GRID])
+def test_compare_fails_past_the_tolerance(field, step):
+    drawn_outline = area.Outline(58.33, 16.125, 940.57125)
+    predicted = moved(drawn_outline, field, step)
+    with pytest.raises(AssertionError, match=f"predicted {field} .* beyond 0.0025 um") as error:
+        compare("one step off", predicted, drawn_outline)
+    log.info("refused: %s", str(error.value).splitlines()[0])
+
+
+@pytest.mark.parametrize("outline, message", [
+    (None, "not an Outline"),
+    ((58.33, 16.125, 940.57125), "not an Outline"),
+    (area.Outline(math.nan, 16.125, 940.57125), "width is nan"),
+    (area.Outline(58.33, -16.125, 940.57125), "height is -16.125"),
+    (area.Outline(58.33, 16.125, 0.0), "area is 0.0"),
+    (area.Outline(True, 16.125, 16.125), "width is True"),
+    (area.Outline(58.33, 16.125, 941.0), "not its width times its height"),
+    (area.Outline(58.33, 16.125, 940.571252), "not its width times its height"),
+], ids=["missing", "tuple", "nan", "negative", "zero_area", "bool", "inconsistent", "area_just_off"])
+@pytest.mark.parametrize("role", ["predicted", "drawn"])
+def test_compare_refuses_garbled_outline(outline, message, role):
+    good = area.Outline(58.33, 16.125, 940.57125)
+    outlines = {"predicted": good, "drawn": good, role: outline}
+    with pytest.raises(AssertionError, match=f"the {role} .*{message}") as error:
+        compare("garbled", outlines["predicted"], outlines["drawn"])
+    log.info("refused: %s", str(error.value).splitlines()[0])
+
+
 # Model against the drawn cells
 
 def test_prres_block_against_gds():
@@ -305,6 +390,20 @@ def test_lpf_without_capacitor_against_gds():
     compare("khn_lpf without C", predicted, drawn(built("khn_lpf"), "khn_lpf", CAPACITOR_LAYERS))
 
 
+def test_capacitor_block_against_gds():
+    # Hold the MIM block by its own edges, because the device rows set the width of the cell with C
+    # and would hide a wrong span or a shifted centre. The plate ties on met3 and met4 lie inside
+    # the plates, so the box of the capacitor layers is the block itself.
+    predicted = area.capacitor_block(area.drawn_lpf())
+    measured = layer_box(built("khn_lpf"), "khn_lpf", CAPACITOR_LAYERS)
+    compare("MIM block of khn_lpf", box_outline(predicted), box_outline(measured))
+    for side, model_edge, drawn_edge in zip(("left", "bottom", "right", "top"), predicted, measured):
+        log.info("MIM block %s edge: predicted %.3f um, drawn %.3f um", side, model_edge, drawn_edge)
+        assert abs(model_edge - drawn_edge) <= TOLERANCE, (
+            f"MIM block: predicted {side} edge {model_edge:.4f} um is {model_edge - drawn_edge:+.4f} um off "
+            f"the drawn {drawn_edge:.4f} um, beyond {TOLERANCE:.4f} um")
+
+
 def test_mirror_rows_against_gds():
     path = built("khn_lpf")
     counts = area.drawn_lpf()
@@ -315,6 +414,8 @@ def test_mirror_rows_against_gds():
     predicted = area.mirror_row(counts.m1_units + counts.output_units, *counts.m1, "nfet")
     log.info("row A: predicted %.3f x %.3f um, drawn %.3f x %.3f um", predicted.width, predicted.height,
              measured.width, measured.height)
+
+    # Hold the rows to the reader's rounding of 1e-6 um, since their edges lie on the grid as well
     assert (predicted.width, predicted.height) == pytest.approx((measured.width, measured.height), abs=1e-6)
 
     # Row C sits right of row B; its well also holds the bottom rail and the VDD column
@@ -468,6 +569,12 @@ def test_source_row_pushes_the_block(source_units, width_change):
     after = area.lpf_cell(drawn_counts(source_units=source_units))
     log.info("%d source units: %.3f um wide against %.3f um", source_units, after.width, before.width)
     assert after.width - before.width == pytest.approx(width_change, abs=1e-6)
+
+
+def test_cell_without_capacitor_has_no_block():
+    assert area.capacitor_block(drawn_counts(capacitor=None)) is None
+    with pytest.raises(ValueError, match="LpfCounts"):
+        area.capacitor_block(Capacitor(22.0, 22.0))
 
 
 def test_capacitor_units_in_pairs():

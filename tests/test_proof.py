@@ -23,6 +23,8 @@ RELTOL_SCALE = 10
 CORNERS = ("tt", "ss_cold", "ff_hot")
 DC_VOUT = 0.9
 THD_POINT = ("tt", 0.18, 0.2)
+FILTER_THD_CORNER = "tt"
+FILTER_THD_F0 = 20.0
 
 # Figures that miss their 20 % and stay listed, with the reason
 KNOWN_MISSES = {
@@ -117,9 +119,8 @@ def compare(predicted, measured, tolerance=TOLERANCE, known=KNOWN_MISSES):
     return rows
 
 
-def test_predictions_hold_within_20_percent(sizing, corners, measured):
-    predicted = _predict(sizing, corners)
-    rows = compare(predicted, measured)
+def report(rows):
+    """Log each row and its listed miss, print each other miss and fail on it."""
     log.info(f"{'figure':<22} {'predicted':>12} {'ngspice':>12} {'ratio':>8}  verdict")
     for name, guess, value, ratio, verdict in rows:
         log.info(f"{name:<22} {guess:12.5g} {value:12.5g} {ratio:8.4f}  {verdict}")
@@ -134,6 +135,10 @@ def test_predictions_hold_within_20_percent(sizing, corners, measured):
         row[0] for row in misses)
 
 
+def test_predictions_hold_within_20_percent(sizing, corners, measured):
+    report(compare(_predict(sizing, corners), measured))
+
+
 def test_cell_distortion_matches_a_transient(sizing, corners, tmp_path):
     corner, vcp, modulation = THD_POINT
     point, _ = benches.run_cell_thd(corner, vcp, modulation, tmp_path)
@@ -144,6 +149,32 @@ def test_cell_distortion_matches_a_transient(sizing, corners, tmp_path):
              f"ngspice {point['thd_pct']:.3f} %; H2 {predicted['h2_pct']:.3f} % against {point['h2_pct']:.3f} %")
     assert abs(predicted["thd_pct"] / point["thd_pct"] - 1) <= TOLERANCE
     assert abs(predicted["h2_pct"] / point["h2_pct"] - 1) <= TOLERANCE
+
+
+def test_filter_distortion_matches_a_transient(sizing, corners, tmp_path):
+    corner = FILTER_THD_CORNER
+    filter_model = model.FilterModel(sizing, corners[corner])
+
+    # Round the setting to 0.1 mV, because ngspice keeps six digits of a control variable
+    vcp = round(filter_model.vcp_for(FILTER_THD_F0), 4)
+    amplitude = sizing.ib / 2
+    log.info(f"the whole filter is not built yet, so its THD at {corner} and VCP {vcp} V (the model's "
+             f"{FILTER_THD_F0:g} Hz setting) is held on the graph deck of three khn_lpf cells with ideal mirrors")
+    gains = dict(_gains(sizing), hlp=sizing.gains.hlp, hbpo=sizing.gains.hbpo)
+    point, _ = benches.run_sfg_thd(corner, vcp, amplitude, gains, tmp_path)
+    assert point.settled, f"G is unsettled in the THD run ({point['g_settle_mv']:.3g} mV)"
+
+    # Compare THD and H2 of LP at 5 Hz and BP at 20 Hz, and log H3
+    predicted, measured = {}, {}
+    for output, frequency in benches.SFG_THD_OUTPUTS.items():
+        log.info(f"model of {output} at {frequency:g} Hz")
+        result = model.filter_thd(filter_model, vcp, amplitude, frequency, output)
+        for figure in ("thd", "h2"):
+            predicted[f"{output}_{figure} {corner}"] = result[f"{figure}_pct"]
+            measured[f"{output}_{figure} {corner}"] = point[f"{output}_{figure}_pct"]
+        log.info(f"{output} H3 at {frequency:g} Hz: predicted {result['h3_pct']:.4g} %, "
+                 f"ngspice {point[f'{output}_h3_pct']:.4g} %")
+    report(compare(predicted, measured))
 
 
 def test_compared_figures_move_under_1_percent_with_reltol_ten_times_tighter(sizing, measured, tmp_path):

@@ -106,6 +106,40 @@ def test_cell_thd_span_of_other_than_two_periods_fails():
         benches.cell_thd_point(dict(figures, span_s=0.1995))
 
 
+def sfg_thd_figures():
+    figures = dict(vcp_v=0.1782, amplitude_a=5e-7, periods=8, samples=400, g_op_mv=2.5e-5, g_settle_mv=2.5e-5)
+    for output, frequency, thd in (("lp", 5.0, 0.94), ("bp", 20.0, 10.6)):
+        figures.update({f"{output}_hz": frequency, f"{output}_g_tran_mv": 2.5e-5, f"{output}_across1_mv": 3.8,
+                        f"{output}_across2_mv": 3.0, f"{output}_span_s": 1.9975 / frequency,
+                        f"{output}_fundamental_ua": 0.03, f"{output}_thd_pct": thd, f"{output}_h2_pct": thd,
+                        f"{output}_h3_pct": 0.06})
+    return figures
+
+
+def test_sfg_thd_point_of_two_periods_at_its_vcp():
+    point = benches.sfg_thd_point(sfg_thd_figures(), 0.1782, 5e-7, 400)
+    log.info(f"lp {point['lp_thd_pct']} %, bp {point['bp_thd_pct']} %")
+    assert point.settled
+    assert point["bp_h2_pct"] == 10.6
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"bp_span_s": 0.0995}, "bp Fourier sum spans"),
+    ({"lp_hz": 20.0}, "lp output ran at 20.0 Hz"),
+    ({"vcp_v": 0.178225}, "not 0.1782 V"),
+])
+def test_sfg_thd_point_off_its_run_fails(change, message):
+    with pytest.raises(spice.SpiceError, match=message):
+        benches.sfg_thd_point(dict(sfg_thd_figures(), **change), 0.1782, 5e-7, 400)
+
+
+def test_sfg_thd_missing_output_figure_fails():
+    figures = sfg_thd_figures()
+    del figures["bp_h3_pct"]
+    with pytest.raises(spice.MissingFigure, match="bp_h3_pct"):
+        benches.sfg_thd_point(figures, 0.1782, 5e-7, 400)
+
+
 @pytest.mark.parametrize("spread, settled", [(0.0999, True), (0.1001, False)])
 def test_pair_drop_second_seed_just_past_the_limit(spread, settled):
     figures = dict(vcp_v=0.12, va_v=0.85, vcn_v=0.3, drop_vdd_mv=-16.6, drop_a_mv=0.0148, seed_spread_mv=spread)

@@ -348,6 +348,33 @@ def _capacitor_span(capacitor, gap):
     return capacitor.units * unit + (pairs + single / 2) * gap + (groups - 1) * MET3_SPACE
 
 
+def _row_a_ends(counts, generators):
+    """Left and right ends of the diffusion of row A in khn_lpf (um)."""
+    get = generators.lpf.number
+    row_x0 = get("column_x(VSS)") + (LEFT_COLUMNS - 1) * get("column_pitch") + COLUMN_TO_ROW
+    row_a_l = max(counts.m1[1], counts.output[1])
+    row_a_length = _row_length(counts.m1_units + counts.output_units + 2, row_a_l, get("device_gap"))
+    return row_x0, row_x0 + row_a_length
+
+
+def capacitor_block(counts, generators=None):
+    """Edges (left, bottom, right, top) in um of the MIM units of khn_lpf with their bottom plates.
+
+    The units stand on the bottom edge of the cell, centred on row A as khn_lpf.tcl centres them.
+    A cell without C has no block, and the answer is None.
+    """
+    if not isinstance(counts, LpfCounts):
+        raise ValueError(f"counts must be LpfCounts, not {counts!r}")
+    if counts.capacitor is None:
+        return None
+    generators = generators or Generators()
+    row_x0, row_a_end = _row_a_ends(counts, generators)
+    centre = (row_x0 + row_a_end) / 2
+    span = _capacitor_span(counts.capacitor, generators.lpf.number("cap_gap"))
+    edges = (centre - span / 2, 0.0, centre + span / 2, counts.capacitor.l + CAPACITOR_RIM)
+    return tuple(round(generators.snap(edge), 6) for edge in edges)
+
+
 def lpf_cell(counts, generators=None):
     """Outline of khn_lpf for the given counts, arranged as khn_lpf.tcl arranges its own.
 
@@ -367,17 +394,14 @@ def lpf_cell(counts, generators=None):
 
     # Rows
     row_a_w = max(counts.m1[0], counts.output[0])
-    row_a_l = max(counts.m1[1], counts.output[1])
     row_b_w = max(counts.follower[0], counts.cascode[0])
     row_b_l = max(counts.follower[1], counts.cascode[1])
-    row_a_length = _row_length(counts.m1_units + counts.output_units + 2, row_a_l, gap)
     row_b_length = _row_length(counts.follower_units + counts.output_units + 2, row_b_l, gap)
     row_c_length = _row_length(counts.source_units + 2, counts.source[1], gap)
 
     # Columns and row ends
     column_vss = get("column_x(VSS)")
-    row_x0 = column_vss + (LEFT_COLUMNS - 1) * column_pitch + COLUMN_TO_ROW
-    row_a_end = row_x0 + row_a_length
+    row_x0, row_a_end = _row_a_ends(counts, generators)
     row_c_x0 = row_x0 + row_b_length + NDIFF_TO_NWELL + NWELL_ENCLOSURE + well_margin + COLUMN_TO_ROW
     well_c_x2 = row_c_x0 + row_c_length + COLUMN_TO_ROW + VDD_STUB + well_margin
     block_right = max(row_a_end, well_c_x2 + well_margin + block.width)
@@ -400,9 +424,8 @@ def lpf_cell(counts, generators=None):
 
     # Capacitor units over the rows
     if counts.capacitor is not None:
-        centre = (row_x0 + row_a_end) / 2
-        span = _capacitor_span(counts.capacitor, get("cap_gap"))
-        left, right = min(left, centre - span / 2), max(right, centre + span / 2)
-        top = max(top, counts.capacitor.l + CAPACITOR_RIM)
+        capacitor_left, _, capacitor_right, capacitor_top = capacitor_block(counts, generators)
+        left, right = min(left, capacitor_left), max(right, capacitor_right)
+        top = max(top, capacitor_top)
 
     return Outline.of(generators, left, bottom, right, top)
