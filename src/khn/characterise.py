@@ -111,9 +111,10 @@ FALLBACK = "Transient op started"
 FALLBACK_FAILED = (r"Error: Transient op failed", r"Error: The operating point could not be simulated successfully")
 NOTHING_RAN = r"Error: incomplete or empty netlist"
 
-# Keep glibc's libm in ngspice on its baseline code on every host. Its log and exp round differently in
-# their FMA variants, and with FMA masked every table moved and one pair sweep at tt_hot failed to start.
+# Keep glibc's libm in ngspice on its baseline code on every host. Its log and exp round differently in their
+# FMA variants, and a characterisation with FMA masked changed 14 of the tables and failed a pair sweep at tt_hot.
 LIBM_BASELINE = "glibc.cpu.hwcaps=-AVX2,-FMA,-FMA4"
+
 DIFFUSION = 0.29
 BOLTZMANN_OVER_Q = 8.617333262e-5
 
@@ -486,7 +487,7 @@ def run_job(job, work, pdk_root=None, kit=None):
     # Read every sweep but those that are run again, whose files a failed start may have left unwritten
     again = {}
     for number in fallen:
-        deck, outputs = pair_deck(job.meta["tie"], job.corner, job.meta["geometry"], only=number)
+        _, outputs = pair_deck(job.meta["tie"], job.corner, job.meta["geometry"], only=number)
         (filename, _), = outputs.items()
         again[filename] = number
     arrays = {filename: read_wrdata(folder / filename, vectors, rows)
@@ -740,7 +741,8 @@ def _capacitor_table(corner, arrays):
 
     # Take C = |I| / (2 pi f V) from the real and imaginary parts of each source's current
     scale = 2 * math.pi * CAPACITOR_FREQUENCY * CAPACITOR_VOLTS
-    capacitance = np.array([math.hypot(re, im) / scale for re, im in zip(data[0, 1::2], data[0, 2::2])])
+    capacitance = np.array([math.hypot(real, imaginary) / scale
+                            for real, imaginary in zip(data[0, 1::2], data[0, 2::2])])
     w, l = (np.array(side) for side in zip(*CAPACITOR_SIZES))
     try:
         c_area, c_perimeter, residual = fit_capacitance(w, l, capacitance)
