@@ -90,7 +90,10 @@ Findings of the design review
      - The engine counts the supply current branch by branch (86.0 uA at ss_cold, the worst
        corner, for the plan's gains at Ib = 1 uA). The current prediction test holds the three
        cells' own current on the test deck within 0.3 % (7.14 uA against 7.14 uA at tt), both in
-       the CI run of commit c5ba716. The ``supply`` bench is not built yet.
+       the CI run of commit c5ba716. ``tests/test_supply_branches.py`` holds each branch of one
+       cell's supply (Ibf, the pfet drive, the VCN mirror and its copy) against ngspice at two VCP
+       values a corner, with the drive within 0.6 % and Ibf within 0.3 % (CI run of commit 99a384f).
+       The ``supply`` bench is not built yet.
    * - 7
      - CI time was budgeted on 8 cores.
      - About 100 minutes on 2 cores against 60.
@@ -205,7 +208,9 @@ Findings of the third review
      - The engine models each cell's second and third harmonic and their transfer at 2f and 3f, holds
        it against the ``thd`` bench at one corner, and picks the modulation depth from it.
      - The engine's large-signal model of the two cells at 5 Hz gives 0.84 % to 0.97 % LP THD and
-       10.8 % to 11.4 % BP THD at 20 Hz over the corners (CI run of commit c5ba716). The ``thd``
+       10.8 % to 11.4 % BP THD at 20 Hz over the corners (CI run of commit c5ba716). At tt it gives
+       0.89 % LP THD and 11.1 % BP THD against 0.94 % and 10.6 % in a transient of the graph deck of
+       three ``khn_lpf`` cells with ideal mirrors (CI run of commit 99a384f). The ``thd``
        bench is not built yet. The cell's own THD at a 20 %
        modulation is printed by the ``lpf`` bench: 6.0 %, 6.7 % and 5.4 % at the 20 Hz setting in
        the CI run of commit ae5d570.

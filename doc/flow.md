@@ -4,28 +4,28 @@ CI runs `.ci/run`, which finds a Python of 3.11 or newer and calls `make check`.
 
 ## Whole CI run on 2 cores
 
-The times below come from one run of `.ci/run` on a fresh clone of commit c5ba716, on 23 December 2026, started as `taskset -c 0,1 env HOME= CI=true bash .ci/run`. Other work ran on the machine's other cores at the same time, not on cores 0 and 1. The step times are the ones that `.ci/run` prints, and the times inside `make check` are the ones that pytest, `khn characterise` and `signoff` print in the same log.
+The times below come from one run of `.ci/run` on a fresh clone of commit 99a384f, on 23 December 2026, started as `taskset -c 0,1 env HOME= CI=true bash .ci/run` on an AMD EPYC host. No other heavy work ran on the machine at the time. The step times are the ones that `.ci/run` prints, and the times inside `make check` are the ones that pytest, `khn characterise`, `khn predict` and `signoff` print in the same log.
 
 | step | time |
 | --- | --- |
 | machine, system packages, EDA tools | 0 s |
-| Python environment (`make venv`: fresh `.venv`, `pip install -e '.[test]'`) | 19 s |
-| `make check` | 453 s |
-| whole `.ci/run` (sum of its step times) | 472 s |
+| Python environment (`make venv`: fresh `.venv`, `pip install -e '.[test]'`) | 23 s |
+| `make check` | 704 s |
+| whole `.ci/run` (sum of its step times) | 727 s |
 
-Inside `make check`, pytest took 127 s for 342 tests. The ngspice runs of `tests/test_lpf.py`, the fresh runs of `tests/test_tables.py`, the proof test (`tests/test_proof.py`, about 20 s for its decks at three corners, run twice) and one run of `khn characterise` for the junction tables alone take most of it. `khn predict` then runs once (its time was not printed in that run; a run of the same command on cores 0 and 1 took 36 s). The full characterisation (`make tables`, 92 ngspice runs over the 2 cores) took 224 s. The sign-off reported these check times, which overlap because `signoff` runs its checks side by side:
+Inside `make check`, pytest took 194 s for 429 tests. The ngspice runs of `tests/test_lpf.py`, the fresh runs of `tests/test_tables.py`, the proof test (its decks at three corners, run twice, and the filter THD transient), the supply branch test, the capacitor characterisation in three host settings and one run of `khn characterise` for the junction tables alone take most of it. `khn predict` then took 47 s. The full characterisation (`make tables`, 92 ngspice runs over the 2 cores) took 330 s, against 224 s in the CI run of commit c5ba716. ngspice now runs on glibc's baseline code for `log` and `exp` (see the guide Characterisation tables), which is slower than the FMA code it took before; the two runs were made on different hosts, so the share of each cause was not measured. The sign-off reported these check times, which overlap because `signoff` runs its checks side by side:
 
 | check | time |
 | --- | --- |
 | lock | N/A in a clone with no `../shared/lock` beside it |
 | rebuilt (31 tables against `data/tables`) | 0 s |
-| drc (KLayout deck and Magic, both cells) | 4 s |
+| drc (KLayout deck and Magic, both cells) | 6 s |
 | lvs (both cells) | 1 s |
 | pex (both cells, with wire resistance) | 3 s |
-| spec (`lpf` bench at tt, ss_cold and ff_hot on the extracted netlist) | 21 s |
-| faults (four planted layout faults and the `rg_slope_flip` patch, whose proof test runs on a clean and on a patched copy) | 44 s |
+| spec (`lpf` bench at tt, ss_cold and ff_hot on the extracted netlist) | 24 s |
+| faults (four planted layout faults and four patches of the tool, `rg_slope_flip`, `area_reach`, `drive_branch` and `filter_thd_bp_sum`, whose tests run on a clean and on a patched copy) | 104 s |
 
-In the characterisation, the device runs took 4.3 to 4.8 s each on one core, of which about 3.6 s is the loading of the model library. The pair runs that ran a sweep again alone (see the guide Characterisation tables) took 10 to 31 s.
+In the characterisation of that run, the device runs took 5.1 to 8.0 s each on one core (4.3 to 4.8 s in the CI run of commit c5ba716, of which about 3.6 s was the loading of the model library). The pair runs that ran a sweep again alone (see the guide Characterisation tables) took 16.5 to 49.9 s.
 
 ## Build steps alone
 

@@ -82,10 +82,19 @@ The command writes `build/predict/predictions.json` (every figure at every corne
 | DC output error of `khn_lpf` without compensation | one cell, IN at zero, OUT at 0.9 V, against M1's drain current |
 | RG drop of the well-at-VDD pair | a copy of `khn_prres` with the pfet's well on VDD, B floating, at ff_hot and V(A) = 0.85 V, VCP 0.09, 0.12 and 0.15 V |
 | THD, second harmonic | one cell at tt, VCP 0.18 V, 20 % modulation at 5 Hz |
+| LP THD at 5 Hz and BP THD at 20 Hz, with their second harmonics | a transient of the graph deck (`tests/cases/proof_sfg_thd.sp`) at tt and the model's 20 Hz setting, IN = (Ib/2) sin(2 pi f t), eight periods, harmonics 2 to 10 of the last two |
 
 Each prediction must lie within 20 % of ngspice. A figure that misses and is named in the test's list of known misses is printed with its reason and does not fail the test. A second test reruns the same decks with reltol ten times tighter and requires each compared figure to move by under 1 %.
 
-The planted fault `rg_slope_flip` patches a copy of the tool so that the slope in step 4 has the wrong sign, and the sign-off requires the proof test to fail with an f0 miss.
+The planted fault `rg_slope_flip` patches a copy of the tool so that the slope in step 4 has the wrong sign, and the sign-off requires the proof test to fail with an f0 miss. The fault `filter_thd_bp_sum` forms BP as y1 + y2/HBP in the large-signal model, and the filter THD test must report a BP THD miss.
+
+### Supply branches
+
+`tests/test_supply_branches.py` holds each term of one cell's supply current against an operating point of `khn_lpf` in ngspice: Ibf into Y, the pfet drive's current into GP, the VCN mirror's diode current into PB and its copy into GN. The test finds each branch in the netlist by the node that VDD feeds, not by device names, so it follows the drive when the drive is redrawn. It sums the channel currents of every device with its drain or source on VDD, grouped by the node at its other terminal, and fails if VDD feeds a node that no model branch names, or if more than 0.1 nA of the cell's VDD current runs in no branch. Ibf and the drive must lie within 2 % and the two pA branches of the VCN mirror within 6 %. At two VCP values a corner (0.045 and 0.055 V at ss_cold, 0.06 and 0.07 V at tt and ff_hot) the drive lies within 0.6 % of ngspice, and a drive sink whose VDS is taken as GP + VCP instead of GP - VCP reads 3.5 % to 4.7 % high there. The planted fault `drive_branch` is that change. The test also runs VCP 0.03, 0.1 and 0.2 V at every corner, where the drive's current runs 2 % to 4 % low at 0.03 V and 2 % to 7 % high at 0.2 V. Those misses are listed with their reason and do not fail the test, because their cause is not isolated and the drive is redrawn by the next issue.
+
+### Area against the drawn cells
+
+`tests/test_area.py` holds every outline that `khn.area` predicts against the bounding box of the drawn GDS: the `khn_prres` block, `khn_lpf` with and without C, its mirror rows and the block of MIM units with their bottom plates (met3, via3, met4 and capm only). Both the model and the Magic scripts put every edge on the 0.005 um grid, so a real error is a whole grid step, and each width, height and edge must agree within half a step (0.0025 um). The planted fault `area_reach` doubles the gate-to-diffusion reach of the model, and the outline of `khn_lpf` without C must miss by 0.78 um in height. A probe of further pitch changes found four that no drawn cell exercises, so no test holds them: the met3 space between two capacitor pairs (the drawn cell has one pair), the clearance above `khn_prres` (the well sets that height), the pfet gate head (the well margin covers it) and a capacitor gap changed by one grid step (which moves each edge by half a step and is rounded away).
 
 ## Figures
 
@@ -122,5 +131,12 @@ Proof test, predictions against ngspice on the test deck and the cell decks:
 | DC error of one cell at OUT = 0.9 V (%) | 0.0016/0.0012, listed miss | 0.00056/0.00048 | -0.0093/-0.0025, listed miss |
 | drop of the well-at-VDD pair at VCP 0.09, 0.12, 0.15 V (mV) | | | -7.1/-7.7, -15.0/-16.6, -28.1/-31.0 |
 | cell THD, VCP 0.18 V, 20 % modulation (%) | 6.39/6.34 | | |
+| LP THD at 5 Hz, graph deck, VCP 0.1782 V (%) | 0.892/0.941 (H2 0.888/0.939) | | |
+| BP THD at 20 Hz, graph deck, VCP 0.1782 V (%) | 11.07/10.61 (H2 10.93/10.51) | | |
+| drive current into GP at the two held VCP values (nA) | 84.8/85.2, 64.0/63.8 | 92.8/93.3, 66.0/65.8 | 112.0/112.7, 88.5/88.2 |
+| Ibf of one cell (uA) | 2.379/2.377 | 2.420/2.415 | 2.348/2.347 |
+| VCN mirror's diode and copy (pA) | 12.4/12.0, 12.3/12.0 | 1.13/1.08, 1.11/1.06 | 52.2/50.7, 52.2/50.7 |
+
+The rows from the graph deck's THD transient to the VCN mirror come from the CI run of commit 99a384f (23 December 2026, a clean clone under `taskset -c 0,1`, tables of commit c1b0839). In that run the filter's LP and BP THD lay within 5.3 % of the transient and their second harmonics within 5.5 %, and the third harmonics, which are logged and not compared, at 1.16 and 1.18 times ngspice's. In runs of the same deck made while that commit was prepared, four times finer time steps with reltol ten times tighter moved every THD figure by under 0.1 %. The drive current at the listed points missed by -3.2 % (tt) and -3.9 % (ff_hot) at VCP 0.03 V, and by +6.7 % (ss_cold), +3.2 % (tt) and +2.3 % (ff_hot) at 0.2 V.
 
 Every f0 lies within 3.7 % of ngspice, Q within 1.1 %, the current within 0.3 % and the drop within 10 %. The DC error of the cascoded cell is about 1e-5 of Ibf and misses its 20 % at tt and ff_hot. At tt the output group's drain sits 0.43 mV above X in ngspice and 0.59 mV in the model, which reads that difference between the table's VDS points. At ff_hot G sits 21 uV below Y in the model and 10 uV from Y in ngspice, and each microvolt at G moves the output by about 0.002 %. With reltol ten times tighter, the largest move of a compared figure was 0.69 % (Q at tt and VCP 0.18 V, where the ngspice Q steps between 0.699 and 0.705 from one VCP to the next).

@@ -71,13 +71,13 @@ The capacitance is taken from the fit, so W and L can take any value between the
 
 A full characterisation is 92 ngspice runs: one a device kind and corner (every W and L at once, 45 devices), one a pair geometry, well tie and corner, one a corner for the followers, for the junctions and for the capacitors, and seven for mismatch. Each run has its own folder under `build/characterise/`, one thread and, for mismatch, a fixed seed (101 for the mirrors, 102 to 107 for the pair geometries). A process pool spreads the runs over the cores and prints each one as it ends.
 
-In the CI run of commit c5ba716 on 2 cores, the full characterisation took 224 s, and each device run took 4.3 to 4.8 s. Each device table is about 1.5 MB.
+In the CI run of commit 99a384f on 2 cores, the full characterisation took 330 s, and each device run took 5.1 to 8.0 s. Each device table is about 1.5 MB.
 
 The capacitor runs include the process's model files one by one with the corner's resistor and capacitor files, as the sign-off's decks do, and their headers name those files. Every other run reads the library's section of its process, whose resistor and capacitor files are nominal.
 
 The pair passes about 1e-19 A at its largest RG, so its runs use `gmin=1e-24` and `abstol=1e-20`. The pfet's own channel and junction currents are read, because the branch current of a source at B resolves only about 4e-19 A. The channel current, which ngspice reports as a magnitude, takes the sign of V(M) - V(B). The junction runs hold every node with a source, so they use `gmin` and `abstol` of 1e-30 to reach the leakage at -40 C.
 
-A sweep that ngspice can only start through its transient operating point is not trusted, because in test runs such a point had not settled. A pair sweep that needs one is run again alone from scratch, first with the same options, then with `abstol=1e-19` (a strong nfet's current cannot be resolved more finely than its conductance times one unit of the last place of V(M)), then reversed, then with `gmin=1e-22`. If all of them need it too, the sweep is left out of the table as NaN, and a lookup next to it is refused. Any other run that needs a transient operating point fails the characterisation, and no table is written.
+A sweep that ngspice can only start through its transient operating point is not trusted, because in test runs such a point had not settled. A pair sweep that needs one, or whose transient operating point fails, is run again alone from scratch, first with the same options, then with `abstol=1e-19` (a strong nfet's current cannot be resolved more finely than its conductance times one unit of the last place of V(M)), then reversed, then with `gmin=1e-22`. If all of them need it too, the sweep is left out of the table as NaN, and a lookup next to it is refused. Any other run that needs a transient operating point fails the characterisation, and no table is written.
 
 ## Same bits on every host
 
@@ -96,9 +96,7 @@ The generator therefore works as follows:
 | ln RG, and the mean and sigma over the mismatch samples | ln in 40-digit decimal arithmetic; mean and sample sigma from Python's `statistics`, which sums exactly and rounds once |
 | everything else | sums, differences, products, quotients and float32 rounding of ngspice's printed values, which IEEE arithmetic fixes |
 
-A pair sweep whose transient operating point fails is run again alone, as one that needed it is, and where no retry solves it the sweep is left out as NaN.
-
-`tests/test_characterise.py` checks this in three ways. A deck prints exp of three arguments that the FMA and baseline code round apart, and ngspice must give the same bits with the characterisation's setting as on an emulated host without FMA (and, on a host that has FMA, other bits without the setting). The capacitor characterisation runs under `OPENBLAS_CORETYPE=Prescott`, under `OPENBLAS_CORETYPE=Haswell`, and as an x86-64-v2 host (`GLIBC_TUNABLES=glibc.cpu.hwcaps=-FMA,-AVX2` with `NPY_DISABLE_CPU_FEATURES=X86_V3`), and every table must equal the committed one. With the generator before this change, that test failed on the AMD EPYC host without any setting. No host with AVX-512 was available, so numpy's AVX-512 code was not run, and the generator no longer calls it for any table value.
+`tests/test_characterise.py` checks this in three ways. A deck prints exp of three arguments that the FMA and baseline code round apart, and ngspice must give the same bits with the characterisation's setting as on an emulated host without FMA (and, on a host that has FMA, other bits without the setting). The capacitor characterisation runs under `OPENBLAS_CORETYPE=Prescott`, under `OPENBLAS_CORETYPE=Haswell`, and as an x86-64-v2 host (`GLIBC_TUNABLES=glibc.cpu.hwcaps=-FMA,-AVX2` with `NPY_DISABLE_CPU_FEATURES=X86_V3`), and every table must equal the committed one. With the generator before this change, that test failed on the AMD EPYC host without any setting. With the generator of commit c1b0839, full characterisations on that host (`khn characterise`, all 92 runs) under each of the three settings gave 31 of 31 tables byte-equal to the committed ones, and the CI run of commit 99a384f rebuilt all 31 byte-equal without a setting. No host with AVX-512 was available, so numpy's AVX-512 code was not run, and the generator no longer calls it for any table value.
 
 ## Figures
 
