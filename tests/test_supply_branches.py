@@ -29,8 +29,9 @@ TIMEOUT = 300
 GMIN_LIMIT = 1e-15
 
 # Each term of CellPoint.idd, the node of the cell that VDD feeds through it, and its tolerance.
-# At these points the model's drive current lies within 0.6 % of ngspice and Ibf within 0.3 %, while the
-# sink's VDS taken as GP + VCP instead of GP - VCP puts the drive 3.5 to 4.7 % high, so both are held to 2 %.
+# At the first two points of each corner the model's drive current lies within 0.6 % of ngspice and Ibf within
+# 0.3 %, while the sink's VDS taken as GP + VCP instead of GP - VCP puts the drive 3.5 to 4.7 % high there, so
+# both are held to 2 %.
 # The VCN mirror's pA branches read 2.8 to 4.6 % high at every corner and are held to 6 %.
 BRANCHES = {
     "ibf": ("Y", 0.02),
@@ -40,8 +41,8 @@ BRANCHES = {
 }
 
 # VCP of each corner (V). The first two are where the model's drive current comes closest to ngspice, and the
-# drain of the drive's sink sits 0.13 to 0.15 V above VCP there. The others span the datasheet range as far as G
-# settles at ss_cold, and the drive misses its 2 % at some of them.
+# drain of the drive's sink sits 0.13 to 0.15 V above VCP there. The others span the lower part of the datasheet
+# range, where G settles at every corner, and the drive misses its 2 % at some of them.
 POINTS = {
     "ss_cold": (0.045, 0.055, 0.03, 0.1, 0.2),
     "tt": (0.06, 0.07, 0.03, 0.1, 0.2),
