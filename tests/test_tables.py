@@ -155,12 +155,14 @@ def test_subthreshold_slope(tt):
 
 # Bad files
 
-def test_garbled_file(tmp_path):
-    path = tmp_path / "nfet_01v8.tt.npz"
-    path.write_bytes(np.random.default_rng(7).bytes(4096))
-    log.info("reading %d random bytes", path.stat().st_size)
+@pytest.mark.parametrize("name, table, seed, size", [
+    ("nfet_01v8.tt.npz", DeviceTable, 7, 4096), ("capacitor.tt.npz", CapacitorTable, 11, 2048)])
+def test_garbled_file(tmp_path, name, table, seed, size):
+    path = tmp_path / name
+    path.write_bytes(np.random.default_rng(seed).bytes(size))
+    log.info("reading %d random bytes as %s", path.stat().st_size, name)
     with pytest.raises(TableError, match="cannot be read"):
-        DeviceTable(path)
+        table(path)
 
 
 def test_truncated_file(tmp_path):
@@ -236,14 +238,6 @@ def test_device_shape(device, corner):
         assert table["w"].tolist() == list(characterise.DEVICE_W)
         for field in characterise.DEVICE_FIELDS:
             assert table[field].shape == (5, 9, 73, 5, 3) and table[field].dtype == np.float32
-
-
-def test_garbled_capacitor(tmp_path):
-    path = tmp_path / "capacitor.tt.npz"
-    path.write_bytes(np.random.default_rng(11).bytes(2048))
-    log.info("reading %d random bytes as a capacitor table", path.stat().st_size)
-    with pytest.raises(TableError, match="cannot be read"):
-        CapacitorTable(path)
 
 
 @pytest.mark.parametrize("change, message", [
