@@ -52,6 +52,9 @@ build/gds/%.gds: layout/%.tcl layout/common.tcl
 
 build/gds/khn_lpf.gds: build/gds/khn_prres.gds
 
+# khn_lpf's netlist holds khn_prres
+build/netlist/khn_lpf.spice: xschem/khn_prres.sch
+
 # Characterisation tables, rebuilt from the kit's models and held to data/tables by the sign-off
 tables: build/tables/.done
 

@@ -1,10 +1,11 @@
 * khn_lpf cell bench
 .param yseed = 0.85
+.param gpseed = 0.3 pdseed = 0.9 ndseed = 0.3 gnseed = 1.2 pbseed = 1.0
 
 * bias
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
-vcp vcp 0 0.19
+vcp vcp 0 0.035
 vcn vcn 0 0.3
 ibn vddb vbn 1u
 xdn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1
@@ -21,31 +22,41 @@ xdut x out vbf vbp vcp vcn vbn vdd 0 khn_lpf
 
 * RG probe, a second pair with its own supplies at the cell's Y and tuning voltages
 vddp vddp 0 {vdd}
-vcpp vcpp 0 0.19
+vcpp vcpp 0 0.035
 vcnp vcnp 0 0.3
 vpa pa 0 {yseed}
-vpb pb 0 {yseed}
+vpb pb 0 {yseed - 1m}
 xprobe pa pb vcpp vcnp vbn vddp 0 khn_prres
 
-* G seeded at Y
+* G seeded at Y, and the probe's drive at its first operating point
 .nodeset v(xdut.g)={yseed}
+.nodeset v(xprobe.gp)={gpseed}
+.nodeset v(xprobe.pd)={pdseed}
+.nodeset v(xprobe.nd)={ndseed}
+.nodeset v(xprobe.gn)={gnseed}
+.nodeset v(xprobe.pb)={pbseed}
 
 .control
 set num_threads=1
 option noinit
-set vcp_lo = 0.03
-set vcp_mid = 0.19
-set vcp_hi = 0.35
+set vcp_lo = 0.035
+set vcp_mid = 0.0675
+set vcp_hi = 0.1
 echo "vcp_lo_v = $vcp_lo"
 echo "vcp_mid_v = $vcp_mid"
 echo "vcp_hi_v = $vcp_hi"
 
-* Seed G at the Y of a first operating point at the low VCP, where RG is smallest
+* Seed G at the Y of a first operating point at the low VCP, where RG is smallest, and the probe's drive
 alter vcp = $vcp_lo
+alter vcpp = $vcp_lo
 op
 let yfirst = v(xdut.y)
 echo "y_seed_v = $&yfirst"
 alterparam yseed = $&yfirst
+foreach node gp pd nd gn pb
+  let seed = v(xprobe.$node)
+  alterparam {$node}seed = $&seed
+end
 reset
 set gsettle = 0
 
@@ -94,11 +105,12 @@ foreach vnow $vcp_mid $vcp_hi
 end
 
 * VCP that puts the corner at 20/sqrt(8) Hz, by secant search on ln f
-* Start from the low end and a guess at 75 mV a decade, so that no unsettled point is needed.
+* Start from the low end and a guess at 90 mV a decade, and keep every step inside the datasheet range.
 set target = 7.0711
 set va = $vcp_lo
 set fa = $f3lo
-let vguess = $vcp_lo + 0.075*log10($f3lo/$target)
+let vguess = $vcp_lo + 0.09*log10($f3lo/$target)
+let vguess = min(max(vguess, $vcp_lo), $vcp_hi)
 set vb = $&vguess
 alter vcp = $vb
 ac dec 50 1m 100k
@@ -112,6 +124,7 @@ repeat 5
     break
   end
   let vn = $vb + (ln($target) - ln($fb))*($vb - $va)/(ln($fb) - ln($fa))
+  let vn = min(max(vn, $vcp_lo), $vcp_hi)
   set vn = $&vn
   alter vcp = $vn
   ac dec 50 1m 100k
@@ -126,8 +139,9 @@ end
 echo "vcp_set_v = $vb"
 echo "f3db_set_hz = $fb"
 
-* Settling and RG at the three VCP values and at that VCP
+* Settling, RG and the drive's currents at the three VCP values and at that VCP
 set point_names = ( lo mid hi set )
+set rgmax = 0
 foreach vnow $vcp_lo $vcp_mid $vcp_hi $vb
   set point = $point_names[1]
   shift point_names
@@ -140,6 +154,10 @@ foreach vnow $vcp_lo $vcp_mid $vcp_hi $vb
     set gsettle = $&dg
   end
 
+  * Read the sink current at the VCP pin, which carries nothing else
+  let sink_na = 1e9*i(vcp)
+  echo "i_sink_{$point}_na = $&sink_na"
+
   * RG of the probe pair for 1 mV either way across it
   let ya = v(xdut.y)
   set ya = $&ya
@@ -149,13 +167,23 @@ foreach vnow $vcp_lo $vcp_mid $vcp_hi $vb
   op
   let i_fwd = i(vpb)
   set i_fwd = $&i_fwd
+  let ia_fwd = i(vpa)
+  set ia_fwd = $&ia_fwd
   let yb = $ya + 1m
   alter vpb = $&yb
   op
   let rg = 2e-3/abs($i_fwd - i(vpb))
   let rg_gohm = 1e-9*rg
   echo "rg_{$point}_gohm = $&rg_gohm"
+  if rg_gohm > $rgmax
+    set rgmax = $&rg_gohm
+  end
+
+  * Average the current from Y over both signs across the pair, which leaves I_t and the well's leak
+  let iy_pa = -0.5e12*($ia_fwd + i(vpa))
+  echo "i_y_{$point}_pa = $&iy_pa"
 end
+echo "rg_max_gohm = $rgmax"
 
 * Supply sensitivity at that VCP
 alter vcp = $vb

@@ -228,13 +228,7 @@ set column_x(OC) [expr {$column_x(X) + $column_pitch}]
 set row_x0 [expr {$column_x(OC) + 0.5}]
 set row_a_end [expr {$row_x0 + (2 * $unit_count + 2) * $row_a_pitch - $device_gap}]
 
-# Columns at the right edge
-set column_x(VSSR) [expr {$row_a_end + 0.5}]
-set column_x(YR) [expr {$column_x(VSSR) + $column_pitch}]
-set column_x(G) [expr {$column_x(YR) + $column_pitch}]
-set right_edge [expr {$column_x(G) + 0.5}]
-
-# Pseudo-resistor, mirrored so that its pins face the right edge
+# Measure the pseudo-resistor, mirrored so that its pins face the right edge, and place it after row C
 getcell khn_prres h child 0 0 parent 0 0
 identify XRG
 select cell XRG
@@ -243,20 +237,7 @@ lassign [box values] prres_x1 prres_y1 prres_x2 prres_y2
 units internal
 select cell XRG
 delete
-set prres_shift_x [expr {$row_a_end - $prres_x2}]
-set prres_shift_y [expr {-$prres_y1}]
-getcell khn_prres h child 0 0 parent [um $prres_shift_x] [um $prres_shift_y]
-identify XRG
 set prres_top [expr {$prres_y2 - $prres_y1}]
-set prres_left [expr {$prres_x1 + $prres_shift_x}]
-puts [format "layout: placed XRG (khn_prres) from %.3f 0 to %.3f %.3f" $prres_left $row_a_end $prres_top]
-
-# Turn the pins of the pseudo-resistor into top-cell coordinates
-foreach {name pin} [read_ports khn_prres.mag] {
-    lassign $pin layer x1 y1 x2 y2
-    set prres_pin($name) [list $layer [expr {$prres_shift_x - $x2}] [expr {$prres_shift_y + $y1}] \
-        [expr {$prres_shift_x - $x1}] [expr {$prres_shift_y + $y2}]]
-}
 
 # Lift the stack until the lowest track of row A clears the pseudo-resistor
 stack_heights 0.0
@@ -354,6 +335,29 @@ set column_x(VDD) [expr {$row_c_end + 0.5}]
 set well_box [list [expr {$row_c_x0 - 0.18 - $well_margin}] [expr {$y0 - 0.18 - $well_margin}] \
     [expr {$column_x(VDD) + 0.16 + $well_margin}] [expr {$row_b_top + 0.18 + $well_margin}]]
 paint_box nwell {*}$well_box
+
+# Place the pseudo-resistor at the end of row A, or a well margin right of the well of row C
+# where it is too wide to stand beside rows B and C
+set block_right [expr {max($row_a_end, [lindex $well_box 2] + $well_margin + $prres_x2 - $prres_x1)}]
+set prres_shift_x [expr {$block_right - $prres_x2}]
+set prres_shift_y [expr {-$prres_y1}]
+getcell khn_prres h child 0 0 parent [um $prres_shift_x] [um $prres_shift_y]
+identify XRG
+set prres_left [expr {$prres_x1 + $prres_shift_x}]
+puts [format "layout: placed XRG (khn_prres) from %.3f 0 to %.3f %.3f" $prres_left $block_right $prres_top]
+
+# Turn the pins of the pseudo-resistor into top-cell coordinates
+foreach {name pin} [read_ports khn_prres.mag] {
+    lassign $pin layer x1 y1 x2 y2
+    set prres_pin($name) [list $layer [expr {$prres_shift_x - $x2}] [expr {$prres_shift_y + $y1}] \
+        [expr {$prres_shift_x - $x1}] [expr {$prres_shift_y + $y2}]]
+}
+
+# Columns at the right edge
+set column_x(VSSR) [expr {$block_right + 0.5}]
+set column_x(YR) [expr {$column_x(VSSR) + $column_pitch}]
+set column_x(G) [expr {$column_x(YR) + $column_pitch}]
+set right_edge [expr {$column_x(G) + 0.5}]
 
 # Substrate and well taps
 draw_tap p [expr {$column_x(VSS) - 0.2}] [lindex $rail_bottom 0] \

@@ -434,13 +434,14 @@ def test_mirror_rows_against_gds():
 # Pitches read from the scripts
 
 @pytest.mark.parametrize("script, old, new, cell, capacitor, width_change, height_change", [
-    # Row A holds six slots, so its end moves by five gaps
-    ("khn_lpf.tcl", "set device_gap 0.4\n", "set device_gap 0.5\n", "lpf", True, 0.5, 0.0),
-    # Ten track pitches lie between the bottom rail and G
-    ("khn_lpf.tcl", "set track_pitch 0.6\n", "set track_pitch 0.7\n", "lpf", False, 0.0, 1.0),
+    # khn_prres stands right of row C, which moves by the five gaps of row B and grows by three
+    ("khn_lpf.tcl", "set device_gap 0.4\n", "set device_gap 0.5\n", "lpf", True, 0.8, 0.0),
+    # Ten track pitches lie between the bottom rail and G, and the seven below OCA take away the
+    # 0.435 um lift that clears khn_prres
+    ("khn_lpf.tcl", "set track_pitch 0.6\n", "set track_pitch 0.7\n", "lpf", False, 0.0, 0.565),
     ("khn_lpf.tcl", "set cap_l 22.0\n", "set cap_l 25.0\n", "lpf", True, 0.0, 3.0),
-    # Three diffusion spaces in the sink row, two between the rows of the block
-    ("khn_prres.tcl", "set diffusion_space 0.27\n", "set diffusion_space 0.37\n", "prres", True, 0.3, 0.2),
+    # Eight diffusion spaces across row S of the block, two above the VSS rail and the replica
+    ("khn_prres.tcl", "set diffusion_space 0.27\n", "set diffusion_space 0.37\n", "prres", True, 0.8, 0.2),
 ], ids=["device_gap", "track_pitch", "cap_l", "diffusion_space"])
 def test_changed_pitch_moves_prediction(scripts, script, old, new, cell, capacitor, width_change,
                                         height_change):
@@ -542,7 +543,8 @@ def test_smallest_counts_are_accepted():
 @pytest.mark.parametrize("first, second", [("m1", "output"), ("follower", "cascode")])
 def test_row_takes_the_greatest_unit(first, second):
     counts = area.drawn_lpf()
-    larger = (getattr(counts, first)[0] + 1.0, getattr(counts, first)[1] + 2.0)
+    # Lengthen each unit enough that row A outgrows khn_prres, which row C pushes past its end
+    larger = (getattr(counts, first)[0] + 1.0, getattr(counts, first)[1] + 4.0)
     drawn_size = area.lpf_cell(drawn_counts(capacitor=None))
     both = area.lpf_cell(drawn_counts(capacitor=None, **{first: larger, second: larger}))
     assert both.width > drawn_size.width and both.height > drawn_size.height
@@ -553,18 +555,19 @@ def test_row_takes_the_greatest_unit(first, second):
 
 
 def test_output_units_widen_rows_a_and_b():
-    # Each output unit adds one slot to row A (8.98 um) and one to row B, which keeps its slack
+    # Each output unit adds one slot to row A (8.98 um), which still ends short of khn_prres, and one
+    # to row B (1.98 um), which pushes row C, khn_prres and the right-hand columns
     before = area.lpf_cell(area.drawn_lpf())
     after = area.lpf_cell(drawn_counts(output_units=3))
     log.info("three output units: %.3f um wide against %.3f um", after.width, before.width)
-    assert after.width - before.width == pytest.approx(8.98, abs=1e-6)
+    assert after.width - before.width == pytest.approx(1.98, abs=1e-6)
     assert after.height == before.height
 
 
-@pytest.mark.parametrize("source_units, width_change", [(4, 0.0), (5, 2.64)])
+@pytest.mark.parametrize("source_units, width_change", [(4, 5.96), (5, 8.94)])
 def test_source_row_pushes_the_block(source_units, width_change):
-    # The well of row C ends at 28.08 um and khn_prres starts at 34.78 um, so with the well margin
-    # of 0.4 um two more units of 2.98 um still fit and three push the block by 2.64 um
+    # khn_prres is too wide for the end of row A and already starts a well margin of 0.4 um past the
+    # well of row C at 28.08 um, so each further unit of 2.98 um pushes the block by as much
     before = area.lpf_cell(area.drawn_lpf())
     after = area.lpf_cell(drawn_counts(source_units=source_units))
     log.info("%d source units: %.3f um wide against %.3f um", source_units, after.width, before.width)

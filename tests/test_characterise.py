@@ -22,6 +22,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 TABLES = ROOT / "data" / "tables"
 LIMITS = ROOT / "signoff" / "khn.limits.toml"
+PRRES_NETLIST = ROOT / "build" / "netlist" / "khn_prres.spice"
 TT = Corner("tt", "tt", 27.0, 1.8)
 
 
@@ -237,13 +238,14 @@ def test_write_table_deterministic(tmp_path):
         assert str(table["corner"]) == "tt"
 
 
-def test_write_table_rewrites_committed(tmp_path):
-    with np.load(TABLES / "follower.tt.npz") as table:
-        arrays = {name: table[name] for name in table.files}
+@pytest.mark.parametrize("name", ["drive.tt.npz", "mismatch.tt.npz"])
+def test_write_table_rewrites_committed(tmp_path, name):
+    with np.load(TABLES / name) as table:
+        arrays = {member: table[member] for member in table.files}
     header = str(arrays.pop("header"))
-    characterise.write_table(tmp_path / "follower.tt.npz", header, arrays)
-    log.info("rewrote follower.tt.npz from its own arrays")
-    assert (tmp_path / "follower.tt.npz").read_bytes() == (TABLES / "follower.tt.npz").read_bytes()
+    characterise.write_table(tmp_path / name, header, arrays)
+    log.info("rewrote %s from its own arrays", name)
+    assert (tmp_path / name).read_bytes() == (TABLES / name).read_bytes()
 
 
 # Plan
@@ -252,8 +254,8 @@ def test_plan():
     jobs = characterise.plan(characterise.corners_from_limits(LIMITS))
     kinds = Counter(job.kind for job in jobs)
     log.info("%d jobs: %s", len(jobs), dict(kinds))
-    assert len(jobs) == 2 * 5 + 5 * 2 * 6 + 5 + 5 + 5 + 1 + 6 == 92
-    assert kinds == {"device": 10, "pair": 60, "follower": 5, "junction": 5, "capacitor": 5, "mismatch": 7}
+    assert len(jobs) == 2 * 5 + 5 * 2 * 6 + 5 + 5 + 5 + 1 + 6 + 1 == 93
+    assert kinds == {"device": 10, "pair": 60, "drive": 5, "junction": 5, "capacitor": 5, "mismatch": 8}
     assert len({job.name for job in jobs}) == len(jobs)
     for mismatch in (job for job in jobs if job.kind == "mismatch"):
         assert (mismatch.library, mismatch.corner.process, mismatch.corner.temp) == ("tt_mm", "tt", 27)
@@ -323,6 +325,133 @@ def test_device_table_binned():
     log.info("synthetic device run scaled by W^0.8: gm per um relative to W = 1 um %s", np.round(ratios, 4).tolist())
     assert ratios == pytest.approx(np.array(characterise.DEVICE_W) ** -0.2, rel=1e-6)
     assert np.array_equal(table["vth"][0], table["vth"][4])
+
+
+# Drive decks
+
+def schematic_devices():
+    """The devices of khn_prres's schematic netlist: name, model, the four nodes and the parameters."""
+    assert PRRES_NETLIST.is_file(), f"{PRRES_NETLIST} is missing; run make build/netlist/khn_prres.spice"
+    text = PRRES_NETLIST.read_text().replace("\n+", " ")
+    devices = {}
+    for line in text.splitlines():
+        if line.startswith("X"):
+            name, *nodes, model = line.split()[:6]
+            parameters = dict(field.split("=") for field in line.split()[6:])
+            devices[name] = (model, nodes, {key.lower(): float(value) for key, value in parameters.items()})
+    return devices
+
+
+def listed_devices(devices):
+    """The same view of devices from characterise's list."""
+    listed = {}
+    for device in devices:
+        name, *nodes, model = device.line().split()[:6]
+        parameters = dict(field.split("=") for field in device.line().split()[6:])
+        listed[device.name] = (model, [node.upper() for node in nodes],
+                               {key.lower(): float(value) for key, value in parameters.items()})
+    return listed
+
+
+def test_drive_devices_match_schematic():
+    drawn = schematic_devices()
+    drive, pair = listed_devices(characterise.DRIVE_DEVICES), listed_devices(characterise.PAIR_DEVICES)
+    log.info("schematic: %d devices; characterise: %d of the drive and the pair's %s", len(drawn), len(drive),
+             ", ".join(pair))
+
+    # Hold the pair apart, since the drive decks leave it out
+    assert set(pair) == {"XMN", "XMP"}
+    assert set(drive) == set(drawn) - set(pair)
+    for name, (model, nodes, parameters) in {**drive, **pair}.items():
+        assert (model, nodes) == drawn[name][:2], name
+        assert parameters == pytest.approx(drawn[name][2], abs=1e-9), name
+    assert len(characterise.REPLICA) == 16
+
+
+def test_drive_deck():
+    deck, outputs = characterise.drive_deck(TT)
+    lines = deck.splitlines()
+    instances = [line for line in lines if line.startswith("xm")]
+    log.info("drive deck: %d instances, %d output files", len(instances), len(outputs))
+    assert instances == [device.line() for device in characterise.DRIVE_DEVICES]
+    assert not any(line.startswith(("xmn ", "xmp ")) for line in lines)
+    assert "vss vss 0 0" in lines and any(line.startswith("xdn vbn vbn 0 0 ") for line in lines)
+
+    # Expect every probe that a current reads to be saved
+    saved = {vector for line in lines if line.startswith("save ") for vector in line.split()[1:]}
+    for side in characterise.DRIVE_CURRENTS.values():
+        for expression in side.values():
+            assert set(re.findall(r"@\S+?\]", expression)) <= saved
+    assert len(outputs) == 6
+    for name, (vectors, rows) in outputs.items():
+        side = name[0]
+        axis = characterise.DRIVE_VCP if side == "p" else characterise.DRIVE_VCN
+        assert rows == len(axis) * len(characterise.DRIVE_VA)
+        assert vectors[3:] == list(characterise.DRIVE_CURRENTS[side])
+
+
+def synthetic_drive_arrays():
+    """Wrdata arrays of a drive deck whose values code the VBN current, the control voltage and V(A)."""
+    arrays = {}
+    for i in range(len(characterise.DRIVE_IBN)):
+        for side, axis in (("p", characterise.DRIVE_VCP), ("n", characterise.DRIVE_VCN)):
+            rows = []
+            for va in characterise.DRIVE_VA:
+                for vc in axis:
+                    gate = va - 0.5 - vc if side == "p" else va + 0.5 + vc
+                    currents = [(n + 1) * 1e-12 * (i + 1) * (1 + vc) * va
+                                for n in range(len(characterise.DRIVE_CURRENTS[side]))]
+                    rows.append([vc, va, gate, 0.6 + 0.01 * i, *currents])
+            arrays[f"{side}_ibn{i}.txt"] = np.array(rows)
+    return arrays
+
+
+def test_drive_table():
+    table = characterise._drive_table(TT, synthetic_drive_arrays())[1]
+    shapes = {name: table[name].shape for name in ("shift_p", "shift_n", "i_t", "i_sink_n")}
+    log.info("synthetic drive run: %s", shapes)
+    p_shape = (3, len(characterise.DRIVE_VCP), len(characterise.DRIVE_VA))
+    n_shape = (3, len(characterise.DRIVE_VCN), len(characterise.DRIVE_VA))
+    for name in ("shift_p", "i_sink", "i_divider", "i_t", "i_replica", "leak_gp", "i_y"):
+        assert table[name].shape == p_shape and table[name].dtype == np.float32
+    for name in ("shift_n", "i_sink_n", "i_follower_n"):
+        assert table[name].shape == n_shape and table[name].dtype == np.float32
+
+    # Expect VC along the second axis and V(A) along the third
+    vcp, va = np.array(characterise.DRIVE_VCP), np.array(characterise.DRIVE_VA)
+    assert table["shift_p"][1] == pytest.approx(0.5 + vcp[:, None] + 0 * va[None, :], abs=1e-6)
+    assert table["shift_n"][2, 4, 9] == pytest.approx(0.5 + characterise.DRIVE_VCN[4], abs=1e-6)
+    assert table["i_t"][2, 7, 3] == pytest.approx(3 * 3e-12 * (1 + vcp[7]) * va[3], rel=1e-6)
+    assert table["vbn"].tolist() == pytest.approx([0.6, 0.61, 0.62])
+    assert table["device_names"].tolist() == [device.name for device in characterise.DRIVE_DEVICES]
+
+
+def test_drive_mismatch_deck():
+    deck, outputs = characterise.drive_mismatch_deck(characterise.MISMATCH_SEEDS["drive"], 1.8)
+    lines = deck.splitlines()
+    body = lines[lines.index(".subckt khn_prres a b vcp vcn vbn vdd vss") + 1:lines.index(".ends")]
+    copies = [line for line in lines if re.match(r"x\d+ a b\d+ vcp vcn vbn vdd 0 khn_prres$", line)]
+    log.info("drive mismatch deck: %d lines in the cell, %d copies", len(body), len(copies))
+    devices = characterise.PAIR_DEVICES + characterise.DRIVE_DEVICES
+    assert body == [device.line() for device in devices]
+    assert len(copies) == characterise.MISMATCH_SAMPLES
+    assert sum(line.startswith("xdn ") for line in lines) == 1
+    assert ".options seed=108" in lines and characterise.MISMATCH_DRIVE_OPTIONS in lines
+    assert outputs == {"drive.txt": ([f"i(vs{k})" for k in range(30)], 6)}
+
+
+def test_drive_mismatch_statistics():
+    # Give copy k an RG of 1e10 (1 + 0.01 k) ohm at each VCP
+    samples = np.arange(characterise.MISMATCH_SAMPLES)
+    current = 1e-3 / (1e10 * (1 + 0.01 * samples))
+    data = np.array([current, current, current, -current, -current, -current])
+    mean, sigma = characterise._drive_mismatch(data)
+    logs = np.log(1e10 * (1 + 0.01 * samples))
+    log.info("synthetic copies: mean ln RG %s, sigma %s", mean.round(6).tolist(), sigma.round(6).tolist())
+    assert mean == pytest.approx([logs.mean()] * 3, rel=1e-12)
+    assert sigma == pytest.approx([logs.std(ddof=1)] * 3, rel=1e-9)
+    with pytest.raises(CharacteriseError, match="no positive RG at VCP = 0.06 V"):
+        characterise._drive_mismatch(np.array([current, -current, current, -current, current, -current]))
 
 
 # Model lines of each kind

@@ -123,7 +123,7 @@ def test_settling_matches_a_long_transient(tmp_path):
     text = with_options(BENCH.read_text(), corner="ff", temp=85)
     figures = spice.run(text, TIMEOUT, tmp_path / "bench", expect=("g_settle_mid_mv", "dc_err_pct"), may_fail=MAY_FAIL)
 
-    # Release the same operating point into a transient of over a thousand time constants
+    # Release the same operating point into a transient of over a hundred time constants
     log.info("running the same operating point into a 2 s transient")
     netlist = BENCH.read_text()
     netlist = netlist[: netlist.index(".control")]

@@ -137,6 +137,25 @@ def test_sizing_matches_the_drawn_cell():
         assert float(parameters[name]) == value, name
 
 
+def test_drive_sizing_matches_the_drawn_cell():
+    netlist = (ROOT / "build" / "netlist" / "khn_prres.spice").read_text()
+    sizing = model.load_sizing(SIZING)
+    devices = {}
+    for line in netlist.splitlines():
+        words = line.split()
+        if words and words[0].startswith("XM"):
+            sizes = dict(word.split("=") for word in words if word.startswith(("W=", "L=")))
+            devices[words[0]] = (float(sizes["W"]), float(sizes["L"]))
+    log.info(f"khn_prres has {len(devices)} devices")
+    count = {prefix: sum(name.rstrip("0123456789") == prefix for name in devices) for prefix in ("XMR", "XMPD", "XMND")}
+    assert count == {"XMR": sizing.replica, "XMPD": sizing.divider.units, "XMND": sizing.divider.units}
+    assert devices["XMSP"] == (sizing.sink_p.w, sizing.sink_p.l)
+    divider = (sizing.divider.w, sizing.divider.l)
+    assert {devices[name] for name in devices if name.startswith(("XMPD", "XMND", "XMPC", "XMNC"))} == {divider}
+    assert {devices[name] for name in devices if name.startswith("XMR")} == {sizing.pfet}
+    assert devices["XMP"] == sizing.pfet and devices["XMN"] == sizing.nfet
+
+
 def test_missing_sizing_and_missing_key_fail(tmp_path):
     with pytest.raises(model.ModelError, match="does not exist"):
         model.load_sizing(tmp_path / "absent.toml")
@@ -165,7 +184,7 @@ def test_a_corner_missing_from_the_tables_fails(tmp_path):
         model.CellModel(sizing, unknown)
 
 
-@pytest.mark.parametrize("vcp", [0.36, -0.01])
+@pytest.mark.parametrize("vcp", [0.205, -0.005])
 def test_a_vcp_outside_the_tables_fails(vcp):
     sizing = model.load_sizing(SIZING)
     cell = model.CellModel(sizing, model.corners(LIMITS)["tt"])
@@ -176,14 +195,14 @@ def test_a_vcp_outside_the_tables_fails(vcp):
 def test_rg_falls_as_the_pfet_drive_rises():
     sizing = model.load_sizing(SIZING)
     cell = model.CellModel(sizing, model.corners(LIMITS)["tt"])
-    low, high = cell.point(0.10), cell.point(0.20)
+    low, high = cell.point(0.04), cell.point(0.10)
     assert high.sp < low.sp and high.rg > low.rg
     assert 1.0 < high.n_factor < 2.0
 
 
 def test_psi_is_one_over_rg_c_by_hand():
     sizing = model.load_sizing(SIZING)
-    point = model.CellModel(sizing, model.corners(LIMITS)["tt"]).point(0.18)
+    point = model.CellModel(sizing, model.corners(LIMITS)["tt"]).point(0.06)
     c = 2 * (22 * 22 * 2.0e-15 + 2 * 44 * 0.151e-15)
     assert point.c == pytest.approx(c, rel=0.01)
     assert point.psi == pytest.approx(1 / (point.rg * (point.c + point.c_parasitic)), rel=1e-9)
@@ -191,8 +210,9 @@ def test_psi_is_one_over_rg_c_by_hand():
 
 def test_idd_of_a_cell_is_ibf_and_the_drive():
     sizing = model.load_sizing(SIZING)
-    point = model.CellModel(sizing, model.corners(LIMITS)["tt"]).point(0.18)
-    assert point.idd == pytest.approx(point.ibf + point.follower_p + point.mirror_n + point.follower_n)
+    point = model.CellModel(sizing, model.corners(LIMITS)["tt"]).point(0.06)
+    drive = point.sink_p + point.divider_p + point.mirror_n + point.follower_n
+    assert point.idd == pytest.approx(point.ibf + drive)
     assert 0 < point.idd - point.ibf < 0.02 * point.ibf
 
 
@@ -211,7 +231,7 @@ def just_past(row, inside):
 
 
 def test_each_row_misses_just_past_its_limit():
-    for row in rows():
+    for row in rows() + list(predict.PROJECT_ROWS):
         for inside in (True, False):
             predictions = {"corners": {"tt": {row.figure: just_past(row, inside)}}}
             verdict = predict.judge(predictions, [row])[0]["verdict"]
@@ -238,6 +258,34 @@ def test_the_worst_corner_is_picked_in_either_order(order):
     both = next(row for row in rows() if row.name == "q_at_20hz")
     values = dict(zip(order, (0.70, 0.62)))
     assert predict.worst(both, values) == (order[1], 0.62)
+
+
+@pytest.mark.parametrize("order", [("tt", "ff_hot"), ("ff_hot", "tt")])
+def test_tuning_range_takes_the_widest_corners_in_either_order(order):
+    sizing = model.load_sizing(SIZING)
+    low, high = sizing.vcp_range
+    inside = {"tune.vcp_30hz_v": low + 0.004, "tune.vcp_15hz_v": high - 0.004, "drive.rg_max_ohm": 2e10}
+    outside = {"tune.vcp_30hz_v": low - 0.001, "tune.vcp_15hz_v": high + 0.001, "drive.rg_max_ohm": 5e10}
+    span = predict.tuning_range(sizing, dict(zip(order, (inside, outside))))
+    assert span["needed_v"] == pytest.approx([low - 0.001, high + 0.001])
+    assert span["rg_max_ohm"] == 5e10 and not span["covered"]
+    assert predict.tuning_range(sizing, dict(zip(order, (inside, inside))))["covered"]
+    missing = dict(inside, **{"tune.vcp_15hz_v": None})
+    span = predict.tuning_range(sizing, dict(zip(order, (inside, missing))))
+    assert span["needed_v"] is None and not span["covered"]
+
+
+def test_datasheet_range_covers_15_to_30_hz_at_every_corner():
+    sizing = model.load_sizing(SIZING)
+    figures = {}
+    for name, corner in model.corners(LIMITS).items():
+        log.info(f"tuning points at {name}")
+        figures[name], _ = predict.corner_figures(sizing, corner, thd=False)
+        log.info(f"{name}: VCP of 30 Hz {figures[name]['tune.vcp_30hz_v']:.4f} V, of 15 Hz "
+                 f"{figures[name]['tune.vcp_15hz_v']:.4f} V, leak at GP {figures[name]['drive.leak_gp_pct']:.1f} % "
+                 "of I_t at the top")
+    span = predict.tuning_range(sizing, figures)
+    assert span["covered"], f"15 Hz to 30 Hz needs {span['needed_v']} V, the datasheet range is {sizing.vcp_range}"
 
 
 def test_a_row_without_a_prediction_is_listed_not_passed():

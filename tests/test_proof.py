@@ -22,7 +22,9 @@ RELTOL_MOVE = 0.01
 RELTOL_SCALE = 10
 CORNERS = ("tt", "ss_cold", "ff_hot")
 DC_VOUT = 0.9
-THD_POINT = ("tt", 0.18, 0.2)
+CELL_THD_CORNER = "tt"
+CELL_THD_MODULATION = 0.2
+CELL_THD_F0 = 20.0
 FILTER_THD_CORNER = "tt"
 FILTER_THD_F0 = 20.0
 
@@ -70,10 +72,11 @@ def _measure(sizing, folder, reltol_scale):
         figures[f"dc_err {corner}"] = point["dc_err_pct"]
 
     for vcp in benches.PAIR_DROP_VCPS:
-        point, _ = benches.run_pair_drop("ff_hot", vcp, benches.PAIR_DROP_VA, folder / f"drop_{vcp:g}", reltol_scale)
+        point, _ = benches.run_pair_drop(benches.PAIR_DROP_CORNER, vcp, benches.PAIR_DROP_VA, folder / f"drop_{vcp:g}",
+                                         reltol_scale)
         if not point.settled:
             raise AssertionError(f"the pair drop run at VCP {vcp} V is unsettled")
-        figures[f"drop ff_hot {vcp:g}"] = point["drop_vdd_mv"]
+        figures[f"drop {benches.PAIR_DROP_CORNER} {vcp:g}"] = point["drop_vdd_mv"]
     return figures
 
 
@@ -92,9 +95,9 @@ def _predict(sizing, corners):
         cell = model.CellModel(sizing, corners[corner])
         figures[f"dc_err {corner}"] = 100 * cell.point(middle, vout=DC_VOUT).dc_error
 
-    cell = model.CellModel(sizing, corners["ff_hot"])
+    cell = model.CellModel(sizing, corners[benches.PAIR_DROP_CORNER])
     for vcp in benches.PAIR_DROP_VCPS:
-        figures[f"drop ff_hot {vcp:g}"] = 1e3 * cell.pair_drop(vcp, benches.PAIR_DROP_VA, tie="vdd")
+        figures[f"drop {benches.PAIR_DROP_CORNER} {vcp:g}"] = 1e3 * cell.pair_drop(vcp, benches.PAIR_DROP_VA, tie="vdd")
     return figures
 
 
@@ -140,7 +143,10 @@ def test_predictions_hold_within_20_percent(sizing, corners, measured):
 
 
 def test_cell_distortion_matches_a_transient(sizing, corners, tmp_path):
-    corner, vcp, modulation = THD_POINT
+    corner, modulation = CELL_THD_CORNER, CELL_THD_MODULATION
+
+    # Take the model's 20 Hz setting, rounded to 0.1 mV as ngspice keeps six digits of a control variable
+    vcp = round(model.FilterModel(sizing, corners[corner]).vcp_for(CELL_THD_F0), 4)
     point, _ = benches.run_cell_thd(corner, vcp, modulation, tmp_path)
     assert point.settled
     cell = model.CellModel(sizing, corners[corner])

@@ -167,7 +167,7 @@ def test_reltol_scale_changes_only_reltol():
     base = benches.simulator_options()
     tight = benches.simulator_options(10)
     log.info(f"{base} -> {tight}")
-    assert base == "gmin=1e-21 reltol=1e-5 abstol=1e-15 vntol=1e-8"
+    assert base == "gmin=1e-21 reltol=1e-5 abstol=1e-15 vntol=1e-8 itl1=1000 gminsteps=100 srcsteps=100 rshunt=1e18"
     assert base.replace("reltol=1e-5", "reltol=1e-06") == tight
     with pytest.raises(ValueError):
         benches.simulator_options(0)

@@ -29,39 +29,27 @@ TIMEOUT = 300
 GMIN_LIMIT = 1e-15
 
 # Each term of CellPoint.idd, the node of the cell that VDD feeds through it, and its tolerance.
-# At the first two points of each corner the model's drive current lies within 0.6 % of ngspice and Ibf within
-# 0.3 %, while the sink's VDS taken as GP + VCP instead of GP - VCP puts the drive 3.5 to 4.7 % high there, so
-# both are held to 2 %.
-# The VCN mirror's pA branches read 2.8 to 4.6 % high at every corner and are held to 6 %.
+# The drive's branches come from the drive tables, which hold ngspice runs of the same devices at V(A) = Y,
+# and the divider branch read from I_t instead lies 14 to 17 times low.
 BRANCHES = {
     "ibf": ("Y", 0.02),
-    "follower_p": ("GP", 0.02),
-    "mirror_n": ("PB", 0.06),
-    "follower_n": ("GN", 0.06),
+    "sink_p": ("PD", 0.02),
+    "divider_p": ("ND", 0.02),
+    "mirror_n": ("PB", 0.02),
+    "follower_n": ("GN", 0.02),
 }
 
-# VCP of each corner (V). The first two are where the model's drive current comes closest to ngspice, and the
-# drain of the drive's sink sits 0.13 to 0.15 V above VCP there. The others span the lower part of the datasheet
-# range, where G settles at every corner, and the drive misses its 2 % at some of them.
+# VCP of each corner (V): both ends of the datasheet range and a point inside it
 POINTS = {
-    "ss_cold": (0.045, 0.055, 0.03, 0.1, 0.2),
-    "tt": (0.06, 0.07, 0.03, 0.1, 0.2),
-    "ff_hot": (0.06, 0.07, 0.03, 0.1, 0.2),
+    "ss_cold": (0.035, 0.06, 0.1),
+    "tt": (0.035, 0.06, 0.1),
+    "ff_hot": (0.035, 0.08, 0.1),
 }
 
 # Branches that miss their tolerance and stay listed, with the reason
-DRIVE_SPREAD = ("the model's drive current runs 2 to 4 % low at VCP 0.03 V and 2 to 7 % high at 0.2 V against "
-                "ngspice, a spread over VCP whose cause is not isolated; the drive is redrawn as a divided replica")
-KNOWN_MISSES = {
-    "follower_p tt 0.03": DRIVE_SPREAD,
-    "follower_p ff_hot 0.03": DRIVE_SPREAD,
-    "follower_p ss_cold 0.2": DRIVE_SPREAD,
-    "follower_p tt 0.2": DRIVE_SPREAD,
-    "follower_p ff_hot 0.2": DRIVE_SPREAD,
-}
+KNOWN_MISSES = {}
 
-# The substrate current of GP's nfet follower and the junction leaks run in no branch.
-# They reach 17 pA at these points and 32 pA at VCP 0.03 V and 85 C.
+# The junction leaks of the cell run in no branch
 UNACCOUNTED_LIMIT = 1e-10
 
 
@@ -375,8 +363,8 @@ def test_netlist_names_every_supply_branch(netlist):
 
 def test_a_device_that_ngspice_does_not_know_fails(netlist, tmp_path):
     branches, nodes = netlist
-    ghost = Transistor("XRG.XGHOST", NFET, SUPPLY, "Y", "GP", "VSS")
-    node = nodes["follower_p"]
+    ghost = Transistor("XRG.XGHOST", PFET, "PD", "PD", SUPPLY, SUPPLY)
+    node = nodes["sink_p"]
     branches = dict(branches, **{node: branches[node] + [(ghost, 1)]})
     log.info(f"running ngspice with {ghost.vector}, which the netlist does not hold")
     with pytest.raises(spice.SpiceError, match="errors"):
@@ -398,13 +386,19 @@ XMDP PB PB VDD VDD sky130_fd_pr__pfet_01v8 L=6 W=1 nf=1
 XMSC PB VBN VCN VSS sky130_fd_pr__nfet_01v8 L=6 W=1 nf=1
 XMSN GN PB VDD VDD sky130_fd_pr__pfet_01v8 L=6 W=1 nf=1
 XMFP VSS A GN GN sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1
-XMFN VDD A GP VSS sky130_fd_pr__nfet_01v8 L=8 W=1 nf=1
-XMSP GP VBN VCP VSS sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1
+XMSP PD VBN VCP VSS sky130_fd_pr__nfet_01v8 L=16 W=1 nf=1
+XMPD0 PD PD VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=1 nf=1
+XMPD1 PD PD VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=1 nf=1
+XMPC ND PD VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=1 nf=1
+XMND0 ND ND VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1
+XMNC GP ND VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1
+XMR0 GP GP A A sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1
 .ends
 """
 
 
-def _figures(settle="2e-05", idd="2.500002e-06", currents=("1.2e-06", "1.2e-06", "1e-12", "1e-12", "1e-07")):
+def _figures(settle="2e-05", idd="2.400702e-06",
+             currents=("1.2e-06", "1.2e-06", "1e-12", "1e-12", "3e-10", "3e-10", "1e-10")):
     lines = ["vcn_v = 0.3", "p1_vcp_v = 0.045", f"p1_g_settle_mv = {settle}", f"p1_idd_a = {idd}"]
     lines += [f"p1_d{n}_a = {value}" for n, value in enumerate(currents, start=1)]
     return "\n".join(lines) + "\n"
@@ -418,15 +412,17 @@ def test_branches_follow_the_nodes_of_a_cell():
     branches = _cell_branches()
     nodes = branch_nodes(branches)
     log.info(nodes)
-    assert nodes == {"ibf": "Y", "follower_p": "XRG.GP", "mirror_n": "XRG.PB", "follower_n": "XRG.GN"}
-    assert branches["XRG.GP"][0][0].vector == "xdut.xrg.xmfn.msky130_fd_pr__nfet_01v8"
+    assert nodes == {"ibf": "Y", "sink_p": "XRG.PD", "divider_p": "XRG.ND", "mirror_n": "XRG.PB",
+                     "follower_n": "XRG.GN"}
+    assert [device.vector for device, _ in branches["XRG.PD"]] == [
+        "xdut.xrg.xmpd0.msky130_fd_pr__pfet_01v8", "xdut.xrg.xmpd1.msky130_fd_pr__pfet_01v8"]
     assert [device.path for device, _ in branches["Y"]] == ["XMBA", "XMBB"]
-    assert [sign for _, sign in branches["Y"] + branches["XRG.GP"]] == [1, 1, 1]
+    assert [sign for _, sign in branches["Y"] + branches["XRG.PD"]] == [1, 1, 1, 1]
 
 
 def test_a_branch_node_that_the_netlist_does_not_feed_fails():
-    text = CELL_TEXT.replace("XMFN VDD A GP VSS", "XMFN VDD A GQ VSS")
-    with pytest.raises(NetlistError, match="into GP, the node of branch follower_p"):
+    text = CELL_TEXT.replace("XMPC ND PD VDD VDD", "XMPC NQ PD VDD VDD")
+    with pytest.raises(NetlistError, match="into ND, the node of branch divider_p"):
         branch_nodes(_cell_branches(text))
 
 
@@ -438,10 +434,10 @@ def test_a_supply_node_without_a_branch_fails():
 
 
 def test_reversed_devices_keep_the_direction_of_their_current():
-    text = CELL_TEXT.replace("XMFN VDD A GP VSS", "XMFN GP A VDD VSS").replace("XMDP PB PB VDD VDD",
-                                                                              "XMDP VDD PB PB VDD")
+    text = CELL_TEXT.replace("XMPC ND PD VDD VDD", "XMPC VDD PD ND VDD").replace("XMDP PB PB VDD VDD",
+                                                                                "XMDP VDD PB PB VDD")
     branches = _cell_branches(text)
-    assert [sign for _, sign in branches["XRG.GP"] + branches["XRG.PB"]] == [-1, -1]
+    assert [sign for _, sign in branches["XRG.ND"] + branches["XRG.PB"]] == [-1, -1]
 
 
 def test_another_element_on_the_supply_fails():
@@ -454,20 +450,21 @@ def test_points_sum_their_branches():
     branches = _cell_branches()
     point = read_points(spice.read_figures(_figures()), (0.045,), branches)[0.045]
     assert point["branches"]["Y"] == pytest.approx(2.4e-6)
-    assert point["branches"]["XRG.GP"] == pytest.approx(1e-7)
+    assert point["branches"]["XRG.PD"] == pytest.approx(6e-10)
+    assert point["branches"]["XRG.ND"] == pytest.approx(1e-10)
     assert check_point(point) == pytest.approx(0, abs=1e-18)
 
 
 def test_a_missing_figure_fails():
-    text = "".join(line + "\n" for line in _figures().splitlines() if not line.startswith("p1_d5_a"))
-    with pytest.raises(spice.MissingFigure, match="p1_d5_a"):
+    text = "".join(line + "\n" for line in _figures().splitlines() if not line.startswith("p1_d7_a"))
+    with pytest.raises(spice.MissingFigure, match="p1_d7_a"):
         read_points(spice.read_figures(text), (0.045,), _cell_branches())
 
 
 @pytest.mark.parametrize("garbled", ["1e-07x", "-nan", "****"])
 def test_a_garbled_figure_fails(garbled):
-    text = _figures().replace("p1_d5_a = 1e-07", f"p1_d5_a = {garbled}")
-    with pytest.raises(spice.SpiceError, match="p1_d5_a"):
+    text = _figures().replace("p1_d7_a = 1e-10", f"p1_d7_a = {garbled}")
+    with pytest.raises(spice.SpiceError, match="p1_d7_a"):
         read_points(spice.read_figures(text), (0.045,), _cell_branches())
 
 
@@ -481,7 +478,7 @@ def test_a_point_at_another_vcp_or_vcn_fails():
 @pytest.mark.parametrize("excess, fails", [(0.99e-10, False), (1.01e-10, True), (-1.01e-10, True)])
 def test_current_just_past_the_unaccounted_limit(excess, fails):
     branches = _cell_branches()
-    idd = 2.500002e-6 + excess
+    idd = 2.400702e-6 + excess
     point = read_points(spice.read_figures(_figures(idd=f"{idd:.15g}")), (0.045,), branches)[0.045]
     if fails:
         with pytest.raises(BranchError, match="runs in no branch"):
@@ -514,8 +511,8 @@ def test_a_branch_just_past_its_tolerance_fails(name):
 
 def test_a_branch_that_ngspice_gives_as_zero_fails():
     measured = {branch: 1e-7 for branch in BRANCHES}
-    rows = compare(dict(measured), dict(measured, follower_p=0.0))
-    assert [row[0] for row in rows if not row[-1]] == ["follower_p"]
+    rows = compare(dict(measured), dict(measured, sink_p=0.0))
+    assert [row[0] for row in rows if not row[-1]] == ["sink_p"]
 
 
 def test_bench_options_hold_gmin_low_and_set_every_tolerance(tmp_path):

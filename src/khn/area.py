@@ -35,17 +35,19 @@ STACK_TRACKS = ("VDD", "VSSB", "OUT", "Y", "OCB", "XB", "OCA", "XA", "VSSA")
 LEFT_COLUMNS = 4  # VSS, Y, X, OC
 RIGHT_COLUMNS = 3  # VSSR, YR, G
 
-# Offset written inline in khn_prres.tcl (um)
-VBN_STEP = 0.005  # VBN track past its clearance from the VSS rail
-
 # Capacitor units drawn by khn_lpf.tcl (XC1 and XC2)
 DRAWN_CAPACITOR_UNITS = 2
 
-# Devices of khn_prres and their dummies
-PRRES_NFETS = ("XMN", "XMFN", "XMSP", "XMSC", "DN1", "DN2")
-PRRES_PFETS = ("XMP", "XMFP", "XMSN", "XMDP", "DP1", "DP2")
-PRRES_DEVICES = ("XMN", "XMP", "XMFN", "XMSP", "XMFP", "XMSN", "XMDP", "XMSC")
-PRRES_DUMMIES = {"DN1": "XMSC", "DN2": "XMFN", "DP1": "XMDP", "DP2": "XMSN"}
+# Devices of khn_prres, the halves of its dividers and its dummies
+# Half A of a divider holds half its diodes and the copy, which takes the diodes' size.
+PRRES_NFETS = ("XMN", "XMSP", "XMSC", "XMNDA", "XMNDB", "DN1", "DN2", "DN3", "DN4")
+PRRES_PFETS = ("XMP", "XMR", "XMFP", "XMSN", "XMDP", "XMPDA", "XMPDB", "DP1", "DP2", "DP3", "DP4",
+               "DR1", "DR2")
+PRRES_DEVICES = ("XMN", "XMP", "XMR", "XMSP", "XMFP", "XMSN", "XMDP", "XMSC", "XMPD", "XMND")
+PRRES_FINGERED = ("XMR", "XMPD", "XMND")
+PRRES_HALVES = {"XMPDA": "XMPD", "XMPDB": "XMPD", "XMNDA": "XMND", "XMNDB": "XMND"}
+PRRES_DUMMIES = {"DN1": "XMND", "DN2": "XMND", "DN3": "XMSP", "DN4": "XMSC", "DP1": "XMDP", "DP2": "XMSN",
+                 "DP3": "XMPD", "DP4": "XMPD", "DR1": "XMR", "DR2": "XMR"}
 
 DEVICES = {"nfet": "nfet", "pfet": "pfet", "nfet_01v8": "nfet", "pfet_01v8": "pfet"}
 
@@ -249,93 +251,124 @@ def mirror_row(units, w, l, device, generators=None):
 # Pseudo-resistor block
 
 def prres_block(generators=None):
-    """Outline of khn_prres, computed from its script as the script places its devices."""
+    """Outline of khn_prres, computed from its script as the script places its devices.
+
+    From the VSS rail up, row N holds the nMOS divider, row S the sinks and the pMOS mirror in its
+    VDD well, row G the pair and the replica inside the guard ring, and row P the pMOS divider
+    under the VDD rail. XMFP sits in its GN well at the bottom left, left of rows N and S.
+    """
     generators = generators or Generators()
     get = generators.prres.number
     width = {name: get(f"width({name})") for name in PRRES_DEVICES}
     length = {name: get(f"length({name})") for name in PRRES_DEVICES}
+    fingers = dict.fromkeys(width, 1)
+    fingers.update({name: generators.prres.count(f"fingers({name})") for name in PRRES_FINGERED})
+    for half, divider in PRRES_HALVES.items():
+        width[half], length[half] = width[divider], length[divider]
+        fingers[half] = fingers[divider] // 2 + (1 if half.endswith("A") else 0)
     for dummy, twin in PRRES_DUMMIES.items():
-        width[dummy] = width[twin]
-        length[dummy] = get("dummy_length")
+        width[dummy], length[dummy], fingers[dummy] = width[twin], get("dummy_length"), 1
     kind = {**dict.fromkeys(PRRES_NFETS, "nfet"), **dict.fromkeys(PRRES_PFETS, "pfet")}
     pad_offset = {"nfet": get("pad_offset(nfet)"), "pfet": get("pad_offset(pfet)")}
-    diffusion_end, diffusion_space = get("diffusion_end"), get("diffusion_space")
-    contact_offset, strip_half = get("contact_offset"), get("strip_half")
-    poly_to_diffusion, ptap_to_nwell = get("poly_to_diffusion"), get("ptap_to_nwell")
+    gate_head = {"nfet": get("gate_head(nfet)"), "pfet": get("gate_head(pfet)")}
+    contact_offset, diffusion_end = get("contact_offset"), get("diffusion_end")
+    diffusion_space, ndiff_to_nwell = get("diffusion_space"), get("ndiff_to_nwell")
+    ptap_to_nwell, poly_space, poly_endcap = get("ptap_to_nwell"), get("poly_space"), get("poly_endcap")
     contact_to_tap, contact_half = get("contact_to_tap"), get("contact_half")
     nwell_space, nwell_enclosure = get("nwell_space"), get("nwell_enclosure")
-    tap_width, metal_space, pad_size = get("tap_width"), get("metal_space"), get("pad_size")
-    edge_margin, implant_margin = get("edge_margin"), get("implant_margin")
+    tap_width, rail_height, metal_space = get("tap_width"), get("rail_height"), get("metal_space")
+    strip_half, pad_inset = get("strip_half"), get("pad_inset")
+    edge_margin, dummy_length = get("edge_margin"), get("dummy_length")
     centre = {}
 
-    def gate_left(name):
-        return centre[name] - length[name] / 2
-
-    def gate_right(name):
-        return centre[name] + length[name] / 2
+    def span(name):
+        return fingers[name] * (length[name] + 2 * contact_offset) - 2 * contact_offset
 
     def diffusion_left(name):
-        return gate_left(name) - diffusion_end
+        return centre[name] - span(name) / 2 - diffusion_end
 
     def diffusion_right(name):
-        return gate_right(name) + diffusion_end
+        return centre[name] + span(name) / 2 + diffusion_end
 
     def next_to(previous, name):
-        return diffusion_right(previous) + diffusion_space + diffusion_end + length[name] / 2
+        return diffusion_right(previous) + diffusion_space + diffusion_end + span(name) / 2
 
-    def shared_with(previous, name, shift=0.0):
-        return gate_right(previous) + 2 * contact_offset + shift + length[name] / 2
+    def after_tap(tap_x1, name):
+        return tap_x1 + tap_width + diffusion_space + diffusion_end + span(name) / 2
 
-    # Sink row above the VSS rail
-    rail_top = implant_margin + get("rail_height")
-    vbn_y = rail_top + VBN_STEP + max(metal_space + pad_size / 2, contact_to_tap + contact_half)
+    # Rows N and S
+    rail_top = get("implant_margin") + rail_height
+    row_n_top = rail_top + diffusion_space + width["XMND"]
+    row_s_bottom = row_n_top + gate_head["nfet"] + poly_space + poly_endcap
     sink_width = max(width["XMSP"], width["XMSC"])
-    row_n = vbn_y + sink_width / 2 + pad_offset["nfet"]
-    centre["DN1"] = edge_margin + diffusion_end + length["DN1"] / 2
-    centre["XMSC"] = next_to("DN1", "XMSC")
-    centre["XMSP"] = next_to("XMSC", "XMSP")
-    centre["XMFN"] = shared_with("XMSP", "XMFN", poly_to_diffusion)
-    centre["DN2"] = next_to("XMFN", "DN2")
-    cell_width = diffusion_right("DN2") + edge_margin
-
-    # Pair inside the guard ring
-    ring_x1 = gate_left("XMSC") - contact_offset + strip_half + metal_space + (pad_size - tap_width) / 2
-    ring_y1 = row_n + sink_width / 2 + diffusion_space
-    well_a_x1 = ring_x1 + tap_width + ptap_to_nwell
-    tap_a_x2 = well_a_x1 + nwell_enclosure + tap_width
-    centre["XMP"] = tap_a_x2 + diffusion_space + diffusion_end + length["XMP"] / 2
-    well_a_x2 = diffusion_right("XMP") + nwell_enclosure
-    centre["XMN"] = well_a_x2 + get("ndiff_to_nwell") + diffusion_end + length["XMN"] / 2
-    ring_x2 = diffusion_right("XMN") + diffusion_space + tap_width
-    row_g = ring_y1 + tap_width + contact_to_tap + contact_half + width["XMP"] / 2 + pad_offset["pfet"]
-    well_a_y2 = row_g + width["XMP"] / 2 + nwell_enclosure
-    pad_top_xmn = row_g + width["XMN"] / 2 + pad_offset[kind["XMN"]]
-    ring_y2 = max(well_a_y2 + ptap_to_nwell, pad_top_xmn + contact_half + contact_to_tap) + tap_width
-
-    # Follower in the GN well
-    well_gn_x1 = max(ring_x2 + ptap_to_nwell, well_a_x2 + nwell_space)
-    centre["XMFP"] = well_gn_x1 + nwell_enclosure + diffusion_end + length["XMFP"] / 2
-    well_gn_x2 = diffusion_right("XMFP") + diffusion_space + tap_width + nwell_enclosure
-    well_gn_y2 = row_g + width["XMFP"] / 2 + nwell_enclosure
-    gn_y = ring_y2 - tap_width / 2
-
-    # Mirror row in the VDD well
-    centre["XMDP"] = gate_left("XMSC") + length["XMDP"] / 2
-    centre["DP1"] = diffusion_left("XMDP") - diffusion_space - diffusion_end - length["DP1"] / 2
     mirror_width = max(width["XMDP"], width["XMSN"])
-    mirror_shift = 0.0 if width["XMDP"] == width["XMSN"] else poly_to_diffusion
-    centre["XMSN"] = shared_with("XMDP", "XMSN", mirror_shift)
-    centre["DP2"] = next_to("XMSN", "DP2")
-    row_p = max(max(well_a_y2, well_gn_y2) + nwell_space + nwell_enclosure + mirror_width / 2,
-                gn_y + pad_size / 2 + metal_space + get("pad_half") + mirror_width / 2 + pad_offset["pfet"])
-    vdd_tap_y2 = row_p + mirror_width / 2 + diffusion_space + get("rail_height")
-    well_vdd_x1 = diffusion_left("DP1") - nwell_enclosure
-    well_vdd_x2 = diffusion_right("DP2") + nwell_enclosure
-    cell_height = vdd_tap_y2 + nwell_enclosure
+    well_s_y2 = row_s_bottom + mirror_width + nwell_enclosure
+    row_s_pads = max(row_s_bottom + sink_width + pad_offset["nfet"],
+                     row_s_bottom + mirror_width + pad_offset["pfet"])
 
-    left = min(0.0, well_vdd_x1)
-    right = max(cell_width, ring_x2, well_gn_x2, well_vdd_x2)
-    return Outline.of(generators, left, 0.0, right, cell_height)
+    # Row G in the ring, with the A tap along its top
+    ring_y1 = max(row_s_pads + contact_half + contact_to_tap, row_s_bottom + sink_width + diffusion_space,
+                  well_s_y2 + ptap_to_nwell)
+    well_a_y1 = max(well_s_y2 + nwell_space, ring_y1 + tap_width + ptap_to_nwell)
+    row_g_bottom = max(well_a_y1 + nwell_enclosure,
+                       ring_y1 + tap_width + contact_to_tap + contact_half + pad_offset[kind["XMR"]])
+    row_g_top = row_g_bottom + max(width["XMP"], width["XMR"])
+    well_a_y2 = row_g_top + diffusion_space + tap_width + nwell_enclosure
+    ring_y2 = well_a_y2 + ptap_to_nwell + tap_width
+
+    # Row P and the VDD rail
+    well_p_y1 = max(well_a_y2 + nwell_space, ring_y2 + ptap_to_nwell)
+    row_p_bottom = max(well_p_y1 + nwell_enclosure,
+                       ring_y2 + contact_to_tap + contact_half + pad_offset[kind["XMPDA"]])
+    row_p_top = row_p_bottom + width["XMPD"]
+    cell_height = row_p_top + metal_space + rail_height
+
+    # XMFP with its GN tap at the bottom left, its gate pad under the A column
+    ring_x1 = edge_margin
+    a_x1 = ring_x1 + tap_width + metal_space
+    a_x2 = a_x1 + 2 * strip_half
+    centre["XMFP"] = a_x1 - pad_inset + length["XMFP"] / 2
+    well_gn_x1 = diffusion_left("XMFP") - nwell_enclosure
+    well_gn_x2 = diffusion_right("XMFP") + diffusion_space + tap_width + nwell_enclosure
+
+    # Row G
+    centre["XMN"] = max(a_x2 + metal_space - pad_inset,
+                        ring_x1 + tap_width + diffusion_space + diffusion_end) + length["XMN"] / 2
+    well_a_x1 = diffusion_right("XMN") + ndiff_to_nwell
+    centre["XMP"] = well_a_x1 + nwell_enclosure + diffusion_end + length["XMP"] / 2
+    centre["DR1"] = next_to("XMP", "DR1")
+    centre["XMR"] = next_to("DR1", "XMR")
+    centre["DR2"] = next_to("XMR", "DR2")
+    well_a_x2 = diffusion_right("DR2") + nwell_enclosure
+    ring_x2 = well_a_x2 + ptap_to_nwell + tap_width
+
+    # Rows N and S from one n+ space right of the GN well, the mirror's tap between XMDP and XMSN
+    centre["DN1"] = well_gn_x2 + ndiff_to_nwell + diffusion_end + dummy_length / 2
+    for previous, name in (("DN1", "XMNDA"), ("XMNDA", "XMNDB"), ("XMNDB", "DN2")):
+        centre[name] = next_to(previous, name)
+    centre["DN3"] = centre["DN1"]
+    for previous, name in (("DN3", "XMSP"), ("XMSP", "XMSC"), ("XMSC", "DN4")):
+        centre[name] = next_to(previous, name)
+    centre["DP1"] = diffusion_right("DN4") + ndiff_to_nwell + nwell_enclosure + diffusion_end + dummy_length / 2
+    centre["XMDP"] = next_to("DP1", "XMDP")
+    centre["XMSN"] = after_tap(diffusion_right("XMDP") + diffusion_space, "XMSN")
+    centre["DP2"] = next_to("XMSN", "DP2")
+    well_s_x2 = diffusion_right("DP2") + nwell_enclosure
+
+    # Row P between well taps at both ends and in the break
+    tap_p_left = edge_margin
+    centre["DP3"] = after_tap(tap_p_left, "DP3")
+    centre["XMPDA"] = next_to("DP3", "XMPDA")
+    centre["XMPDB"] = after_tap(diffusion_right("XMPDA") + diffusion_space, "XMPDB")
+    centre["DP4"] = next_to("XMPDB", "DP4")
+    well_p_x1 = tap_p_left - nwell_enclosure
+    well_p_x2 = diffusion_right("DP4") + diffusion_space + tap_width + nwell_enclosure
+
+    cell_width = max(max(well_a_x2, well_s_x2, well_p_x2) + get("well_edge_margin"), ring_x2 + edge_margin,
+                     diffusion_right("DN2") + edge_margin)
+    left = min(0.0, well_gn_x1, well_p_x1)
+    top = max(cell_height, row_p_top + nwell_enclosure)
+    return Outline.of(generators, left, 0.0, cell_width, top)
 
 
 # Low-pass cell

@@ -41,16 +41,13 @@ PAIR_SN = (0.4, 0.5, 0.6, 0.7, 0.8, 0.9)
 PAIR_VA = (0.5, 0.7, 0.9, 1.1)
 PAIR_VAB = (-0.04, -0.02, -0.005, -0.001, 0.0, 0.001, 0.005, 0.02, 0.04)
 
-FOLLOWER_VC = tuple(round(0.01 * k, 2) for k in range(36))
-FOLLOWER_VA = tuple(round(0.4 + 0.05 * k, 2) for k in range(17))
-FOLLOWER_IBN = (0.5e-6, 1e-6, 2e-6)
+DRIVE_IBN = (0.5e-6, 1e-6, 2e-6)
+DRIVE_VCP = tuple(round(0.005 * k, 3) for k in range(41))
+DRIVE_VCN = tuple(round(0.01 * k, 2) for k in range(36))
+DRIVE_VA = tuple(round(0.4 + 0.05 * k, 2) for k in range(17))
 
-# Device sizes of the drive in khn_prres, and the VBN diode of the benches (W, L in um)
-FOLLOWER_SIZES = {
-    "mfn": (1.0, 8.0), "msp": (2.0, 2.0),
-    "mdp": (1.0, 6.0), "msc": (1.0, 6.0), "msn": (1.0, 6.0), "mfp": (2.0, 2.0),
-    "vbn_diode": (4.0, 2.0),
-}
+# VBN diode of the benches (W, L in um)
+VBN_DIODE = (4.0, 2.0)
 
 JUNCTION_KINDS = ("nsd_psub", "psd_nwell_same", "psd_nwell_vdd", "nwell_psub")
 JUNCTION_BIAS = tuple(round(-0.1 + 0.025 * k, 3) for k in range(81))
@@ -67,7 +64,11 @@ MISMATCH_PAIR_WARM_UP = 0.75
 MISMATCH_PAIR_SN = 0.55
 MISMATCH_PAIR_VA = 0.8
 MISMATCH_PAIR_VAB = (-0.001, 0.001)
-MISMATCH_SEEDS = {"mirrors": 101, "pairs": 102}
+MISMATCH_DRIVE_VCP = (0.04, 0.06, 0.08)
+MISMATCH_DRIVE_VCN = 0.3
+MISMATCH_DRIVE_VA = 0.84
+MISMATCH_DRIVE_IBN = 1e-6
+MISMATCH_SEEDS = {"mirrors": 101, "pairs": 102, "drive": 108}
 
 # MIM capacitor sizes (W, L in um), inside the 2 to 30 um a side of the kit's Magic device generator
 CAPACITOR = "sky130_fd_pr__cap_mim_m3_1"
@@ -80,6 +81,72 @@ EXTRA_CORNERS = (("tt_cold", "tt", -40.0), ("tt_hot", "tt", 85.0))
 
 DEVICES = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
 NWELL_DIODE = "sky130_fd_pr__model__parasitic__diode_pd2nw"
+
+
+@dataclass(frozen=True)
+class Device:
+    """A device of khn_prres as its schematic draws it, nodes in the schematic's names and W, L in um.
+
+    A drain or source strip that the device shares with its neighbour in a row carries half the area and
+    half the perimeter of a strip of its own.
+    """
+    name: str
+    kind: str
+    drain: str
+    gate: str
+    source: str
+    body: str
+    w: float
+    l: float
+    shared_drain: bool = False
+    shared_source: bool = False
+
+    @property
+    def nodes(self):
+        return (self.drain, self.gate, self.source, self.body)
+
+    def diffusion(self):
+        """ad, as, pd, ps, nrd and nrs of the instance line."""
+        area, perimeter = self.w * DIFFUSION, 2 * (self.w + DIFFUSION)
+        drain = 0.5 if self.shared_drain else 1.0
+        source = 0.5 if self.shared_source else 1.0
+        return {"ad": drain * area, "as": source * area, "pd": drain * perimeter, "ps": source * perimeter,
+                "nrd": DIFFUSION / self.w, "nrs": DIFFUSION / self.w}
+
+    def line(self, **changes):
+        """The instance line, with the schematic's name and nodes in lower case and any parameter changed."""
+        parameters = {**self.diffusion(), **changes}
+        nodes = " ".join(node.lower() for node in self.nodes)
+        return (f"{self.name.lower()} {nodes} {DEVICES[self.kind]} L={self.l:g} W={self.w:g} nf=1 "
+                + " ".join(f"{name}={value:.6g}" for name, value in parameters.items())
+                + " sa=0 sb=0 sd=0 mult=1 m=1")
+
+
+def _row(prefix, count, kind, nodes, w, l, own_sources):
+    """A row of fingers that share their drains, each with its source strip of its own only where listed."""
+    return tuple(Device(f"{prefix}{k}", kind, *nodes, w, l, True, k not in own_sources) for k in range(count))
+
+
+# The pair of khn_prres, which the drive decks leave out
+PAIR_DEVICES = (
+    Device("XMN", "nfet", "A", "GN", "M", "VSS", 1.0, 2.0),
+    Device("XMP", "pfet", "B", "GP", "M", "A", 2.0, 2.0),
+)
+
+# The drive of khn_prres: the VCN mirror and follower, then the VCP sink, the replica and the 16:1 divider
+DRIVE_DEVICES = (
+    Device("XMSC", "nfet", "PB", "VBN", "VCN", "VSS", 1.0, 6.0),
+    Device("XMDP", "pfet", "PB", "PB", "VDD", "VDD", 1.0, 6.0),
+    Device("XMSN", "pfet", "GN", "PB", "VDD", "VDD", 1.0, 6.0),
+    Device("XMFP", "pfet", "VSS", "A", "GN", "GN", 2.0, 2.0),
+    Device("XMSP", "nfet", "PD", "VBN", "VCP", "VSS", 1.0, 16.0),
+    *_row("XMR", 16, "pfet", ("GP", "GP", "A", "A"), 2.0, 2.0, own_sources=(0, 15)),
+    *_row("XMPD", 16, "pfet", ("PD", "PD", "VDD", "VDD"), 1.0, 2.0, own_sources=(0, 8, 15)),
+    Device("XMPC", "pfet", "ND", "PD", "VDD", "VDD", 1.0, 2.0, shared_source=True),
+    *_row("XMND", 16, "nfet", ("ND", "ND", "VSS", "VSS"), 1.0, 2.0, own_sources=(0, 8, 15)),
+    Device("XMNC", "nfet", "GP", "ND", "VSS", "VSS", 1.0, 2.0, shared_source=True),
+)
+REPLICA = tuple(device.name for device in DRIVE_DEVICES if device.name.startswith("XMR"))
 
 # Keep gmin far below the pair's 1e-19 A at its largest RG; abstol goes no finer than a strong nfet resolves
 PAIR_OPTIONS = ".options gmin=1e-24 abstol=1e-20 reltol=1e-6 vntol=1e-9 itl1=2000 itl2=200"
@@ -98,10 +165,18 @@ JUNCTION_OPTIONS = ".options gmin=1e-30 abstol=1e-30 reltol=1e-6 vntol=1e-9"
 # The mismatch samples pass 1e-16 A or more, and a looser abstol lets 30 pairs share one matrix
 MISMATCH_OPTIONS = PAIR_OPTIONS.replace("abstol=1e-20", "abstol=1e-19")
 
-# Keep gmin below the followers' and the devices' smallest subthreshold currents
+# With abstol=1e-19, a deck of six or more drive copies fell back to a transient operating point at VCP = 0.08 V,
+# whose RG was about 7e7 ohm in every copy. 1e-18 converges and lies five decades below the change of a copy's
+# current over 2 mV.
+MISMATCH_DRIVE_OPTIONS = MISMATCH_OPTIONS.replace("abstol=1e-19", "abstol=1e-18")
+
+# Keep gmin below the devices' smallest subthreshold currents
 DEVICE_OPTIONS = ".options gmin=1e-21 abstol=1e-21 reltol=1e-6 vntol=1e-9 itl1=2000 itl2=200"
 
-KINDS = ("device", "pair", "follower", "junction", "mismatch", "capacitor")
+# Keep gmin and abstol below the replica's drain leakage, which falls to 6e-20 A at ss_cold
+DRIVE_OPTIONS = ".options gmin=1e-24 abstol=1e-21 reltol=1e-6 vntol=1e-9 itl1=2000 itl2=200"
+
+KINDS = ("device", "pair", "drive", "junction", "mismatch", "capacitor")
 RUN_TIMEOUT = 900
 SWEEP_MARK = "khn-sweep"
 FALLBACK = "Transient op started"
@@ -294,32 +369,66 @@ def _serpentine(count, turn):
     return range(count) if turn % 2 == 0 else range(count - 1, -1, -1)
 
 
-def follower_deck(corner):
-    """The two gate drives of the pair: each shift against VCP or VCN and V(A), for each VBN current."""
-    size = FOLLOWER_SIZES
-    lines = [f"* gate-drive followers, corner {corner.name}",
-             f"vdd vdd 0 {corner.vdd:g}", "ibn vdd vbn 1u", "va a 0 0.8", "vcp vcp 0 0.2", "vcn vcn 0 0.3",
-             _fet("dn", "nfet", "vbn", "vbn", "0", "0", *size["vbn_diode"]),
-             _fet("mfn", "nfet", "vdd", "a", "gp", "0", *size["mfn"]),
-             _fet("msp", "nfet", "gp", "vbn", "vcp", "0", *size["msp"]),
-             _fet("mdp", "pfet", "pb", "pb", "vdd", "vdd", *size["mdp"]),
-             _fet("msc", "nfet", "pb", "vbn", "vcn", "0", *size["msc"]),
-             _fet("msn", "pfet", "gn", "pb", "vdd", "vdd", *size["msn"]),
-             _fet("mfp", "pfet", "0", "a", "gn", "gn", *size["mfp"]),
-             DEVICE_OPTIONS, ".control", *CONTROL_HEAD, "save v(a) v(gp) v(gn) v(vbn)"]
-    step = FOLLOWER_VC[1] - FOLLOWER_VC[0]
-    va_step = FOLLOWER_VA[1] - FOLLOWER_VA[0]
-    sweep = f"{FOLLOWER_VA[0]:g} {FOLLOWER_VA[-1]:g} {va_step:g}"
-    rows = len(FOLLOWER_VC) * len(FOLLOWER_VA)
+def _drive_probe(name, parameter):
+    device = next(device for device in DRIVE_DEVICES if device.name == name)
+    return f"@m.{name.lower()}.m{DEVICES[device.kind]}[{parameter}]"
+
+
+def _terminal(name):
+    """The current that flows into a device's drain from its node (nfet) or out of it into the node (pfet):
+    the channel current and the drain junction's."""
+    return f"({_drive_probe(name, 'id')} - {_drive_probe(name, 'ibd')})"
+
+
+# Currents of each side of the drive, as wrdata vectors and the expressions that make them
+DRIVE_CURRENTS = {
+    "p": {
+        "i_sink": _terminal("XMSP"),
+        "i_divider": _terminal("XMPC"),
+        "i_t": _terminal("XMNC"),
+        "i_replica": " + ".join(_drive_probe(name, "id") for name in REPLICA),
+        "leak_gp": "-(" + " + ".join(_drive_probe(name, "ibd") for name in REPLICA) + ")",
+        "i_y": " + ".join(_terminal(name) for name in REPLICA),
+    },
+    "n": {
+        "i_sink_n": _terminal("XMSC"),
+        "i_follower_n": _terminal("XMSN"),
+    },
+}
+
+
+def drive_lines():
+    """The drive's instance lines as the schematic writes them."""
+    return [device.line() for device in DRIVE_DEVICES]
+
+
+def drive_deck(corner):
+    """The gate drives of the pair as khn_prres draws them: each gate's shift from A and the currents of each
+    side, against VCP or VCN and V(A), for each current of the VBN diode.
+
+    The devices' own probes are read, because the branch current of a source at A resolves only some 1e-16 A
+    with the replica's sixteen fingers on that node. The drive draws from A only the replica's currents, since
+    XMFP's gate takes none.
+    """
+    lines = [f"* gate drives of khn_prres, corner {corner.name}",
+             f"vdd vdd 0 {corner.vdd:g}", "vss vss 0 0", "ibn vdd vbn 1u", "va a 0 0.8", "vcp vcp 0 0.06",
+             "vcn vcn 0 0.3", _fet("dn", "nfet", "vbn", "vbn", "0", "0", *VBN_DIODE), *drive_lines(),
+             DRIVE_OPTIONS, ".control", *CONTROL_HEAD]
+    probes = sorted({probe for side in DRIVE_CURRENTS.values() for expression in side.values()
+                     for probe in re.findall(r"@\S+?\]", expression)})
+    lines.append("save v(a) v(gp) v(gn) v(vbn) " + " ".join(probes))
+    va_sweep = f"va {DRIVE_VA[0]:g} {DRIVE_VA[-1]:g} {DRIVE_VA[1] - DRIVE_VA[0]:g}"
+    sweeps = {"p": ("vcp", DRIVE_VCP, "gp"), "n": ("vcn", DRIVE_VCN, "gn")}
     outputs = {}
-    for i, current in enumerate(FOLLOWER_IBN):
+    for i, current in enumerate(DRIVE_IBN):
         lines.append(f"alter ibn = {current:g}")
-        for side, source, node in (("p", "vcp", "gp"), ("n", "vcn", "gn")):
+        for side, (source, axis, node) in sweeps.items():
             filename = f"{side}_ibn{i}.txt"
-            lines.append(f"dc {source} {FOLLOWER_VC[0]:g} {FOLLOWER_VC[-1]:g} {step:g} va {sweep}")
-            vectors = ["v(a)", f"v({node})", "v(vbn)"]
+            lines.append(f"dc {source} {axis[0]:g} {axis[-1]:g} {axis[1] - axis[0]:g} {va_sweep}")
+            lines += [f"let {name} = {expression}" for name, expression in DRIVE_CURRENTS[side].items()]
+            vectors = ["v(a)", f"v({node})", "v(vbn)", *DRIVE_CURRENTS[side]]
             lines += _wrdata(filename, vectors)
-            outputs[filename] = (vectors, rows)
+            outputs[filename] = (vectors, len(axis) * len(DRIVE_VA))
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", outputs
 
@@ -426,6 +535,33 @@ def pair_mismatch_deck(seed, geometry):
     return "\n".join(lines) + "\n", {"pairs.txt": (vectors, rows)}
 
 
+def drive_mismatch_deck(seed, vdd):
+    """Copies of khn_prres, pair and drives, with mismatch and one VBN diode; RG of each copy from
+    V(A) - V(B) at -1 mV and +1 mV against VCP.
+
+    Each copy is an instance of the cell's subcircuit, so that every device in it draws its own sample, and
+    B of each copy reaches the shared node through a zero-volt source. A warm-up operating point comes first,
+    as in the pair decks.
+    """
+    low, high = MISMATCH_PAIR_VAB
+    vcp = MISMATCH_DRIVE_VCP
+    lines = [f"* khn_prres with mismatch, seed {seed}", f".options seed={seed}",
+             ".subckt khn_prres a b vcp vcn vbn vdd vss",
+             *(device.line() for device in PAIR_DEVICES), *drive_lines(), ".ends",
+             f"vdd vdd 0 {vdd:g}", f"ibn vdd vbn {MISMATCH_DRIVE_IBN:g}",
+             _fet("dn", "nfet", "vbn", "vbn", "0", "0", *VBN_DIODE),
+             f"va a 0 {MISMATCH_DRIVE_VA:g}", f"vcp vcp 0 {vcp[0]:g}",
+             f"vcn vcn 0 {MISMATCH_DRIVE_VCN:g}", "vab a b 0"]
+    vectors = []
+    for k in range(MISMATCH_SAMPLES):
+        lines += [f"vs{k} b b{k} 0", f"x{k} a b{k} vcp vcn vbn vdd 0 khn_prres"]
+        vectors.append(f"i(vs{k})")
+    lines += [MISMATCH_DRIVE_OPTIONS, ".control", *CONTROL_HEAD, f"alter vab = {low:g}", "op", f"echo {SWEEP_MARK} 1",
+              f"dc vcp {vcp[0]:g} {vcp[-1]:g} {vcp[1] - vcp[0]:g} vab {low:g} {high:g} {high - low:g}",
+              *_wrdata("drive.txt", vectors), ".endc", ".end"]
+    return "\n".join(lines) + "\n", {"drive.txt": (vectors, 2 * len(vcp))}
+
+
 # Jobs
 
 def plan(corners, kinds=None):
@@ -444,9 +580,9 @@ def plan(corners, kinds=None):
                     deck, outputs = pair_deck(tie, corner, geometry)
                     jobs.append(Job("pair", f"pair.{corner.name}.{tie}.{geometry}", corner, deck, corner.process,
                                     outputs, {"tie": tie, "geometry": geometry}))
-        if "follower" in kinds:
-            deck, outputs = follower_deck(corner)
-            jobs.append(Job("follower", f"follower.{corner.name}", corner, deck, corner.process, outputs))
+        if "drive" in kinds:
+            deck, outputs = drive_deck(corner)
+            jobs.append(Job("drive", f"drive.{corner.name}", corner, deck, corner.process, outputs))
         if "junction" in kinds:
             deck, outputs = junction_deck(corner)
             jobs.append(Job("junction", f"junction.{corner.name}", corner, deck, corner.process, outputs))
@@ -461,6 +597,8 @@ def plan(corners, kinds=None):
             deck, outputs = pair_mismatch_deck(MISMATCH_SEEDS["pairs"] + geometry, geometry)
             jobs.append(Job("mismatch", f"mismatch.pair.{geometry}", nominal, deck, "tt_mm", outputs,
                             {"part": "pair", "geometry": geometry}))
+        deck, outputs = drive_mismatch_deck(MISMATCH_SEEDS["drive"], nominal.vdd)
+        jobs.append(Job("mismatch", "mismatch.drive", nominal, deck, "tt_mm", outputs, {"part": "drive"}))
     return jobs
 
 
@@ -603,9 +741,9 @@ def assemble(jobs, results, corners):
         pair_jobs = [job for job in jobs if job.kind == "pair" and job.corner == corner]
         if pair_jobs:
             tables[f"pair.{corner.name}.npz"] = (*_pair_table(corner, pair_jobs, results), None)
-        job = _find(jobs, f"follower.{corner.name}")
+        job = _find(jobs, f"drive.{corner.name}")
         if job:
-            tables[f"follower.{corner.name}.npz"] = (*_follower_table(corner, results[job.name]), None)
+            tables[f"drive.{corner.name}.npz"] = (*_drive_table(corner, results[job.name]), None)
         job = _find(jobs, f"junction.{corner.name}")
         if job:
             tables[f"junction.{corner.name}.npz"] = (*_junction_table(corner, results[job.name]), None)
@@ -682,25 +820,30 @@ def _pair_table(corner, jobs, results):
                    "i_channel": channel.astype(np.float32), "i_junction": junction.astype(np.float32)}
 
 
-def _follower_table(corner, arrays):
-    shape = (len(FOLLOWER_IBN), len(FOLLOWER_VC), len(FOLLOWER_VA))
-    shift = {"p": np.zeros(shape), "n": np.zeros(shape)}
-    vbn = np.zeros(len(FOLLOWER_IBN))
-    for i in range(len(FOLLOWER_IBN)):
-        for side in shift:
+def _drive_table(corner, arrays):
+    axes = {"p": DRIVE_VCP, "n": DRIVE_VCN}
+    shift = {side: np.zeros((len(DRIVE_IBN), len(axis), len(DRIVE_VA))) for side, axis in axes.items()}
+    currents = {name: np.zeros_like(shift[side]) for side in axes for name in DRIVE_CURRENTS[side]}
+    vbn = np.zeros(len(DRIVE_IBN))
+    for i in range(len(DRIVE_IBN)):
+        for side, axis in axes.items():
             data = arrays[f"{side}_ibn{i}.txt"]
 
-            # The inner sweep is VC, the outer one V(A)
-            va = data[:, 1].reshape(len(FOLLOWER_VA), len(FOLLOWER_VC)).T
-            gate = data[:, 2].reshape(len(FOLLOWER_VA), len(FOLLOWER_VC)).T
+            # The inner sweep is VCP or VCN, the outer one V(A)
+            grid = data[:, 1:].reshape(len(DRIVE_VA), len(axis), -1).transpose(1, 0, 2)
+            va, gate = grid[..., 0], grid[..., 1]
             shift[side][i] = va - gate if side == "p" else gate - va
+            for column, name in enumerate(DRIVE_CURRENTS[side], start=3):
+                currents[name][i] = grid[..., column]
             vbn[i] = data[0, 3]
-    title = f"gate-drive followers of the pseudo-resistor, corner {corner.name}"
-    sizes = np.array([[*FOLLOWER_SIZES[name]] for name in FOLLOWER_SIZES])
-    return title, {**_corner_arrays(corner), "vc": np.array(FOLLOWER_VC), "va": np.array(FOLLOWER_VA),
-                   "ibn": np.array(FOLLOWER_IBN), "vbn": vbn, "shift_p": shift["p"].astype(np.float32),
-                   "shift_n": shift["n"].astype(np.float32), "size_names": np.array(list(FOLLOWER_SIZES)),
-                   "sizes": sizes}
+    title = f"gate drives of the pseudo-resistor as khn_prres draws them, corner {corner.name}"
+    return title, {**_corner_arrays(corner), "ibn": np.array(DRIVE_IBN), "vcp": np.array(DRIVE_VCP),
+                   "vcn": np.array(DRIVE_VCN), "va": np.array(DRIVE_VA), "vbn": vbn,
+                   "shift_p": shift["p"].astype(np.float32), "shift_n": shift["n"].astype(np.float32),
+                   **{name: value.astype(np.float32) for name, value in currents.items()},
+                   "device_names": np.array([device.name for device in DRIVE_DEVICES]),
+                   "device_sizes": np.array([[device.w, device.l] for device in DRIVE_DEVICES]),
+                   "vbn_diode": np.array(VBN_DIODE)}
 
 
 def _junction_table(corner, arrays):
@@ -817,9 +960,12 @@ def _mismatch_table(jobs, results):
             logs = [natural_log(value) for value in resistance.tolist()]
             pair_sigma[g, i] = statistics.stdev(logs)
             pair_mean[g, i] = statistics.mean(logs)
+    drive = next(job for job in jobs if job.meta["part"] == "drive")
+    drive_mean, drive_sigma = _drive_mismatch(results[drive.name]["drive.txt"][:, 1:])
     seeds = [MISMATCH_SEEDS["mirrors"]] + [MISMATCH_SEEDS["pairs"] + g for g in range(len(PAIR_GEOMETRIES))]
+    seeds.append(MISMATCH_SEEDS["drive"])
     title = (f"mismatch at tt and 27 C, {MISMATCH_SAMPLES} samples, seeds {', '.join(map(str, seeds))} "
-             f"(mirrors, then each pair geometry)")
+             f"(mirrors, then each pair geometry, then khn_prres with its drives)")
     return title, {
         "samples": np.array(MISMATCH_SAMPLES), "seeds": np.array(seeds),
         "mirror_device": np.array([unit[0] for unit in MIRROR_UNITS]),
@@ -834,7 +980,24 @@ def _mismatch_table(jobs, results):
         "nfet_l": np.array([n[1] for p, n in PAIR_GEOMETRIES]),
         "pair_sp": np.array(MISMATCH_PAIR_SP), "pair_sn": np.array(MISMATCH_PAIR_SN),
         "pair_va": np.array(MISMATCH_PAIR_VA),
-        "pair_mean_ln_rg": pair_mean, "pair_sigma_ln_rg": pair_sigma}
+        "pair_mean_ln_rg": pair_mean, "pair_sigma_ln_rg": pair_sigma,
+        "drive_vcp": np.array(MISMATCH_DRIVE_VCP), "drive_vcn": np.array(MISMATCH_DRIVE_VCN),
+        "drive_va": np.array(MISMATCH_DRIVE_VA), "drive_ibn": np.array(MISMATCH_DRIVE_IBN),
+        "drive_mean_ln_rg": drive_mean, "drive_sigma_ln_rg": drive_sigma}
+
+
+def _drive_mismatch(data):
+    """Mean and sample sigma of ln RG of the khn_prres copies at each VCP, from the rows at -1 mV and +1 mV."""
+    count = len(MISMATCH_DRIVE_VCP)
+    mean, sigma = np.zeros(count), np.zeros(count)
+    for i, vcp in enumerate(MISMATCH_DRIVE_VCP):
+        low, high = data[i], data[count + i]
+        resistance = (MISMATCH_PAIR_VAB[1] - MISMATCH_PAIR_VAB[0]) / (low - high)
+        if np.any(resistance <= 0):
+            raise CharacteriseError(f"a khn_prres mismatch sample has no positive RG at VCP = {vcp:g} V")
+        logs = [natural_log(value) for value in resistance.tolist()]
+        mean[i], sigma[i] = statistics.mean(logs), statistics.stdev(logs)
+    return mean, sigma
 
 
 def natural_log(value):

@@ -70,6 +70,8 @@ class Sizing:
     nfet: tuple
     tie: str
     sink_p: Device
+    divider: Device
+    replica: int
     sink_n: Device
     mirror_n: Device
     gains: graph.Gains
@@ -164,6 +166,8 @@ def sizing_from(data):
         source=_device("cell.source", cell["source"]), capacitor=_device("cell.capacitor", cell["capacitor"]),
         pfet=tuple(float(v) for v in pair["pfet"]), nfet=tuple(float(v) for v in pair["nfet"]), tie=tie,
         sink_p=_device("pair.sink_p", pair["sink_p"], units=False),
+        divider=_device("pair.divider", pair["divider"]),
+        replica=_count("pair.replica", pair["replica"]),
         sink_n=_device("pair.sink_n", pair["sink_n"], units=False),
         mirror_n=_device("pair.mirror_n", pair["mirror_n"], units=False),
         gains=gain_set, counts=counts)
@@ -345,9 +349,13 @@ class CellPoint:
     c_parasitic: float
     psi: float
     n_factor: float
-    follower_p: float
-    follower_n: float
+    sink_p: float
+    divider_p: float
     mirror_n: float
+    follower_n: float
+    i_t: float
+    leak_gp: float
+    i_y: float
     pole_y: float
     pole_x: float
     gain: float
@@ -359,7 +367,7 @@ class CellPoint:
 
     @property
     def idd(self):
-        return self.ibf + self.follower_p + self.mirror_n + self.follower_n
+        return self.ibf + self.sink_p + self.divider_p + self.mirror_n + self.follower_n
 
     @property
     def f_cell(self):
@@ -376,7 +384,7 @@ class CellModel:
         self.devices = Devices(corner.name, folder)
         try:
             self.pairs = tables.PairTable.load(corner.name, folder)
-            self.followers = tables.FollowerTable.load(corner.name, folder)
+            self.drives = tables.DriveTable.load(corner.name, folder)
             self.capacitors = tables.CapacitorTable.load(corner.name, folder)
             self.junctions = tables.JunctionTable.load(corner.name, folder)
         except tables.TableError as error:
@@ -439,7 +447,7 @@ class CellModel:
         return devices.current("nfet", group, g, oc), oc
 
     def pair_model(self, y):
-        sn = self.followers.shift("n", self.sizing.vcn, y, self.sizing.vbn["current"])
+        sn = self.shift_n(y)
         s = self.sizing
         try:
             return PairModel(self.pairs, s.pfet, s.nfet, s.tie, sn, y, self.corner.ut), sn
@@ -449,7 +457,7 @@ class CellModel:
     def pair_drop(self, vcp, va, tie=None):
         """V(A) - V(B) (V) of the pair alone with A held at va, B loaded by nothing else."""
         s = self.sizing
-        sn = self.followers.shift("n", s.vcn, va, s.vbn["current"])
+        sn = self.shift_n(va)
         sp = self.shift_p(vcp, va)
         try:
             pair = PairModel(self.pairs, s.pfet, s.nfet, tie or s.tie, sn, va, self.corner.ut)
@@ -458,10 +466,26 @@ class CellModel:
         return pair.drop(sp)
 
     def shift_p(self, vcp, y):
+        """V(A) - V(GP) that the replica drive sets at a VCP and Y."""
         try:
-            return self.followers.shift("p", vcp, y, self.sizing.vbn["current"])
+            return self.drives.shift("p", vcp, y, self.sizing.vbn["current"])
         except tables.TableError as error:
             raise ModelError(f"corner {self.corner.name}: VCP = {vcp:g} V: {error}") from None
+
+    def shift_n(self, y):
+        """V(GN) - V(A) that the VCN drive sets at Y."""
+        try:
+            return self.drives.shift("n", self.sizing.vcn, y, self.sizing.vbn["current"])
+        except tables.TableError as error:
+            raise ModelError(f"corner {self.corner.name}: VCN = {self.sizing.vcn:g} V: {error}") from None
+
+    def drive_current(self, name, y, vcp=None):
+        """A current of the drive table at Y, against VCP for the p side or at the design's VCN."""
+        vc = self.sizing.vcn if vcp is None else vcp
+        try:
+            return self.drives.current(name, vc, y, self.sizing.vbn["current"])
+        except tables.TableError as error:
+            raise ModelError(f"corner {self.corner.name}: {name} at {vc:g} V: {error}") from None
 
     def anchor(self, y):
         """The tuning law's anchor, the pfet shift at the low end of the VCP range."""
@@ -499,33 +523,26 @@ class CellModel:
                + s.m1.width * devices.look("nfet", "cgd", s.m1, y, x))
         gm_out = s.output.width * devices.look("nfet", "gm", s.output, g, oc)
 
-        # Follower and mirror currents of the pair's drive
-        follower_p, mirror_n, follower_n = self.drive_currents(vcp, y, sp, sn)
+        # Currents of the pair's drive
+        drive = self.drive_currents(vcp, y)
 
         return CellPoint(
             corner=self.corner.name, vdd=self.vdd, vcp=vcp, ibf=ibf, x=x, y=y, g=g, oc=oc, i_m1=i_m1, i_out=i_out,
             sp=sp, sn=sn, rg=rg, c=c, c_parasitic=c_gate, psi=psi, n_factor=n_factor,
-            follower_p=follower_p, follower_n=follower_n, mirror_n=mirror_n,
+            **drive,
             pole_y=gm1 / c_y, pole_x=gmf / c_x, gain=gm_out / gm1)
 
-    def drive_currents(self, vcp, y, sp, sn):
-        """Currents from VDD of the pfet's gate follower, the nfet side's mirror diode and its copy."""
-        s, devices, vbn = self.sizing, self.devices, self.bias.vbn
-        gp = y - sp
-        follower_p = (devices.current("nfet", s.sink_p, vbn - vcp, gp - vcp, vcp) if gp > vcp else 0.0)
-
-        # Mirror diode at the VCN sink's current, then its copy into GN
-        def diode_error(vsg):
-            pb = self.vdd - vsg
-            return math.log(devices.current("pfet", s.mirror_n, vsg, vsg)
-                            / devices.current("nfet", s.sink_n, vbn - s.vcn, pb - s.vcn, s.vcn))
-        try:
-            vsg = brentq(diode_error, 0.05, self.vdd - s.vcn - 0.06, xtol=1e-9)
-        except ValueError:
-            raise ModelError(f"corner {self.corner.name}: the VCN mirror has no operating point") from None
-        mirror_n = devices.current("pfet", s.mirror_n, vsg, vsg)
-        follower_n = devices.current("pfet", s.mirror_n, vsg, max(self.vdd - (y + sn), 0.05))
-        return follower_p, mirror_n, follower_n
+    def drive_currents(self, vcp, y):
+        """Branch currents of the drive from VDD, and I_t, the leak at GP and the current from Y (A)."""
+        return {
+            "sink_p": self.drive_current("i_sink", y, vcp),
+            "divider_p": self.drive_current("i_divider", y, vcp),
+            "mirror_n": self.drive_current("i_sink_n", y),
+            "follower_n": self.drive_current("i_follower_n", y),
+            "i_t": self.drive_current("i_t", y, vcp),
+            "leak_gp": self.drive_current("leak_gp", y, vcp),
+            "i_y": self.drive_current("i_y", y, vcp),
+        }
 
     def transfer(self, point, frequencies=FREQUENCIES):
         """The cell's small-signal transfer from X to its output, at frequencies in Hz."""
@@ -572,8 +589,9 @@ class FilterModel:
     def f0(self, vcp):
         return self.f0_q(vcp)[0]
 
-    def vcp_for(self, f0):
-        low, high = self.sizing.vcp_range
+    def vcp_for(self, f0, window=None):
+        """The VCP that gives f0, inside the datasheet range or another window, or None."""
+        low, high = window or self.sizing.vcp_range
         return _interval(low, high, self.f0, f0)
 
 

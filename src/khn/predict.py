@@ -27,6 +27,9 @@ REJECT_HIGH_HZ = 1000.0
 HEADROOM_CORNER = "ss_cold"
 HEADROOM_VDD = 1.71
 
+# VCP window in which the tuning points are searched, inside the drive table's axis (V)
+SEARCH_WINDOW = (0.0, 0.2)
+
 # Bias tree and wiring of the whole filter, which the layout generator does not draw yet (um2)
 UNDRAWN_AREA_UM2 = 2000.0
 
@@ -81,6 +84,12 @@ def rows(limits=model.LIMITS):
     if not result:
         raise PredictError(f"limits file {limits} has no [[spec]] row")
     return result
+
+
+# Project rows that the model alone judges
+PROJECT_ROWS = (
+    Row("gp_leak", "drive.leak_gp_pct", None, 25.0, False),
+)
 
 
 def worst(row, values):
@@ -215,8 +224,17 @@ def corner_figures(sizing, corner, folder=None, thd=True):
     low, high = sizing.vcp_range
     figures = {"tune.f0_max_hz": filter_model.f0(low), "tune.f0_min_hz": filter_model.f0(high)}
     notes = {}
+
+    # Tuning points, searched beyond the datasheet range so that a range too narrow still shows them
     for target in TUNE_HZ:
-        figures[f"tune.vcp_{target:g}hz_v"] = filter_model.vcp_for(target)
+        figures[f"tune.vcp_{target:g}hz_v"] = filter_model.vcp_for(target, SEARCH_WINDOW)
+
+    # Drive at the ends of the range
+    ends = [filter_model.point(vcp) for vcp in (low, high)]
+    figures["drive.rg_max_ohm"] = max(point.rg for point in ends)
+    top = ends[1]
+    figures.update({"drive.leak_gp_pct": 100 * top.leak_gp / top.i_t, "drive.i_t_top_pa": 1e12 * top.i_t,
+                    "drive.leak_gp_top_pa": 1e12 * top.leak_gp})
 
     setting = filter_model.vcp_for(SETTING_HZ)
     figures["ac.vcp_v"] = setting
@@ -229,7 +247,9 @@ def corner_figures(sizing, corner, folder=None, thd=True):
     figures.update({"ac.f0_hz": f0, "ac.q": q, "cell.psi_hz": point.f_cell, "cell.rg_ohm": point.rg,
                     "cell.c_f": point.c + point.c_parasitic, "cell.y_v": point.y, "cell.x_v": point.x,
                     "cell.ibf_ua": 1e6 * point.ibf, "cell.n": point.n_factor, "cell.sp_v": point.sp,
-                    "cell.sn_v": point.sn, "cell.dc_err_pct": 100 * point.dc_error})
+                    "cell.sn_v": point.sn, "cell.dc_err_pct": 100 * point.dc_error,
+                    "drive.i_sink_na": 1e9 * point.sink_p, "drive.i_t_pa": 1e12 * point.i_t,
+                    "drive.leak_gp_pa": 1e12 * point.leak_gp, "drive.i_y_pa": 1e12 * point.i_y})
     figures["ac.bp_reject_db"], figures["ac.hp_reject_db"] = rejection(filter_model, setting, f0)
 
     # f0 at the held VCP with VDD at the ends of its range
@@ -285,10 +305,26 @@ def predict(sizing, limits=model.LIMITS, folder=None, thd=True):
             result["notes"][name] = notes
     total, parts = filter_area(sizing)
     result["whole"]["khn_filter.area_um2"] = total
+    result["range"] = tuning_range(sizing, result["corners"])
     result["area_parts_um2"] = parts
     if HEADROOM_CORNER in corners:
         result["headroom"] = headroom(sizing, folder, limits=limits)
     return result
+
+
+def tuning_range(sizing, corner_figures):
+    """The VCP span that 15 Hz to 30 Hz needs over the corners, against the datasheet range."""
+    ends = {target: [figures.get(f"tune.vcp_{target:g}hz_v") for figures in corner_figures.values()]
+            for target in TUNE_HZ}
+    found = all(value is not None for values in ends.values() for value in values)
+    needed = (min(ends[max(TUNE_HZ)]), max(ends[min(TUNE_HZ)])) if found else None
+    low, high = sizing.vcp_range
+    return {
+        "datasheet_v": [low, high],
+        "needed_v": list(needed) if needed else None,
+        "covered": bool(needed) and low <= needed[0] and needed[1] <= high,
+        "rg_max_ohm": max(figures["drive.rg_max_ohm"] for figures in corner_figures.values()),
+    }
 
 
 # Report
@@ -310,6 +346,22 @@ def report(predictions, verdicts):
         verdict = entry["verdict"] + (f": {entry['reason']}" if "reason" in entry else "")
         lines.append(f"| {entry['row']}{kind} | `{entry['figure']}` | {entry['corner']} | {value} | "
                      f"{limit} | {verdict} |")
+    if "range" in predictions:
+        span = predictions["range"]
+        low, high = span["datasheet_v"]
+        needed = span["needed_v"]
+        need = "not found in the search window" if needed is None else f"{needed[0]:.4f} V to {needed[1]:.4f} V"
+        lines += ["", f"Datasheet VCP range {low:g} V to {high:g} V; 15 Hz to 30 Hz at every corner needs {need}, "
+                  f"{'covered' if span['covered'] else 'not covered'}. Largest RG over the range "
+                  f"{span['rg_max_ohm']:.3g} ohm.", "",
+                  "| corner | VCP of 30 Hz (V) | VCP of 20 Hz (V) | VCP of 15 Hz (V) | largest RG (ohm) | "
+                  "I_t at the top (pA) | leak at GP (pA) |",
+                  "| --- | --- | --- | --- | --- | --- | --- |"]
+        for corner, figures in predictions["corners"].items():
+            values = [figures.get("tune.vcp_30hz_v"), figures.get("ac.vcp_v"), figures.get("tune.vcp_15hz_v")]
+            cells = " | ".join("none" if value is None else f"{value:.4f}" for value in values)
+            lines.append(f"| {corner} | {cells} | {figures['drive.rg_max_ohm']:.3g} | "
+                         f"{figures['drive.i_t_top_pa']:.3g} | {figures['drive.leak_gp_top_pa']:.3g} |")
     if "headroom" in predictions:
         room = predictions["headroom"]
         lines += ["", f"Headroom at {room['corner']} and {room['vdd']:g} V:", "",
@@ -350,7 +402,7 @@ def main(argv=None):
     try:
         sizing = model.load_sizing(arguments.sizing)
         predictions = predict(sizing, arguments.limits, arguments.tables, thd=not arguments.no_thd)
-        verdicts = judge(predictions, rows(arguments.limits))
+        verdicts = judge(predictions, rows(arguments.limits) + list(PROJECT_ROWS))
     except (model.ModelError, PredictError, area.LayoutScriptError, ValueError) as error:
         print(f"khn predict: {error}", file=sys.stderr)
         return 1

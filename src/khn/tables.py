@@ -233,32 +233,75 @@ class PairTable:
         return PairPoint(rg=math.exp(-value), leak=leak)
 
 
-# Gate-drive followers
+# Gate drives
 
-class FollowerTable:
-    """Shifts of the pair's gates from A against VCP (pfet) or VCN (nfet), V(A) and the VBN current."""
+class DriveTable:
+    """The pair's gate drives as khn_prres draws them: each gate's shift from A and the drive's currents
+    against VCP (side p) or VCN (side n), V(A) and the VBN current.
 
-    AXES = ("ibn", "vc", "va")
+    The currents are in amperes and positive. i_t is what the copy XMNC draws out of GP, its drain junction
+    included, i_replica the replica's channel current and leak_gp the replica drains' junction current into
+    GP, so that i_t = i_replica + leak_gp.
+    """
+
+    SIDES = {"p": "vcp", "n": "vcn"}
+    CURRENTS = {"i_sink": "p", "i_divider": "p", "i_t": "p", "i_replica": "p", "leak_gp": "p", "i_y": "p",
+                "i_sink_n": "n", "i_follower_n": "n"}
 
     def __init__(self, path, kit=None):
         self.path = Path(path)
-        self.header, arrays = read(path, ("vc", "va", "ibn", "vbn", "shift_p", "shift_n"), kit)
-        for field in ("shift_p", "shift_n"):
-            _check_shape(path, arrays, field, self.AXES)
+        fields = {"shift_p": "p", "shift_n": "n", **self.CURRENTS}
+        self.header, arrays = read(path, ("ibn", "vcp", "vcn", "va", "vbn", *fields), kit)
         self.corner = str(arrays.get("corner", ""))
-        self.ibn, self.vc, self.va = (arrays[axis].astype(float) for axis in self.AXES)
+        axes = {}
+        for name in ("ibn", "vcp", "vcn", "va"):
+            axis = arrays[name]
+            numeric = axis.ndim == 1 and np.issubdtype(axis.dtype, np.number)
+            if not numeric or len(axis) < 2 or not np.all(np.diff(axis) > 0):
+                raise TableError(f"table {path}: {name} is not a rising axis of two values or more")
+            axes[name] = axis.astype(float)
+        self.ibn, self.vcp, self.vcn, self.va = (axes[name] for name in ("ibn", "vcp", "vcn", "va"))
         self.vbn = arrays["vbn"].astype(float)
-        self.shifts = {"p": arrays["shift_p"].astype(float), "n": arrays["shift_n"].astype(float)}
+        if self.vbn.shape != self.ibn.shape:
+            raise TableError(f"table {path}: vbn does not match its ibn axis")
+        self.fields = {}
+        for name, side in fields.items():
+            value = arrays[name]
+            shape = (len(self.ibn), len(axes[self.SIDES[side]]), len(self.va))
+            if value.shape != shape or not np.issubdtype(value.dtype, np.number):
+                raise TableError(f"table {path}: {name} has shape {value.shape} and type {value.dtype}, "
+                                 f"not numbers of shape {shape}")
+            value = value.astype(float)
+            if not np.all(np.isfinite(value)) or (name in self.CURRENTS and not np.all(value > 0)):
+                raise TableError(f"table {path}: {name} holds a value that is not "
+                                 + ("a positive current" if name in self.CURRENTS else "finite"))
+
+            # Interpolate the logarithm of the currents, which are exponential in VCP and VCN
+            self.fields[name] = np.log(value) if name in self.CURRENTS else value
+        self._interpolators = {}
 
     @classmethod
     def load(cls, corner, folder=None, kit=None):
-        return cls(_table_path(folder, "follower", corner), kit)
+        return cls(_table_path(folder, "drive", corner), kit)
+
+    def _look(self, name, side, vc, va, ibn):
+        axis = self.SIDES[side]
+        axes = (self.ibn, getattr(self, axis), self.va)
+        if name not in self._interpolators:
+            self._interpolators[name] = RegularGridInterpolator(axes, self.fields[name])
+        return _interpolate(axes, ("ibn", axis, "va"), self._interpolators[name], (ibn, vc, va))
 
     def shift(self, side, vc, va, ibn=1e-6):
         """V(A) - V(GP) for side 'p' against VCP, or V(GN) - V(A) for side 'n' against VCN."""
-        if side not in self.shifts:
+        if side not in self.SIDES:
             raise TableError(f"side must be 'p' or 'n', not {side!r}")
-        return _interpolate((self.ibn, self.vc, self.va), ("ibn", "vc", "va"), self.shifts[side], (ibn, vc, va))
+        return self._look(f"shift_{side}", side, vc, va, ibn)
+
+    def current(self, name, vc, va, ibn=1e-6):
+        """A current of the drive in A: those of side p against VCP, those of side n against VCN."""
+        if name not in self.CURRENTS:
+            raise TableError(f"no drive current {name!r}; the currents are {', '.join(self.CURRENTS)}")
+        return math.exp(self._look(name, self.CURRENTS[name], vc, va, ibn))
 
 
 # Junctions
@@ -304,12 +347,13 @@ class JunctionTable:
 # Mismatch
 
 class MismatchTable:
-    """Mismatch sigma at tt of unit mirror pairs and of ln RG of each pair geometry."""
+    """Mismatch sigma at tt of unit mirror pairs, of ln RG of each pair geometry and of ln RG of khn_prres
+    with its drives."""
 
     def __init__(self, path, kit=None):
         self.path = Path(path)
         names = ("mirror_device", "mirror_w", "mirror_l", "mirror_current", "mirror_sigma", "pfet_w", "pfet_l",
-                 "nfet_w", "nfet_l", "pair_sp", "pair_sigma_ln_rg")
+                 "nfet_w", "nfet_l", "pair_sp", "pair_sigma_ln_rg", "drive_vcp", "drive_sigma_ln_rg")
         self.header, arrays = read(path, names, kit)
         self.units = [(str(d), float(w), float(l)) for d, w, l in
                       zip(arrays["mirror_device"], arrays["mirror_w"], arrays["mirror_l"])]
@@ -323,6 +367,10 @@ class MismatchTable:
             raise TableError(f"table {path}: mirror_sigma does not match its units and currents")
         if self.pair_sigma.shape != (len(self.geometries), len(self.pair_sp)):
             raise TableError(f"table {path}: pair_sigma_ln_rg does not match its geometries and shifts")
+        self.drive_vcp = arrays["drive_vcp"].astype(float)
+        self.drive_sigma = arrays["drive_sigma_ln_rg"].astype(float)
+        if self.drive_vcp.ndim != 1 or self.drive_sigma.shape != self.drive_vcp.shape:
+            raise TableError(f"table {path}: drive_sigma_ln_rg does not match drive_vcp")
 
     @classmethod
     def load(cls, folder=None, kit=None):
@@ -346,6 +394,12 @@ class MismatchTable:
         order = np.argsort(self.pair_sp)
         value = _check(self.pair_sp[order], "sp", sp)
         return float(np.interp(value, self.pair_sp[order], self.pair_sigma[self.geometries.index(key)][order]))
+
+    def drive(self, vcp):
+        """Sigma of ln RG of khn_prres with its drives at a VCP inside the sampled ones."""
+        order = np.argsort(self.drive_vcp)
+        value = _check(self.drive_vcp[order], "vcp", vcp)
+        return float(np.interp(value, self.drive_vcp[order], self.drive_sigma[order]))
 
 
 # MIM capacitors

@@ -2,12 +2,12 @@
 .control
 set num_threads=1
 option noinit
-alter vcp = 0.03
+alter vcp = 0.035
 op
 let yfirst = v(xdut.y)
 alterparam yseed = $&yfirst
 reset
-alter vcp = 0.19
+alter vcp = 0.0675
 op
 let ibf = -i(vdd) - i(vcp) - 2*i(vcn)
 let dg = 1000*(v(xdut.g) - v(xdut.y))
@@ -15,7 +15,7 @@ let err = 100*(-i(vout)/ibf - 1)
 echo "op_g_mv = $&dg"
 echo "op_err_pct = $&err"
 
-* Hold IN at zero and run for over a thousand RG C at ff_hot
+* Hold IN at zero and run for over a hundred RG C at ff_hot
 alter @iin[sin] = [ 0 0 5 ]
 tran 10m 2 0 10m
 let dg = 1000*(v(xdut.g) - v(xdut.y))

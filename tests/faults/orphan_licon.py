@@ -88,7 +88,7 @@ def find_orphans(layout, cell):
 def main():
     path, layout, cell = fault.read(RESISTOR_CELL)
 
-    # Pick the leftmost PMOS dummy, which the generator draws at the end of the mirror row.
+    # Pick the leftmost PMOS dummy, which the generator draws at the end of the pMOS divider row.
     # A dummy is found by its tied terminals rather than by its place, so that a change of
     # the floor plan can't make the fault delete a working device.
     dummies = find_dummies(layout, cell)

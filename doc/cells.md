@@ -1,33 +1,62 @@
 # Low-pass cell and pseudo-resistor
 
-The filter's integrators are built from two cells. `khn_prres` is the gigaohm resistor RG with the followers that drive its gates, and `khn_lpf` is the FVF low-pass cell that uses it. Both are sized for now from ngspice runs at the three corners of the specification, and the sizing engine will replace these sizes later.
+The filter's integrators are built from two cells. `khn_prres` is the gigaohm resistor RG with the drives of its gates, and `khn_lpf` is the FVF low-pass cell that uses it. Both are sized for now from ngspice runs at the three corners of the specification, and the sizing engine will replace these sizes later.
 
 ## khn_prres
 
-RG is an `nfet_01v8` from A to the middle node m in series with a `pfet_01v8` from m to B. The pfet sits in an n-well of its own that is tied to A. Both gates follow A: an nMOS source follower from A drives the pfet gate GP, and a pMOS follower from A (in an n-well tied to its own source GN) drives the nfet gate GN. A closed p+ guard ring on VSS encloses the pair and the pfet's well.
+RG is an `nfet_01v8` from A to the middle node M in series with a `pfet_01v8` from M to B. The pfet sits in an n-well of its own that is tied to A. A closed p+ guard ring on VSS encloses the pair and that well.
 
-The tuning voltages act on the sources of two nMOS sinks whose gates sit at the ground-referred bias VBN. A higher VCP lowers the current of the pfet's gate follower, so its gate shift and the pfet's source-gate voltage fall, RG rises and the corner frequency falls. Because VBN is ground-referred, the corner barely moves with VDD. VCN works in the same way through a second sink and a pMOS mirror, and sets the nfet's shift above A.
+Both gates are driven relative to A. The pfet's gate GP is set by a replica of the pair's pfet: 16 fingers of the same 2/2 device, with source and well at A and gate and drain at GP, which carry a tuning current I_t. At a small voltage across it the pair's pfet then conducts like one replica finger, so its resistance is about 16 UT / I_t, with no threshold voltage in it. I_t is divided down from the current of an nMOS sink whose source is VCP and whose gate sits at the ground-referred bias VBN: a pMOS mirror and then an nMOS mirror, each of 16 diode units and one copy, divide the sink's current by about 250. A higher VCP gives less sink current, a smaller I_t, a larger RG and a lower corner, and because VBN is ground-referred the corner barely moves with VDD. The nfet's gate GN is driven as before by a pMOS follower from A, in an n-well tied to its own source, whose current a second sink sets from VCN through a pMOS mirror.
 
 | port | meaning |
 | --- | --- |
 | A | Y side of RG, and the reference of both gate drives |
 | B | G side of RG |
-| VCP | tuning voltage, on the source of the pfet drive's sink |
-| VCN | nfet shift voltage, on the source of the second sink |
-| VBN | ground-referred gate bias of both sinks (an nMOS diode at 1 uA in the bench) |
+| VCP | tuning voltage, on the source of the VCP sink |
+| VCN | nfet shift voltage, on the source of the VCN sink |
+| VBN | ground-referred gate bias of both sinks (an nMOS diode 4/2 at 1 uA in the benches) |
 | VDD, VSS | supply |
 
 | device | role | W/L (um) |
 | --- | --- | --- |
-| XMN | pair nfet, A to m | 1/2 |
-| XMP | pair pfet, m to B, well on A | 2/2 |
-| XMFN | nMOS follower, A to GP | 1/8 |
-| XMSP | sink of GP, gate VBN, source VCP | 2/2 |
+| XMN | pair nfet, A to M | 1/2 |
+| XMP | pair pfet, M to B, well on A | 2/2 |
+| XMR0 to XMR15 | replica, one device of 16 fingers, source and well on A, gate and drain on GP | 2/2 each |
+| XMSP | VCP sink, gate VBN, source VCP, drain PD | 1/16 |
+| XMPD0 to XMPD15, XMPC | pMOS divider: diode units on PD and the copy into ND | 1/2 each |
+| XMND0 to XMND15, XMNC | nMOS divider: diode units on ND and the copy that draws I_t from GP | 1/2 each |
+| XMSC | VCN sink, gate VBN, source VCN | 1/6 |
+| XMDP, XMSN | pMOS mirror that feeds GN | 1/6 each |
 | XMFP | pMOS follower, A to GN, well on GN | 2/2 |
-| XMSN, XMDP | pMOS mirror that feeds GN | 1/6 each |
-| XMSC | sink of the mirror, gate VBN, source VCN | 1/6 |
 
-The layout is 21.3 um by 9.7 um (206 um2 by the sign-off's `khn_prres.area_um2` in the CI run of commit a12b13b), with a dummy at each end of both device rows.
+The schematic gives each finger its own instance with the drain and source areas of the drawn row, where a strip shared by two fingers counts half to each. The replica's eight drain strips at GP all lie inside the row and the nine source strips on A take both ends, so the p+ that GP touches in the A well is as small as a 16-finger device allows. Its leakage at 85 C flows into GP and takes part of I_t away from the replica's channels, which raises RG.
+
+### Layout
+
+The cell is 48.57 um by 10.815 um (525 um2 by the layout script). Its rows run from the VSS rail at the bottom to the VDD rail at the top:
+
+| row | devices |
+| --- | --- |
+| N | the nMOS divider: a dummy, eight diode fingers and the copy XMNC in one diffusion, a break, eight more diode fingers, a dummy |
+| S | the sinks XMSP and XMSC between dummies, then XMDP and XMSN in a VDD well of their own, between dummies |
+| G | inside the guard ring: XMN, then in the A-tied well XMP, a dummy, the replica XMR as one 16-finger device, a dummy |
+| P | the pMOS divider in the VDD well, drawn as row N, with well taps at both ends and in the break |
+
+XMFP and its GN tap sit at the left end, in the GN well. The A tap runs as a strip along the replica's row and carries A, because every p+ diffusion must lie within 15 um of an n tap of its well. The extraction gives the replica 4.64 um2 of p+ on GP against 5.22 um2 on A. `khn_lpf` places the cell to the right of its row C.
+
+### Why unit rows
+
+The divider has to divide by about 250 with the same ratio at every corner, because each change of the ratio between corners widens the VCP range by UT times its logarithm, and the largest RG sits at the top of the range at ss_cold, where every millivolt of range multiplies it by about e^(1/30). Three ways were weighed in a study run while this revision was prepared, on schematic decks of the drive and the pair at Y = 0.84 V with C of 1.96 pF (tt), 2.207 pF (ss_cold) and 1.732 pF (ff_hot) and without the output gate's capacitance (not part of the project):
+
+| divider | division over the corners | VCP range for 15 Hz to 30 Hz | largest RG |
+| --- | --- | --- | --- |
+| two 16:1 rows of 1/2 units, sink 1/16 (drawn) | 226 to 273 | 0.039 V to 0.096 V (58 mV) | 4.3e10 ohm |
+| diodes 4/1 with copies 1/8 (ratio set by W/L), sink 1/16 | 100 (ff_hot) to 210 (ss_cold) | 0.046 V to 0.133 V (87 mV) | 9.1e10 ohm |
+| diodes 4/1 with copies 1/4, sink 1/16 | 33 to 44 | 0.093 V to 0.160 V (67 mV) | 5.2e10 ohm |
+
+A ratio set by W/L puts short and long devices against each other, whose thresholds and slopes move differently with process and temperature, so the division halves from ss_cold to ff_hot and the largest RG doubles. The unit rows keep it within 10 % of its mean. They cost little area here, because each row shares its diffusion between fingers: the pMOS divider row is about 42 um by 2.7 um, against 558 um2 a pair that the review estimated for separate units at the generator's pitches, and the whole cell with both drives takes 525 um2.
+
+A sink and a first mirror shared by the three cells of the filter would save one sink and one pMOS diode row in two of the cells, about 2 x 160 um2 against a filter budget of 15000 um2. It would also put each copy far from its diode, and `khn_prres` would lose its VCP pin, so that its own bench could no longer tune it. It is left to the sizing engine, which will size the filter as a whole.
 
 ## khn_lpf
 
@@ -52,82 +81,70 @@ The input current enters X. M1 (two units, drain at X, gate at Y) carries Ibf pl
 | XRG | RG | `khn_prres` |
 | XC1, XC2 | C, top plate on G | `cap_mim_m3_1`, 22 um by 22 um each, 1.96 pF together at tt (`tests/cases/mim_pair_c.sp`) |
 
-M1 and the output group share one row in common centroid (M1, out, out, M1) with a dummy at each end. The two MIM units lie over the device rows, with their bottom plates on VSS. The layout is 58.3 um by 22.4 um (1307 um2 by the sign-off's `khn_lpf.area_um2` in the CI run of commit a12b13b).
+M1 and the output group share one row in common centroid (M1, out, out, M1) with a dummy at each end. The two MIM units lie over the device rows, with their bottom plates on VSS. `khn_prres` stands to the right of row C, because at 48.6 um it no longer fits below the end of row A. The layout is 79.3 um by 22.4 um (1776 um2 by the layout script).
 
 ## Bench and results
 
-The `lpf` bench (`benches/lpf.sp`) biases the cell from ideal currents through kit diodes: 1 uA into an nMOS diode for VBN, 2 uA out of a pMOS diode for VBP, and 1 uA into a two-diode stack for VBF. VCN is 0.3 V. The output is held at 0.9 V. VCP is swept over 0.03 V to 0.35 V, the range that reaches both ends of the filter's tuning rows at every corner. The bench also finds, by a secant search, the VCP that puts the cell's corner at 20 Hz / sqrt(8) = 7.07 Hz, which is the cell's corner at the filter's 20 Hz setting. The search starts from the low end of the range and a first guess at 75 mV a decade, so that it never needs a point that may be unsettled. A second `khn_prres` with its own supplies is held at the cell's Y with 1 mV across it either way, and gives RG at each VCP that the bench visits.
+The `lpf` bench (`benches/lpf.sp`) biases the cell from ideal currents through kit diodes: 1 uA into an nMOS diode for VBN, 2 uA out of a pMOS diode for VBP, and 1 uA into a two-diode stack for VBF. VCN is 0.3 V. The output is held at 0.9 V. The bench visits only the datasheet VCP range of `design/khn.toml`, 0.035 V to 0.1 V: both ends, its middle (0.0675 V) and the VCP that puts the cell's corner at 20 Hz / sqrt(8) = 7.07 Hz, which is the cell's corner at the filter's 20 Hz setting. A secant search finds that VCP from the low end and a first guess at 90 mV a decade, and every step is kept inside the range. A second `khn_prres` with its own supplies is held at the cell's Y with 1 mV across it either way, and gives RG at each VCP that the bench visits and the current that its drive draws from Y (the average over both signs across the pair, which is I_t and the leakage of the A well). The sink current is read at the cell's VCP pin, which carries nothing else.
 
-The figures below are from the sign-off in the CI run of commit ae5d570 (22 December 2026), on the netlists that Magic extracts with wire resistance and capacitance (`parasitics = "rc"` on both cells). A figure marked "unsettled" rests on an operating point whose G is far from Y, so it is not a property of the cell.
+The figures below are from the sign-off in the CI run of commit RUNA, on the netlists that Magic extracts with wire resistance and capacitance (`parasitics = "rc"` on both cells).
 
 | figure | tt | ss_cold | ff_hot | project row |
 | --- | --- | --- | --- | --- |
-| -3 dB frequency at VCP = 0.03 V (Hz) | 763 | 29.1 | 2415 | at least 10.61, met |
-| -3 dB frequency at VCP = 0.19 V (Hz) | 4.55 | none, unsettled | 103 | between 0.01 and 1000, not measured at ss_cold |
-| -3 dB frequency at VCP = 0.35 V (Hz) | none, unsettled | none, unsettled | 2.85 | at most 5.30, not measured at tt and ss_cold |
-| VCP for a 7.07 Hz corner (V) | 0.176 | 0.058 | 0.299 | |
-| THD at 5 Hz, 20 % modulation, VCP = 0.19 V (%) | 8.1 | 15.7, unsettled | 0.34 | at most 2, missed |
-| THD at 5 Hz, 20 % modulation, 7.07 Hz setting (%) | 6.0 | 6.7 | 5.4 | at most 2, missed |
-| DC output error against M1's current, VCP = 0.19 V (%) | 0.019 | 93, unsettled | 0.011 | at most 1, missed at ss_cold |
-| change of the corner for VDD at 1.71 V or 1.89 V, 7.07 Hz setting (%) | 1.2 | 1.0 | 1.0 | at most 10, met |
-| largest distance of G from Y, `g_settle_mv` (mV) | 808 | 2532 | 0.042 | at most 0.1, missed at tt and ss_cold |
+| -3 dB frequency at VCP = 0.035 V (Hz) | 12.2 | 10.9 | 14.8 | at least 10.61, met |
+| -3 dB frequency at VCP = 0.0675 V (Hz) | 5.31 | 4.01 | 7.93 | between 0.01 and 1000, met |
+| -3 dB frequency at VCP = 0.1 V (Hz) | 2.20 | 1.35 | 4.42 | at most 5.30, met |
+| VCP for a 7.07 Hz corner (V) | 0.0564 | 0.0494 | 0.0736 | |
+| RG at VCP = 0.035 V, the 7.07 Hz setting and 0.1 V (GOhm) | 6.01, 10.3, 33.2 | 6.03, 9.26, 48.2 | 5.50, 11.6, 18.5 | |
+| largest RG, `rg_max_gohm` (GOhm) | 33.2 | 48.2 | 18.5 | |
+| sink current at the 7.07 Hz setting (nA) | 10.2 | 10.1 | 8.06 | |
+| current drawn from Y by the probe's drive at the 7.07 Hz setting (pA) | 41.0 | 37.7 | 36.2 | |
+| THD at 5 Hz, 20 % modulation, VCP = 0.0675 V (%) | 9.3 | 12.0 | 5.7 | at most 2, missed |
+| THD at 5 Hz, 20 % modulation, 7.07 Hz setting (%) | 7.2 | 7.7 | 6.4 | at most 2, missed |
+| DC output error against M1's current, VCP = 0.0675 V (%) | 0.008 | 0.042 | 0.026 | at most 1, met |
+| change of the corner for VDD at 1.71 V or 1.89 V, 7.07 Hz setting (%) | 0.92 | 1.21 | 0.70 | at most 10, met |
+| largest distance of G from Y, `g_settle_mv` (mV) | 0.060 | 0.025 | 0.025 | at most 0.1, met |
 
-Every row of the cell but `lpf_g_settle` is a stretch row, which the sign-off prints and which gates nothing. `lpf_g_settle` is binding, so a bench that cannot show its operating points settled fails, and its misses stand in the pending list. The -3 dB frequency at a fixed VCP spreads over three decades between ss_cold and ff_hot, because the pfet's weak-inversion current depends strongly on temperature and the follower tracks only part of it. The VCP range is therefore wide, and the 20 Hz setting moves from 0.06 V to 0.30 V over the corners.
+Every row of the cell but `lpf_g_settle` is a stretch row, which the sign-off prints and which gates nothing. `lpf_g_settle` is binding, so a bench that cannot show its operating points settled fails. No operating point of the run needed ngspice's transient fallback. The 7.07 Hz setting now moves only from 0.049 V to 0.074 V over the corners, where the follower drive of the first cells needed 0.058 V to 0.299 V, and the largest RG that the bench reaches is 48 GOhm at ss_cold at the top of the range, against about 6e15 ohm before.
 
-The THD misses are set by the pair itself. Both gates are referred to A and not to the middle of the pair, so the current for a given voltage across RG is larger when B is above A than when it is below, and near the corner the voltage across RG is a large part of the swing at Y. Inside the filter the cells run at a much smaller modulation at 5 Hz, so the filter's own THD rows are decided by its `thd` bench, which is not built yet.
+The bench reads the replica's channel current and the leak at GP nowhere, because they are internal to the cell and the extracted netlist names the replica's fingers by position only. The drive tables hold both (guide Characterisation tables), and the model's predictions give them at each corner (guide Engine model and predictions). Ibf, as the bench prints it, is the VDD current less the sink current and twice the VCN sink's, so it still holds the divider's current of about one sixteenth of the sink's, at most 0.05 % of Ibf.
+
+The THD misses are set by the pair itself. Both gates are referred to A and not to the middle of the pair, so the current for a given voltage across RG is larger when B is above A than when it is below, and near the corner the voltage across RG is a large part of the swing at Y. The replica drive holds RG constant against Y, where the follower drive let it fall with Y and partly cancelled M1's compression, so the THD at the 7.07 Hz setting rose from 6.0 %, 6.7 % and 5.4 % (CI run of commit ae5d570) to 7.2 %, 7.7 % and 6.4 %. Inside the filter the cells run at a much smaller modulation at 5 Hz, so the filter's own THD rows are decided by its `thd` bench, which is not built yet.
 
 ## Settled operating points
 
-G is held at DC only by RG and by the junctions that touch it, so the pair's current pulls it to Y with at most a few UT/RG (about 3e-18 A at ss_cold and VCP 0.35 V). ngspice accepts an operating point once the node voltages stop moving and each device current agrees with its linear prediction within reltol and abstol. It can therefore stop with G anywhere that the pair passes less current than this test resolves, and its transient fallback leaves G wherever the short ramp left it.
+G is held at DC only by RG and by the junctions that touch it, so the pair's current pulls it to Y with at most a few UT/RG (about 1e-12 A at ss_cold and 48 GOhm). ngspice accepts an operating point once the node voltages stop moving and each device current agrees with its linear prediction within reltol and abstol, so it can stop with G anywhere that the pair passes less current than this test resolves.
 
-The bench seeds G at Y. A first operating point at the low VCP, where RG is smallest, gives Y, and `alterparam` and `reset` put that value into `.nodeset v(xdut.g)`. Each figure's operating point is then solved with `op` at the same bias before its AC or transient analysis, which solves the same point in the same way, and the bench prints the distance of G from Y (CI run of commit ae5d570):
+The bench seeds G at Y. A first operating point at the low VCP gives Y and the voltages of the probe's drive nodes (GP, PD, ND, GN and PB), and `alterparam` and `reset` put them into `.nodeset` lines for G and for the probe's nodes. Each figure's operating point is then solved with `op` at the same bias before its AC or transient analysis, which solves the same point in the same way, and the bench prints the distance of G from Y at each (CI run of commit RUNA):
 
 | figure | point | tt (mV) | ss_cold (mV) | ff_hot (mV) |
 | --- | --- | --- | --- | --- |
-| `g_settle_lo_mv` | VCP = 0.03 V | 0.0003 | 0.0016 | 0.012 |
-| `g_settle_mid_mv`, `g_settle_thd_mid_mv` | VCP = 0.19 V | 0.038 | 2532 | 0.013 |
-| `g_settle_hi_mv` | VCP = 0.35 V | 808 | 890 | 0.042 |
-| `g_settle_set_mv` | 7.07 Hz setting | 0.0042 | 0.0017 | 0.022 |
-| `g_settle_thd_set_mv` | 7.07 Hz setting, before the transient | 0.0042 | 0.0098 | 0.022 |
-| `g_settle_vdd_low_mv` | 7.07 Hz setting, VDD = 1.71 V | 0.0083 | 0.028 | 0.019 |
-| `g_settle_vdd_high_mv` | 7.07 Hz setting, VDD = 1.89 V | 0.013 | 0.0049 | 0.020 |
-
-`g_settle_mv` is the largest of these, and the project row `lpf_g_settle` holds it at 0.1 mV. At ff_hot, G sits 12 uV to 42 uV from Y. The 12 uV at the middle VCP is a real drop, most likely the junction leakage at 85 C flowing through the pair, because a 2 s transient from the same point on the schematic netlist keeps it (see the checks of the bench below). The points at tt and VCP 0.35 V and at ss_cold and VCP 0.19 V and 0.35 V are not settled, and their rows miss. The bench lists `f3db_mid_hz` and `f3db_hi_hz` in `may_fail`, because an unsettled point may leave no -3 dB crossing in the swept band.
+| `g_settle_lo_mv` | VCP = 0.035 V | 0.0021 | 0.0068 | 0.025 |
+| `g_settle_mid_mv` | VCP = 0.0675 V | 0.0045 | 0.016 | 0.0069 |
+| `g_settle_hi_mv` | VCP = 0.1 V | 0.060 | 0.023 | 0.011 |
+| `g_settle_set_mv` | 7.07 Hz setting | 0.0013 | 0.020 | 0.0032 |
+| `g_settle_vdd_low_mv`, `g_settle_vdd_high_mv` | 7.07 Hz setting, VDD = 1.71 V and 1.89 V | 0.00055, 0.0037 | 0.017, 0.0068 | 0.0031, 0.011 |
+| `g_settle_thd_mid_mv`, `g_settle_thd_set_mv` | before each transient | 0.013, 0.0084 | 0.025, 0.016 | 0.0053, 0.00026 |
 
 ### Simulator options
 
-The sign-off's `[spice] options` are `gmin=1e-21 reltol=1e-5 abstol=1e-15 vntol=1e-8`. gmin sits across every junction, including the pfet's drain junction from G to Y and the nfet's junction from the middle node to VSS, so it must stay far below 1/RG. The table gives the worst `g_settle` figures of `signoff sim` runs of the `lpf` bench of commit a8bf1aa that changed only these options, made while that commit was prepared.
+The sign-off's `[spice] options` are `gmin=1e-21 reltol=1e-5 abstol=1e-15 vntol=1e-8 itl1=1000 gminsteps=100 srcsteps=100 rshunt=1e18`. gmin sits across every junction, including the pfet's drain junction from G to Y and the nfet's junction from the middle node to VSS, so it must stay far below 1/RG. `rshunt` puts 1e-18 S from every node to ground, which moves G by about 50 nV at 48 GOhm.
 
-| gmin | abstol | tt, VCP 0.35 V | ss_cold, VCP 0.19 V and 0.35 V | ff_hot, worst | 7.07 Hz setting, tt and ss_cold | result |
-| --- | --- | --- | --- | --- | --- | --- |
-| 1e-15 | 1e-15 | 821 mV | 827 mV, 755 mV | 0.024 mV | 0.075 mV, 0.083 mV | every figure prints, but the unsettled -3 dB frequencies are set by gmin (0.0014 Hz) and read as passes, and gmin's own current puts the 20 Hz setting near the limit |
-| 1e-18 | 1e-18 | 808 mV | run voided | 0.012 mV | 0.014 mV, voided | at ss_cold one AC run of the secant search found no crossing, which ends the run |
-| 1e-21 | 1e-21 | 840 mV | run voided | 0.048 mV | 0.0076 mV, voided | as above, in 94 s against 31 s |
-| 1e-18 | 1e-15 | 808 mV | 2243 mV, 891 mV | 0.017 mV | 0.0049 mV, 0.0085 mV | as the chosen set |
-| 1e-21 | 1e-15 | 808 mV | 2532 mV, 890 mV | 0.042 mV | 0.0042 mV, 0.0095 mV | chosen |
+The drive's nodes carry pA to nA, and on the extracted cell, where each node is a network of wire pieces joined by resistors down to 0.14 Ohm, Newton's method did not always converge from the bench's starting point. ngspice then fell back to a transient operating point, whose short ramp left the drive's nodes wherever they were, and the whole drive was wrong (RG of 0.2 MOhm, a negative sink current). Which operating point fell back changed with any small change of the deck, as the runs below show. They are runs of the sign-off's `lpf` decks of the extracted cell, made while this revision was prepared with ngspice in the sign-off's compatibility mode (`hsa`). From the second row on, the probe's pair starts 1 mV across:
 
-So a smaller abstol makes the operating point fail outright rather than settle, and no set of options settles the three high-RG points. Other changes were tried on copies of the bench and the extracted netlist at ss_cold while this revision was prepared, and none is kept in the project:
-
-- A `.nodeset` of G alone gave the same unsettled results to six digits as no seed.
-- A DC sweep of VCP from 0.03 V, in which each point starts from the last, lost G above 0.13 V with gmin and abstol at 1e-15, and above 0.11 V with both at 1e-21.
-- Other values of `pivtol` and `pivrel`, and the KLU solver, left G unsettled at VCP 0.19 V and 0.35 V.
-
-### Why the extracted netlist does not settle
-
-On the schematic netlist the same bench settles tt at VCP 0.35 V (0.0013 mV, RG 2.4 TOhm) and ss_cold at 0.19 V (0.0001 mV, RG 3.6 TOhm), and fails only at ss_cold and 0.35 V. With `parasitics = "rc"`, G is a network of wire pieces joined by resistors down to 0.14 Ohm (the strap between the two MIM top plates), some 1e16 times stronger than RG. The LU factorisation cancels those conductances against each other and leaves an error of about 1e-15 S on G, which swamps 1/RG. A four-resistor deck shows it: 1 V through 1e15 Ohm into a node tied by 0.14 Ohm to a second node with 1e16 Ohm to ground gave 0.627 V instead of 0.909 V, and still 0.924 V with 1 MOhm in place of the 0.14 Ohm (a 13 Ohm piece stays in). On edited copies of the extracted netlist at ss_cold, with gmin and abstol at 1e-21, G stayed within 0.1 mV of Y up to VCP 0.25 V with all G pieces merged into one node, up to 0.23 V with every G resistor multiplied by 1000, and only up to 0.15 V with the 0.14 Ohm strap raised to 7 Ohm. So the extracted cell settles up to an RG between 29 GOhm and 2.4 TOhm at these options.
-
-### RG that each point reaches
-
-RG from the probe pair, in GOhm, in the CI run of commit ae5d570. The probe has a floating middle node of its own and does not settle where G does not, so those entries come from the schematic netlist, or from the exponential law where that does not settle either.
-
-| point | tt | ss_cold | ff_hot |
+| run | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
-| VCP = 0.03 V | 0.096 | 2.26 | 0.034 |
-| 7.07 Hz setting | 10.3 | 9.28 | 11.6 |
-| VCP = 0.19 V | 16.1 | 3600, schematic netlist | 0.79 |
-| VCP = 0.35 V | 2400, schematic netlist | about 6e6, extrapolated at 50 mV a decade from 0.03 V and 0.19 V | 28.8 |
+| 1: `gmin=1e-21 reltol=1e-5 abstol=1e-15 vntol=1e-8`, the probe's pair at 0 V across at its first point | two points fell back, and the AC at the high VCP found no corner | several points fell back, G 876 mV from Y at two | settled, no fallback |
+| 2: run 1's options with `itl1=1000 gminsteps=100 srcsteps=100` | settled, no fallback | the 7.07 Hz point fell back, G 876 mV from Y | settled, no fallback |
+| 3: run 2 with `abstol=6e-16` | settled, no fallback | one point fell back | settled, no fallback |
+| 4: run 2 with `vntol=1e-9`, or with `itl1=3000 gminsteps=200 srcsteps=200` | settled, no fallback | one point fell back | settled, no fallback |
+| 5: run 2 with the probe's drive seeded | settled, no fallback | one probe point fell back, G settled | settled, no fallback |
+| 6: run 5 with `rshunt=1e16` | settled, no fallback | one point fell back | settled, no fallback |
+| 7: run 5 with `rshunt=1e18` (chosen) | 0.060 mV, no fallback | 0.025 mV, no fallback | 0.025 mV, no fallback |
 
-The largest RG is therefore near 6e15 Ohm, at ss_cold and VCP 0.35 V, where the pair passes at most about 3e-18 A. The gate shift set by a replica of the pair's pfet, which the plan names, would narrow the VCP range and keep every point of a bench below the RG that the extracted netlist can settle.
+The KLU solver (`klu`) fell back at six points at tt in runs without the compatibility mode and took several times as long at ss_cold, so it was not pursued. G did settle at ss_cold at the top of the range with abstol at 1e-15, so the smaller abstol near 1e-3 UT/RG (6e-16 A at 48 GOhm) was not needed. The seeds of the cell's own drive nodes could not be set, because the schematic and the extracted netlists name them differently (`xdut.xrg.gp` and `xdut.xrg_gp`), and in the compatibility mode a `.nodeset` of a node that the netlist lacks stops the run.
+
+With the follower drive of the first cells, the benches had to reach RG of 2.4 TOhm and more, where no set of options settled G on the extracted cell (CI run of commit ae5d570). The replica drive keeps every point of the bench at or below 48 GOhm.
 
 ## Contacts over field oxide
 
@@ -140,7 +157,7 @@ A random fault draw showed that a `licon1` left over field oxide (a dummy pfet's
 - The -3 dB frequency at the middle VCP at tt against 1/(2 pi RG C), with RG from a DC run of `khn_prres` alone at the bench's own Y, VCP and VCN (`tests/cases/prres_dc.sp`, plus and minus 1 mV across RG) and C from an AC run of the two MIM units (`tests/cases/mim_pair_c.sp`). The test requires a ratio between 0.75 and 1.33.
 - The bench's own Fourier sum over the last two periods against ngspice's `fourier` over the last period, within 15 %.
 - `g_settle_mv` against the largest of the eight points that the bench prints, at tt.
-- The settling and the DC error at ff_hot against a second simulation. The same operating point at the middle VCP runs into a 2 s transient with IN at zero (`tests/cases/lpf_g_release.sp`, over a thousand times RG C), and the distance of G from Y and the DC error at its end must agree with the bench's within 20 %.
+- The settling and the DC error at ff_hot against a second simulation. The same operating point at the middle VCP runs into a 2 s transient with IN at zero (`tests/cases/lpf_g_release.sp`, over a hundred times RG C), and the distance of G from Y and the DC error at its end must agree with the bench's within 20 %.
 - A leak of 0.2 pA drawn out of G at tt (`tests/cases/lpf_g_leak.sp`). The distance of G from Y at the middle VCP must equal the leak times the probe's RG within 20 %, and the bench must report the cell unsettled.
 - G started at 0 V at ss_cold, with the middle and high VCP at 0.40 V and 0.45 V, past the reach of the solver (`tests/cases/lpf_g_far.sp`). The bench must report those points unsettled, and the low VCP settled.
 
