@@ -92,13 +92,16 @@ def test_pair_point(tmp_path, tt):
 @pytest.mark.parametrize("corner, process, temp", [("ff_hot", "ff", 85), ("ss_cold", "ss", -40)])
 def test_drive_point(tmp_path, corner, process, temp):
     log.info("khn_prres as drawn at VCP 0.0625, V(A) 0.825, IBN 1 uA, corner %s", corner)
-    figures = fresh_run("table_drive_point.sp", tmp_path, process, temp, expect=("shift_p", "i_t"),
+    figures = fresh_run("table_drive_point.sp", tmp_path, process, temp, expect=("shift_p", "shift_n", "i_t"),
                         netlists=[prres_netlist()])
     table = DriveTable.load(corner, TABLES)
     shift, current = table.shift("p", 0.0625, 0.825), table.current("i_t", 0.0625, 0.825)
-    log.info("shift_p: fresh %.5f V, table %.5f V; i_t: fresh %.5g A, table %.5g A (%+.2f %%)", figures["shift_p"],
-             shift, figures["i_t"], current, 100 * (current / figures["i_t"] - 1))
+    shift_n = table.shift("n", 0.3, 0.825)
+    log.info("shift_p: fresh %.5f V, table %.5f V; shift_n: fresh %.5f V, table %.5f V; i_t: fresh %.5g A, "
+             "table %.5g A (%+.2f %%)", figures["shift_p"], shift, figures["shift_n"], shift_n, figures["i_t"],
+             current, 100 * (current / figures["i_t"] - 1))
     assert shift == pytest.approx(figures["shift_p"], abs=2e-4)
+    assert shift_n == pytest.approx(figures["shift_n"], abs=2e-4)
     assert current == pytest.approx(figures["i_t"], rel=0.005)
 
 
@@ -117,19 +120,19 @@ def bare_replica_netlist(folder):
 
 
 def test_drive_leak(tmp_path):
-    log.info("khn_prres with and without the replica's drain junctions at VCP 0.19, V(A) 0.84, corner ff_hot")
+    log.info("khn_prres with and without the replica's drain junctions at VCP 0.1, V(A) 0.84, corner ff_hot")
     figures = fresh_run("table_drive_leak.sp", tmp_path, "ff", 85,
                         expect=("drawn_i_t", "bare_i_t", "drawn_i_replica", "bare_i_replica"),
                         netlists=[prres_netlist(), bare_replica_netlist(tmp_path)])
     table = DriveTable.load("ff_hot", TABLES)
-    leak, current = table.current("leak_gp", 0.19, 0.84), table.current("i_t", 0.19, 0.84)
+    leak, current = table.current("leak_gp", 0.1, 0.84), table.current("i_t", 0.1, 0.84)
 
     # Expect the copy to hold I_t, so that the leak shows in the replica's channel current
     replica_change = figures["bare_i_replica"] - figures["drawn_i_replica"]
     copy_change = figures["bare_i_t"] - figures["drawn_i_t"]
     log.info("leak_gp: table %.4g A; without the junctions the replica's current changes by %.4g A and the "
              "copy's by %.3g A; table i_t %.4g A", leak, replica_change, copy_change, current)
-    assert replica_change > 0.2 * current
+    assert replica_change > 0.02 * current
     assert abs(copy_change) < 0.05 * replica_change
     assert leak == pytest.approx(replica_change, rel=0.2)
 
@@ -313,6 +316,16 @@ def test_device_shape(device, corner):
             assert table[field].shape == (5, 9, 73, 5, 3) and table[field].dtype == np.float32
 
 
+def changed_table(tmp_path, name, change):
+    """A copy of a committed table with its arrays changed, written as the generator writes tables."""
+    arrays = dict(np.load(TABLES / name))
+    header = str(arrays.pop("header"))
+    change(arrays)
+    path = tmp_path / name
+    characterise.write_table(path, header, arrays)
+    return path
+
+
 @pytest.mark.parametrize("change, message", [
     (lambda arrays: arrays.pop("c_area"), "lacks c_area"),
     (lambda arrays: arrays.update(c=arrays["c"][:-1]), "w, l and c must be lists of one length"),
@@ -320,11 +333,7 @@ def test_device_shape(device, corner):
     (lambda arrays: arrays.update(c_area=np.array(-2e-15)), "no positive c_area"),
 ], ids=["no c_area", "short c", "two perimeters", "negative area"])
 def test_bad_capacitor(tmp_path, change, message):
-    arrays = dict(np.load(TABLES / "capacitor.tt.npz"))
-    header = str(arrays.pop("header"))
-    change(arrays)
-    path = tmp_path / "capacitor.tt.npz"
-    characterise.write_table(path, header, arrays)
+    path = changed_table(tmp_path, "capacitor.tt.npz", change)
     log.info("expecting: %s", message)
     with pytest.raises(TableError, match=message):
         CapacitorTable(path)
@@ -342,11 +351,7 @@ def test_bad_capacitor(tmp_path, change, message):
     (lambda arrays: arrays.update(ibn=np.array(1e-6)), "ibn is not a rising axis"),
 ], ids=["no i_t", "no vcn", "short shift_p", "i_sink_n on vcp", "text", "negative", "nan", "falling vcp", "one ibn"])
 def test_bad_drive(tmp_path, change, message):
-    arrays = dict(np.load(TABLES / "drive.tt.npz"))
-    header = str(arrays.pop("header"))
-    change(arrays)
-    path = tmp_path / "drive.tt.npz"
-    characterise.write_table(path, header, arrays)
+    path = changed_table(tmp_path, "drive.tt.npz", change)
     log.info("expecting: %s", message)
     with pytest.raises(TableError, match=re.escape(message)):
         DriveTable(path)

@@ -1,8 +1,8 @@
-* khn_prres as drawn and khn_prres_bare, whose replica drains have no junction, near the top of VCP
+* khn_prres as drawn and khn_prres_bare, whose replica drains have no junction, at the top of the VCP range
 vdd vdd 0 {vdd}
 ibn vdd vbn 1u
 va a 0 0.84
-vcp vcp 0 0.19
+vcp vcp 0 0.1
 vcn vcn 0 0.3
 xdn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
 xdrawn a a vcp vcn vbn vdd 0 khn_prres

@@ -11,7 +11,8 @@ xdut a a vcp vcn vbn vdd 0 khn_prres
 .control
 op
 let shift_p = v(a) - v(xdut.gp)
+let shift_n = v(xdut.gn) - v(a)
 let i_t = @m.xdut.xmnc.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xmnc.msky130_fd_pr__nfet_01v8[ibd]
-print shift_p i_t
+print shift_p shift_n i_t
 .endc
 .end

@@ -6,10 +6,10 @@ The first two cells of the filter are built so far, and the whole filter is not.
 
 | Cell | Ports, in order | Contents |
 | --- | --- | --- |
-| `khn_prres` | A B VCP VCN VBN VDD VSS | The pseudo-resistor RG between A and B, with the followers that bias its two gates |
+| `khn_prres` | A B VCP VCN VBN VDD VSS | The pseudo-resistor RG between A and B, with the drives of its two gates: a replica of the pfet fed through a current divider, and a pMOS follower for the nfet |
 | `khn_lpf` | X OUT VBF VBP VCP VCN VBN VDD VSS | One FVF integrator, with its input current at X, its output current at OUT, one `khn_prres` and C |
 
-VCP tunes the corner: a higher VCP gives a higher RG and a lower corner. VCP drives the source of the nMOS sink of the pfet's gate follower, whose gate is at the ground-referred bias VBN, so the corner barely follows VDD (the bench prints the change for VDD at 0.95 and 1.05 times its value as `f3db_vdd_shift_pct`). VCN sets the nfet's gate shift in the same way and is held at one value (0.3 V in the bench). The bench sweeps VCP from 0.03 V to 0.35 V.
+VCP tunes the corner: a higher VCP gives a higher RG and a lower corner. VCP drives the source of an nMOS sink whose gate is at the ground-referred bias VBN, and the sink's current, divided by about 250, sets the current through the replica that biases the pfet's gate, so the corner barely follows VDD (the bench prints the change for VDD at 0.95 and 1.05 times its value as `f3db_vdd_shift_pct`). VCN sets the nfet's gate shift through a second such sink, which biases the nfet's follower, and is held at one value (0.3 V in the bench). The bench visits the datasheet range of VCP, 0.035 V to 0.1 V.
 
 ## Tools
 
@@ -28,7 +28,7 @@ make          # build every view and sign it off
 make check    # run the tests, then build and sign off
 ```
 
-On its first run, `make` creates a virtual environment in `.venv` and installs the package into it with its dependencies (numpy, scipy and sympy, and pytest for the tests). The netlists are then written by xschem into `build/netlist`, and the layouts are drawn by Magic into `build/mag` and `build/gds`. `khn characterise` rebuilds the device, pseudo-resistor, follower, junction, MIM capacitor and mismatch tables in `build/tables` (a few minutes on 2 cores), and the sign-off holds the committed tables in `data/tables` equal to them (see the guide Characterisation tables). Every layout is checked for a contact (`licon1`) that sits over neither poly, diff nor tap, which the kit's DRC decks let pass (`layout/licon_check.py`). Finally `signoff run signoff/khn.toml` is run, and its reports are placed in `build/signoff/khn`.
+On its first run, `make` creates a virtual environment in `.venv` and installs the package into it with its dependencies (numpy, scipy and sympy, and pytest for the tests). The netlists are then written by xschem into `build/netlist`, and the layouts are drawn by Magic into `build/mag` and `build/gds`. `khn characterise` rebuilds the device, pseudo-resistor, drive, junction, MIM capacitor and mismatch tables in `build/tables` (a few minutes on 2 cores), and the sign-off holds the committed tables in `data/tables` equal to them (see the guide Characterisation tables). Every layout is checked for a contact (`licon1`) that sits over neither poly, diff nor tap, which the kit's DRC decks let pass (`layout/licon_check.py`). Finally `signoff run signoff/khn.toml` is run, and its reports are placed in `build/signoff/khn`.
 
 `make check` is the command that CI runs, through `.ci/run`. Between the tests and the sign-off it also runs `khn predict`, which writes the engine model's predictions for the sizing in `design/khn.toml` to `build/predict` and prints each row of the specification with its predicted worst corner (see the guide Engine model and predictions). The proof test (`tests/test_proof.py`) holds those predictions against ngspice runs of the cells.
 

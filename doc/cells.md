@@ -46,7 +46,7 @@ XMFP and its GN tap sit at the left end, in the GN well. The A tap runs as a str
 
 ### Why unit rows
 
-The divider has to divide by about 250 with the same ratio at every corner, because each change of the ratio between corners widens the VCP range by UT times its logarithm, and the largest RG sits at the top of the range at ss_cold, where every millivolt of range multiplies it by about e^(1/30). Three ways were weighed in a study run while this revision was prepared, on schematic decks of the drive and the pair at Y = 0.84 V with C of 1.96 pF (tt), 2.207 pF (ss_cold) and 1.732 pF (ff_hot) and without the output gate's capacitance (not part of the project):
+The divider has to divide by about 250 with the same ratio at every corner, because each change of the ratio between corners widens the VCP range by UT times its logarithm, and the largest RG sits at the top of the range at ss_cold, where RG grows by a factor of e for about 30 mV of VCP. Three ways were weighed in a study run while this revision was prepared, on schematic decks of the drive and the pair at Y = 0.84 V with C of 1.96 pF (tt), 2.207 pF (ss_cold) and 1.732 pF (ff_hot) and without the output gate's capacitance (not part of the project):
 
 | divider | division over the corners | VCP range for 15 Hz to 30 Hz | largest RG |
 | --- | --- | --- | --- |
@@ -54,7 +54,7 @@ The divider has to divide by about 250 with the same ratio at every corner, beca
 | diodes 4/1 with copies 1/8 (ratio set by W/L), sink 1/16 | 100 (ff_hot) to 210 (ss_cold) | 0.046 V to 0.133 V (87 mV) | 9.1e10 ohm |
 | diodes 4/1 with copies 1/4, sink 1/16 | 33 to 44 | 0.093 V to 0.160 V (67 mV) | 5.2e10 ohm |
 
-A ratio set by W/L puts short and long devices against each other, whose thresholds and slopes move differently with process and temperature, so the division halves from ss_cold to ff_hot and the largest RG doubles. The unit rows keep it within 10 % of its mean. They cost little area here, because each row shares its diffusion between fingers: the pMOS divider row is about 42 um by 2.7 um, against 558 um2 a pair that the review estimated for separate units at the generator's pitches, and the whole cell with both drives takes 525 um2.
+A ratio set by W/L puts short and long devices against each other, whose thresholds and slopes move differently with process and temperature, so the division halves from ss_cold to ff_hot and the largest RG doubles. The unit rows keep it within 10 % of its mean. They cost little area here, because each row shares its diffusion between fingers: the pMOS divider row is about 42 um by 2.7 um, against the 558 um2 a pair that the fourth review estimated for separate units at the generator's pitches (Design review of the architecture, Fourth review, finding 21), and the whole cell with both drives takes 525 um2.
 
 A sink and a first mirror shared by the three cells of the filter would save one sink and one pMOS diode row in two of the cells, about 2 x 160 um2 against a filter budget of 15000 um2. It would also put each copy far from its diode, and `khn_prres` would lose its VCP pin, so that its own bench could no longer tune it. It is left to the sizing engine, which will size the filter as a whole.
 
@@ -87,7 +87,7 @@ M1 and the output group share one row in common centroid (M1, out, out, M1) with
 
 The `lpf` bench (`benches/lpf.sp`) biases the cell from ideal currents through kit diodes: 1 uA into an nMOS diode for VBN, 2 uA out of a pMOS diode for VBP, and 1 uA into a two-diode stack for VBF. VCN is 0.3 V. The output is held at 0.9 V. The bench visits only the datasheet VCP range of `design/khn.toml`, 0.035 V to 0.1 V: both ends, its middle (0.0675 V) and the VCP that puts the cell's corner at 20 Hz / sqrt(8) = 7.07 Hz, which is the cell's corner at the filter's 20 Hz setting. A secant search finds that VCP from the low end and a first guess at 90 mV a decade, and every step is kept inside the range. A second `khn_prres` with its own supplies is held at the cell's Y with 1 mV across it either way, and gives RG at each VCP that the bench visits and the current that its drive draws from Y (the average over both signs across the pair, which is I_t and the leakage of the A well). The sink current is read at the cell's VCP pin, which carries nothing else.
 
-The figures below are from the sign-off in the CI run of commit RUNA, on the netlists that Magic extracts with wire resistance and capacitance (`parasitics = "rc"` on both cells).
+The figures below are from the sign-off in the CI run of commit 87ab8e2, on the netlists that Magic extracts with wire resistance and capacitance (`parasitics = "rc"` on both cells).
 
 | figure | tt | ss_cold | ff_hot | project row |
 | --- | --- | --- | --- | --- |
@@ -115,7 +115,7 @@ The THD misses are set by the pair itself. Both gates are referred to A and not 
 
 G is held at DC only by RG and by the junctions that touch it, so the pair's current pulls it to Y with at most a few UT/RG (about 1e-12 A at ss_cold and 48 GOhm). ngspice accepts an operating point once the node voltages stop moving and each device current agrees with its linear prediction within reltol and abstol, so it can stop with G anywhere that the pair passes less current than this test resolves.
 
-The bench seeds G at Y. A first operating point at the low VCP gives Y and the voltages of the probe's drive nodes (GP, PD, ND, GN and PB), and `alterparam` and `reset` put them into `.nodeset` lines for G and for the probe's nodes. Each figure's operating point is then solved with `op` at the same bias before its AC or transient analysis, which solves the same point in the same way, and the bench prints the distance of G from Y at each (CI run of commit RUNA):
+The bench seeds G at Y. A first operating point at the low VCP gives Y and the voltages of the probe's drive nodes (GP, PD, ND, GN and PB), and `alterparam` and `reset` put them into `.nodeset` lines for G and for the probe's nodes. Each figure's operating point is then solved with `op` at the same bias before its AC or transient analysis, which solves the same point in the same way, and the bench prints the distance of G from Y at each (CI run of commit 87ab8e2):
 
 | figure | point | tt (mV) | ss_cold (mV) | ff_hot (mV) |
 | --- | --- | --- | --- | --- |
@@ -161,4 +161,4 @@ A random fault draw showed that a `licon1` left over field oxide (a dummy pfet's
 - A leak of 0.2 pA drawn out of G at tt (`tests/cases/lpf_g_leak.sp`). The distance of G from Y at the middle VCP must equal the leak times the probe's RG within 20 %, and the bench must report the cell unsettled.
 - G started at 0 V at ss_cold, with the middle and high VCP at 0.40 V and 0.45 V, past the reach of the solver (`tests/cases/lpf_g_far.sp`). The bench must report those points unsettled, and the low VCP settled.
 
-In the CI run of commit ae5d570, RG was 16.1 GOhm, C was 1.96 pF and the ratio of the -3 dB frequency to 1/(2 pi RG C) was 0.949. Both Fourier sums gave 7.90 %. At ff_hot, G sat 0.01229 mV from Y both in the bench and after the 2 s transient, and the DC error was 0.00448 % in both. With the leak, G sat 3.40 mV from Y against 3.22 mV for the leak times RG, and `g_settle_mv` was 1912 mV. With G started far, the low VCP settled to 1e-6 mV and the middle VCP was left 874 mV from Y.
+In the CI run of commit 87ab8e2, RG was 13.8 GOhm, C was 1.962 pF and the ratio of the -3 dB frequency to 1/(2 pi RG C) was 0.948. Both Fourier sums gave 8.95 %. At ff_hot, G sat 0.0101 mV from Y both in the bench and after the 2 s transient, and the DC error was 0.0299 % in both. With the leak, G sat 2.88 mV from Y against 2.75 mV for the leak times RG, and `g_settle_mv` was 7.40 mV. With G started far, the low VCP settled to 0.00034 mV and the middle VCP was left 871 mV from Y.

@@ -27,17 +27,17 @@ which reduce to the plan's expressions for psi1 = psi2. A sizing whose a1 group 
 
 1. The bias voltages are solved from the diodes of the bias tree in the sizing (VBN, VBP and the VBF stack).
 2. X, Y and Ibf are solved together: the pMOS source gives Ibf at VDS = VDD - Y, the follower Mf carries it with its gate at VBF, and M1 carries it with its gate at Y.
-3. The gate shifts sp and sn come from the follower tables at the cell's own Y, VCP, VCN and VBN current.
+3. The gate shifts come from the drive tables at the cell's own Y and VBN current: sp at the VCP, as the replica's VSG at the divided current I_t, and sn at VCN.
 4. RG is taken from the pair table at the cell's Y and nfet shift. Between the table's sp points, ln RG falls at the weak-inversion slope 1/(n UT), and the model integrates that slope from an anchor, the shift at the low end of the VCP range. The tuning law is therefore RG at one point and the slope, and the model reports n at the operating point.
 5. C is the MIM units from the capacitor tables (with the corner's capacitor corner) plus the gate capacitance of the output group. psi = 1 / (RG C). The poles at Y (gm of M1 over the capacitance at Y) and at X are kept in the cell's transfer.
 6. G sits at Y less the drop that the junction current at G drives through the pair, solved on the pair's own I-V curve. The output group and its cascode are solved with the cascode's gate at VBF and its drain at the output voltage, which gives the cell's DC error against M1's current.
-7. The cell's supply current is Ibf plus the currents of the pfet's gate follower and of the VCN mirror.
+7. The cell's supply current is Ibf plus the drive's branches from the drive tables: the VCP sink's current, the divider's pMOS copy into ND, and the VCN mirror's diode and its copy into GN.
 
 f0 and Q of the filter are found as the benches define them: f0 where the LP phase has turned by 90 degrees from DC, and Q = |LP(f0)| / |LP(0)|, on the graph's response with the cells' transfers.
 
 ### Distortion
 
-The large-signal model integrates the G node of each cell in time. Y follows M1's current through M1's curve from the tables, the pair's current into C follows its I-V curve from the pair table (which is not odd, because both gates are referred to Y), and the output expands G back into a current through the output group's curve. The mirrors of the graph are ideal. The integration runs for eight periods and the THD is taken from harmonics 2 to 10 of the last two, as the `lpf` bench takes it. The same model gives the THD of one cell at a given modulation, which the proof test holds against a transient.
+The large-signal model integrates the G node of each cell in time. Y follows M1's current through M1's curve from the tables, the pair's current into C follows its I-V curve from the pair table at the gate shifts that the drive table gives at each Y (the curve is not odd, because both gates are referred to Y), and the output expands G back into a current through the output group's curve. The mirrors of the graph are ideal. The integration runs for eight periods and the THD is taken from harmonics 2 to 10 of the last two, as the `lpf` bench takes it. The same model gives the THD of one cell at a given modulation, which the proof test holds against a transient.
 
 ### Offsets, current, area and headroom
 
@@ -50,6 +50,10 @@ The large-signal model integrates the G node of each cell in time. Y follows M1'
 
 The model has no noise, supply-path or mismatch term yet, so `lp_noise`, `lp_psrr`, `bp_offset_sigma` and `q_spread` are reported as not predicted.
 
+### Tuning range and drive
+
+`khn predict` searches the VCP of 30 Hz and of 15 Hz at each corner over 0 V to 0.2 V, wider than the datasheet range, so that a range too narrow still shows where the tuning points lie. The lowest VCP of 30 Hz and the highest VCP of 15 Hz over the corners are the span that the filter needs, and the command prints the datasheet range `vcp_range` of the sizing file against it, covered or not. The 20 Hz setting is searched inside the datasheet range. At both ends of the range the command takes RG at each corner, and at the top of the range, where I_t is smallest, it takes I_t and the leak of the replica's drains into GP. That leak takes its share of I_t away from the replica's channels and so raises RG, and the project row `gp_leak` holds it (`drive.leak_gp_pct`) at 25 % of I_t or less at every corner (Design review table, finding 19).
+
 ## Sizing file
 
 `khn predict` reads the sizing from `design/khn.toml` until the sizing engine writes one. It holds the cells as `khn_lpf` and `khn_prres` draw them, and the plan's gains as unit counts.
@@ -58,10 +62,10 @@ The model has no noise, supply-path or mismatch term yet, so `lp_noise`, `lp_psr
 | --- | --- |
 | `[bias]` | `ib`, `ibf`, `input` (A), `vcn`, `vcp_range`, `vout` (V), and the diodes `vbn`, `vbp` and `vbf` with their currents |
 | `[cell]` | W, L and units of `m1`, `output`, `follower`, `cascode`, `source` and `capacitor` |
-| `[pair]` | `pfet` and `nfet` W/L, the well `tie`, and the drive's `sink_p`, `sink_n` and `mirror_n` |
+| `[pair]` | `pfet` and `nfet` W/L, the well `tie`, and the drive: `sink_p` (the VCP sink), `divider` (W, L and units of each 16:1 stage), `replica` (units of the pair's pfet), `sink_n` and `mirror_n` |
 | `[gains]` | for each of h, a1, a0, hbp, hlp, hbpo and hhp: `units`, optionally `over` (M1's units by default) and `mirror` ([diode, copy] of a pMOS mirror), and `sign` for a1, hbp and a0 |
 
-A gain of zero, a count that is not a whole number, a corner missing from the tables and a VCP outside the follower tables are refused with the name of the entry or the axis.
+A gain of zero, a count that is not a whole number, a corner missing from the tables and a VCP outside the drive tables (0 V to 0.2 V) are refused with the name of the entry or the axis.
 
 ## Running it
 
@@ -69,7 +73,7 @@ A gain of zero, a count that is not a whole number, a corner missing from the ta
 make predict                    # or: .venv/bin/khn predict --sizing design/khn.toml
 ```
 
-The command writes `build/predict/predictions.json` (every figure at every corner, the supply branches, the area parts and the headroom) and `build/predict/predictions.md`, and prints the row table. `--no-thd` leaves out the large-signal model, which takes most of the 35 s that a run needs.
+The command writes `build/predict/predictions.json` (every figure at every corner, the supply branches, the tuning range, the area parts and the headroom) and `build/predict/predictions.md`, and prints the row table, the tuning range with the drive's figures at each corner, and the headroom. `--no-thd` leaves out the large-signal model, which takes most of a run's time (a whole run took 45 s in the CI run of commit 87ab8e2).
 
 ## Proof against ngspice
 
@@ -77,11 +81,11 @@ The command writes `build/predict/predictions.json` (every figure at every corne
 
 | compared figure | where |
 | --- | --- |
-| f0 and Q | the graph deck at three VCP values a corner (0.16, 0.18, 0.20 V at tt, 0.045, 0.06, 0.075 V at ss_cold, 0.27, 0.30, 0.33 V at ff_hot), where every G settles |
+| f0 and Q | the graph deck at three VCP values a corner inside the datasheet range, near the VCP of 30 Hz, 20 Hz and 15 Hz (0.045, 0.06, 0.075 V at tt, 0.04, 0.05, 0.065 V at ss_cold, 0.06, 0.075, 0.095 V at ff_hot) |
 | supply current | the graph deck's three cells at the middle VCP |
 | DC output error of `khn_lpf` without compensation | one cell, IN at zero, OUT at 0.9 V, against M1's drain current |
-| RG drop of the well-at-VDD pair | a copy of `khn_prres` with the pfet's well on VDD, B floating, at ff_hot and V(A) = 0.85 V, VCP 0.09, 0.12 and 0.15 V |
-| THD, second harmonic | one cell at tt, VCP 0.18 V, 20 % modulation at 5 Hz |
+| RG drop of the well-at-VDD pair | a copy of `khn_prres` with the pfet's well on VDD, B floating, at tt and V(A) = 0.85 V, VCP 0.035, 0.0675 and 0.1 V (at ff_hot the drop passes the pair table's 40 mV everywhere in the range) |
+| THD, second harmonic | one cell at tt and the model's 20 Hz setting, 20 % modulation at 5 Hz |
 | LP THD at 5 Hz and BP THD at 20 Hz, with their second harmonics | a transient of the graph deck (`tests/cases/proof_sfg_thd.sp`) at tt and the model's 20 Hz setting, IN = (Ib/2) sin(2 pi f t), eight periods, harmonics 2 to 10 of the last two |
 
 Each prediction must lie within 20 % of ngspice. A figure that misses and is named in the test's list of known misses is printed with its reason and does not fail the test. A second test reruns the same decks with reltol ten times tighter and requires each compared figure to move by under 1 %.
@@ -90,53 +94,72 @@ The planted fault `rg_slope_flip` patches a copy of the tool so that the slope i
 
 ### Supply branches
 
-`tests/test_supply_branches.py` holds each term of one cell's supply current against an operating point of `khn_lpf` in ngspice: Ibf into Y, the pfet drive's current into GP, the VCN mirror's diode current into PB and its copy into GN. The test finds each branch in the netlist by the node that VDD feeds, not by device names, so it follows the drive when the drive is redrawn. It sums the channel currents of every device with its drain or source on VDD, grouped by the node at its other terminal, and fails if VDD feeds a node that no model branch names, or if more than 0.1 nA of the cell's VDD current runs in no branch. Ibf and the drive must lie within 2 % and the two pA branches of the VCN mirror within 6 %. At two VCP values a corner (0.045 and 0.055 V at ss_cold, 0.06 and 0.07 V at tt and ff_hot) the drive lies within 0.6 % of ngspice, and a drive sink whose VDS is taken as GP + VCP instead of GP - VCP reads 3.5 % to 4.7 % high there. The planted fault `drive_branch` is that change. The test also runs VCP 0.03, 0.1 and 0.2 V at every corner, where the drive's current runs 2 % to 4 % low at 0.03 V and 2 % to 7 % high at 0.2 V. Those misses are listed with their reason and do not fail the test, because their cause is not isolated and the drive is redrawn by the next issue.
+`tests/test_supply_branches.py` holds each term of one cell's supply current against an operating point of `khn_lpf` in ngspice: Ibf into Y, the VCP sink's current into PD, the divider's pMOS copy into ND, the VCN mirror's diode current into PB and its copy into GN. The test finds each branch in the netlist by the node that VDD feeds, not by device names, so it follows the drive when the drive is redrawn. It sums the channel currents of every device with its drain or source on VDD, grouped by the node at its other terminal, and fails if VDD feeds a node that no model branch names, or if more than 0.1 nA of the cell's VDD current runs in no branch. Every branch must lie within 2 % of ngspice at both ends of the datasheet range and at one VCP inside it (0.06 V at tt and ss_cold, 0.08 V at ff_hot), and no miss is listed. The planted fault `drive_branch` reads the divider branch from I_t, the nMOS copy's current, instead of the pMOS copy's current into ND, which puts that branch 14 to 17 times low, and the test must report the `divider_p` miss.
 
 ### Area against the drawn cells
 
-`tests/test_area.py` holds every outline that `khn.area` predicts against the bounding box of the drawn GDS: the `khn_prres` block, `khn_lpf` with and without C, its mirror rows and the block of MIM units with their bottom plates (met3, via3, met4 and capm only). Both the model and the Magic scripts put every edge on the 0.005 um grid, so a real error is a whole grid step, and each width, height and edge must agree within half a step (0.0025 um). The planted fault `area_reach` doubles the gate-to-diffusion reach of the model, and the outline of `khn_lpf` without C must miss by 0.78 um in height. A probe of further pitch changes found four that no drawn cell exercises, so no test holds them: the met3 space between two capacitor pairs (the drawn cell has one pair), the clearance above `khn_prres` (the well sets that height), the pfet gate head (the well margin covers it) and a capacitor gap changed by one grid step (which moves each edge by half a step and is rounded away).
+`tests/test_area.py` holds every outline that `khn.area` predicts against the bounding box of the drawn GDS: the `khn_prres` block, `khn_lpf` with and without C, its mirror rows and the block of MIM units with their bottom plates (met3, via3, met4 and capm only). Both the model and the Magic scripts put every edge on the 0.005 um grid, so a real error is a whole grid step, and each width, height and edge must agree within half a step (0.0025 um). The planted fault `area_reach` doubles the gate-to-diffusion reach of the model, and the outline of `khn_lpf` without C must miss by 0.39 um in height. A probe of further pitch changes, made before the replica drive, found four that the drawn cells of that time did not exercise, so no test held them: the met3 space between two capacitor pairs (the drawn cell had one pair), the clearance above `khn_prres` (the well set that height), the pfet gate head (the well margin covered it) and a capacitor gap changed by one grid step (which moved each edge by half a step and was rounded away). In the present `khn_lpf` the stack of rows and tracks is lifted to clear `khn_prres`, so the clearance above it now enters the cell's height.
 
 ## Figures
 
-The figures below come from the CI run of commit c5ba716 (23 December 2026, a clean clone under `taskset -c 0,1`), for the sizing in `design/khn.toml`, which is the plan's (a1 = 2, HBP = 1, a0 = 5, Ib = 1 uA, output ratios 0.5) with the cells as drawn.
+The figures below come from the CI run of commit 87ab8e2, for the sizing in `design/khn.toml`, which is the plan's (a1 = 2, HBP = 1, a0 = 5, Ib = 1 uA, output ratios 0.5) with the cells as drawn.
 
 Predictions of `khn predict`:
 
 | figure | tt | ss_cold | ff_hot | row |
 | --- | --- | --- | --- | --- |
-| f0 at VCP 0.03 V (Hz) | 1830 | 84.2 | 6274 | at least 30, met |
-| f0 at VCP 0.35 V (Hz) | 0.091 | 0.0001 | 8.76 | at most 15, met |
-| VCP for f0 = 20 Hz (V) | 0.178 | 0.059 | 0.302 | |
+| f0 at VCP 0.035 V (Hz) | 36.3 | 32.2 | 44.8 | at least 30, met |
+| f0 at VCP 0.1 V (Hz) | 6.60 | 4.05 | 13.5 | at most 15, met |
+| VCP for f0 = 20 Hz (V) | 0.0586 | 0.0509 | 0.0775 | |
 | Q at the 20 Hz setting | 0.707 | 0.707 | 0.707 | 0.601 to 0.813, met |
-| RG at the 20 Hz setting (GOhm) | 11.0 | 9.8 | 12.4 | |
+| RG at the 20 Hz setting (GOhm) | 11.0 | 9.79 | 12.4 | |
 | n of the pair at the 20 Hz setting | 1.30 | 1.38 | 1.62 | |
-| LP THD at 5 Hz (%) | 0.89 | 0.97 | 0.84 | at most 2, met |
-| BP THD at 20 Hz (%) | 11.1 | 11.4 | 10.8 | at most 2 (stretch), missed |
-| supply current (uA) | 84.5 | 86.0 | 83.5 | at most 100, met |
+| LP THD at 5 Hz (%) | 1.05 | 1.16 | 0.99 | at most 2, met |
+| BP THD at 20 Hz (%) | 14.7 | 15.4 | 13.6 | at most 2 (stretch), missed |
+| supply current (uA) | 84.5 | 85.9 | 83.5 | at most 100, met |
 | BP rejection at 1 Hz (dB) | 23.0 | 23.0 | 23.0 | at least 20, met |
 | HP rejection at 1 Hz (dB) | 52.0 | 52.0 | 52.0 | at least 40, met |
-| f0 change with VDD at 1.71 V or 1.89 V (%) | 0.14 | 0.20 | 0.08 | at most 10, met |
+| f0 change with VDD at 1.71 V or 1.89 V (%) | 0.005 | 0.009 | 0.002 | at most 10, met |
 
-The predicted area is 9560 um2 (LPF-1 2715 um2, LPF-2 3519 um2, LPF-3 1230 um2, the pMOS mirror row 96 um2 and 2000 um2 for the parts not drawn yet). The nominal offsets are near zero, because LPF-3 cancels the equal offsets of the cells exactly and the model has no mismatch term. The supply-shift figure only holds the Ibf source's drain voltage, because the follower and pair tables are made at 1.8 V.
+The predicted area is 9709 um2 (LPF-1 2715 um2, LPF-2 3519 um2, LPF-3 1379 um2, the pMOS mirror row 96 um2 and 2000 um2 for the parts not drawn yet). The nominal offsets are near zero, because LPF-3 cancels the equal offsets of the cells exactly and the model has no mismatch term. The supply-shift figure only holds the Ibf source's drain voltage, because the drive and pair tables are made at 1.8 V.
 
 At ss_cold and 1.71 V every signal device of the cell keeps at least 0.22 V above its VDSAT, but the 8/2 VBP diode that the benches use leaves its gate node at 0.47 V, 0.13 V under the 0.6 V that the plan asks for.
 
-Proof test, predictions against ngspice on the test deck and the cell decks:
+The datasheet range of 0.035 V to 0.1 V covers the 0.0374 V to 0.0933 V that 15 Hz to 30 Hz needs over the corners, and the largest RG over the range is 48 GOhm, at ss_cold at the top. The tuning points and the drive at each corner:
+
+| figure | tt | ss_cold | ff_hot | row |
+| --- | --- | --- | --- | --- |
+| VCP of 30 Hz (V) | 0.0427 | 0.0374 | 0.0558 | |
+| VCP of 20 Hz (V) | 0.0586 | 0.0509 | 0.0775 | |
+| VCP of 15 Hz (V) | 0.0697 | 0.0603 | 0.0933 | |
+| largest RG over the range (GOhm) | 33.2 | 48.3 | 18.3 | |
+| sink current at the 20 Hz setting (nA) | 9.58 | 9.68 | 7.36 | |
+| I_t at the 20 Hz setting (pA) | 38.7 | 36.0 | 32.2 | |
+| I_t at the top of the range (pA) | 12.7 | 7.21 | 19.5 | |
+| leak at GP at the top of the range (pA) | 0.0026 | 6.2e-8 | 1.28 | |
+| leak at GP over I_t at the top, `drive.leak_gp_pct` (%) | 0.02 | 9e-7 | 6.6 | `gp_leak`, at most 25, met |
+
+The leak at GP is the junction current of the replica's p+ drains, so of the three corners only ff_hot, at 85 C, shows it.
+
+Proof test, predictions against ngspice on the test deck and the cell decks, and the supply branch test at its middle VCP (0.06 V at tt and ss_cold, 0.08 V at ff_hot):
 
 | figure | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
-| f0 (Hz), low, middle and high VCP | 36.3/36.2, 18.9/18.7, 9.83/9.73 | 39.6/38.6, 18.9/18.4, 9.30/8.97 | 41.0/40.9, 20.9/20.7, 11.8/11.7 |
-| Q, middle VCP | 0.707/0.705 | 0.707/0.704 | 0.707/0.705 |
-| three cells' supply current (uA) | 7.14/7.14 | 7.43/7.41 | 7.05/7.04 |
-| DC error of one cell at OUT = 0.9 V (%) | 0.0016/0.0012, listed miss | 0.00056/0.00048 | -0.0093/-0.0025, listed miss |
-| drop of the well-at-VDD pair at VCP 0.09, 0.12, 0.15 V (mV) | | | -7.1/-7.7, -15.0/-16.6, -28.1/-31.0 |
-| cell THD, VCP 0.18 V, 20 % modulation (%) | 6.39/6.34 | | |
-| LP THD at 5 Hz, graph deck, VCP 0.1782 V (%) | 0.892/0.941 (H2 0.888/0.939) | | |
-| BP THD at 20 Hz, graph deck, VCP 0.1782 V (%) | 11.07/10.61 (H2 10.93/10.51) | | |
-| drive current into GP at the two held VCP values (nA) | 84.8/85.2, 64.0/63.8 | 92.8/93.3, 66.0/65.8 | 112.0/112.7, 88.5/88.2 |
+| f0 (Hz), low, middle and high VCP | 28.31/28.31, 19.31/19.27, 13.01/12.96 | 27.74/27.87, 20.54/20.62, 12.94/12.89 | 27.66/27.41, 20.93/20.63, 14.60/14.43 |
+| Q, middle VCP | 0.707/0.699 | 0.707/0.701 | 0.707/0.704 |
+| three cells' supply current (uA) | 7.17/7.16 | 7.29/7.28 | 7.07/7.07 |
+| DC error of one cell at OUT = 0.9 V (%) | 0.0016/0.0012, listed miss | 0.00056/0.00047 | -0.0093/-0.0024, listed miss |
+| drop of the well-at-VDD pair at VCP 0.035, 0.0675, 0.1 V (mV) | -7.3/-8.4, -15.1/-16.8, -27.3/-30.9 | | |
+| cell THD, VCP 0.0586 V, 20 % modulation (%) | 7.33/7.22 (H2 7.28/7.19) | | |
+| LP THD at 5 Hz, graph deck, VCP 0.0586 V (%) | 1.045/1.119 (H2 1.043/1.118) | | |
+| BP THD at 20 Hz, graph deck, VCP 0.0586 V (%) | 14.67/14.22 (H2 14.4/14.0) | | |
 | Ibf of one cell (uA) | 2.379/2.377 | 2.420/2.415 | 2.348/2.347 |
-| VCN mirror's diode and copy (pA) | 12.4/12.0, 12.3/12.0 | 1.13/1.08, 1.11/1.06 | 52.2/50.7, 52.2/50.7 |
+| VCP sink into PD (nA) | 9.24/9.24 | 7.25/7.24 | 6.94/6.93 |
+| divider's copy into ND (pA) | 584.9/584.6 | 457.3/457.0 | 440.9/440.3 |
+| VCN mirror's diode and copy (pA) | 12.03/12.02, 11.96/11.96 | 1.079/1.078, 1.060/1.059 | 51.6/51.2, 51.6/51.2 |
 
-The rows from the graph deck's THD transient to the VCN mirror come from the CI run of commit 99a384f (23 December 2026, a clean clone under `taskset -c 0,1`, tables of commit c1b0839). In that run the filter's LP and BP THD lay within 5.3 % of the transient and their second harmonics within 5.5 %, and the third harmonics, which are logged and not compared, at 1.16 and 1.18 times ngspice's. In runs of the same deck made while that commit was prepared, four times finer time steps with reltol ten times tighter moved every THD figure by under 0.1 %. The drive current at the listed points missed by -3.2 % (tt) and -3.9 % (ff_hot) at VCP 0.03 V, and by +6.7 % (ss_cold), +3.2 % (tt) and +2.3 % (ff_hot) at 0.2 V.
+Every f0 lies within 1.5 % of ngspice, Q within 1.1 %, the three cells' current within 0.3 % and the drop within 12.5 %, where the model's drop is the smaller. The DC error of the cascoded cell is about 1e-5 of Ibf and misses its 20 % at tt and ff_hot. At tt the output group's drain sits 0.43 mV above X in ngspice and 0.59 mV in the model, which reads that difference between the table's VDS points. At ff_hot G sits 21 uV below Y in the model and 10 uV from Y in ngspice, and each microvolt at G moves the output by about 0.002 %. With reltol ten times tighter, the largest move of a compared figure was 0.20 % (the DC error at tt).
 
-Every f0 lies within 3.7 % of ngspice, Q within 1.1 %, the current within 0.3 % and the drop within 10 %. The DC error of the cascoded cell is about 1e-5 of Ibf and misses its 20 % at tt and ff_hot. At tt the output group's drain sits 0.43 mV above X in ngspice and 0.59 mV in the model, which reads that difference between the table's VDS points. At ff_hot G sits 21 uV below Y in the model and 10 uV from Y in ngspice, and each microvolt at G moves the output by about 0.002 %. With reltol ten times tighter, the largest move of a compared figure was 0.69 % (Q at tt and VCP 0.18 V, where the ngspice Q steps between 0.699 and 0.705 from one VCP to the next).
+The filter's LP and BP THD lie within 6.6 % of the transient and their second harmonics within 6.7 %, and the third harmonics, which are logged and not compared, at 0.92 and 1.12 times ngspice's. In runs of the same deck made while commit 99a384f was prepared, with the follower drive, four times finer time steps with reltol ten times tighter moved every THD figure by under 0.1 %.
+
+At every point of the supply branch test, both ends of the range and the middle VCP at each corner, Ibf lay within 0.21 % of ngspice, the VCP sink and the divider's copy within 0.2 %, and the VCN mirror's two pA branches within 0.9 % (at ff_hot).

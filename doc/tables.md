@@ -132,7 +132,7 @@ The generator therefore works as follows:
 
 The figures below are read from the tables committed with commit 449f166, which its CI run held equal to a fresh run.
 
-The pair as drawn in `khn_prres` (pfet 2/2, nfet 1/2) at V(A) = 0.8 V, with the shifts that the followers give at VCP = 0.19 V and VCN = 0.3 V (IBN 1 uA):
+The pair as drawn in `khn_prres` (pfet 2/2, nfet 1/2) at V(A) = 0.8 V and IBN 1 uA, at the sp that the follower drive of the first cells gave at VCP = 0.19 V (the replica drive's own shifts at VCP = 0.06 V are given with the drive's figures below) and the sn that the VCN drive gives at VCN = 0.3 V:
 
 | corner | sp | sn | RG, well on A | RG ceiling, well on A | RG, well on VDD | drop, well on VDD |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -154,9 +154,9 @@ Mismatch sigma at tt, 30 samples:
 
 The sigma of ln RG, with the well on A, lies between 0.048 and 0.139 over the six pair geometries and three shifts; the drawn pair (2/2 with 1/2) gives 0.084, 0.093 and 0.076 at sp of 0.6, 0.45 and 0.3 V, under the 0.1 that the plan asks for.
 
-With its drives, `khn_prres` (30 copies sharing one VBN diode at 1 uA, VCN 0.3 V, V(A) 0.84 V, seed 108) gives a sigma of ln RG of 0.165, 0.168 and 0.172 at VCP of 0.04, 0.06 and 0.08 V. That is about twice the pair's own, because the sink, the two 16:1 copies and the replica add their mismatch to the pair's. The mean ln RG of the samples (22.629, 23.139 and 23.670) lies within 0.012 of one copy at tt without mismatch (RG of 6.80, 11.3 and 19.2 GOhm), inside the standard error of about 0.03 that 30 samples leave. These figures come from the characterisation of 2026-12-23, at the working tree of commit cdda991.
+With its drives, `khn_prres` (30 copies sharing one VBN diode at 1 uA, VCN 0.3 V, V(A) 0.84 V, seed 108) gives a sigma of ln RG of 0.165, 0.168 and 0.172 at VCP of 0.04, 0.06 and 0.08 V. That is about twice the pair's own, because the sink, the two 16:1 copies and the replica add their mismatch to the pair's. The mean ln RG of the samples (22.629, 23.139 and 23.670) lies within 0.012 of one copy at tt without mismatch (RG of 6.80, 11.3 and 19.2 GOhm), inside the standard error of about 0.03 that 30 samples leave. These figures come from the tables of commit 87ab8e2.
 
-The drive at VCP = 0.06 V, V(A) = 0.84 V and a VBN current of 1 uA, from the same characterisation:
+The drive at VCP = 0.06 V, V(A) = 0.84 V and a VBN current of 1 uA, from the same tables:
 
 | corner | sp | i_sink | i_t | i_replica | leak_gp |
 | --- | --- | --- | --- | --- | --- |
