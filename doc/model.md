@@ -98,7 +98,7 @@ The planted fault `rg_slope_flip` patches a copy of the tool so that the slope i
 
 ### Area against the drawn cells
 
-`tests/test_area.py` holds every outline that `khn.area` predicts against the bounding box of the drawn GDS: the `khn_prres` block, `khn_lpf` with and without C, its mirror rows and the block of MIM units with their bottom plates (met3, via3, met4 and capm only). Both the model and the Magic scripts put every edge on the 0.005 um grid, so a real error is a whole grid step, and each width, height and edge must agree within half a step (0.0025 um). The planted fault `area_reach` doubles the gate-to-diffusion reach of the model, and the outline of `khn_lpf` without C must miss by 0.39 um in height. A probe of further pitch changes, made before the replica drive, found four that the drawn cells of that time did not exercise, so no test held them: the met3 space between two capacitor pairs (the drawn cell had one pair), the clearance above `khn_prres` (the well set that height), the pfet gate head (the well margin covered it) and a capacitor gap changed by one grid step (which moved each edge by half a step and was rounded away). In the present `khn_lpf` the stack of rows and tracks is lifted to clear `khn_prres`, so the clearance above it now enters the cell's height.
+`tests/test_area.py` holds every outline that `khn.area` predicts against the bounding box of the drawn GDS: the `khn_prres` block, `khn_lpf` with and without C, its mirror rows and the block of MIM units with their bottom plates (met3, via3, met4 and capm only). Both the model and the Magic scripts put every edge on the 0.005 um grid, so a real error is a whole grid step, and each width, height and edge must agree within half a step (0.0025 um). The planted fault `area_reach` doubles the gate-to-diffusion reach of the model, and the outline of `khn_lpf` without C must miss by 0.39 um in height. A probe of further pitch changes, made before the replica drive, found four that the drawn cells of that time did not exercise, so no test held them: the met3 space between two capacitor pairs (the drawn cell had one pair), the clearance above `khn_prres` (the well set that height), the pfet gate head (the well margin covered it) and a capacitor gap changed by one grid step (which moved each edge by half a step and was rounded away). In the present `khn_lpf` the stack of rows and tracks is lifted to clear `khn_prres`, so the clearance above it now enters the cell's height. In a run made after commit d58609b, the clearance raised by one grid step failed `test_lpf_without_capacitor_against_gds`, and the pfet gate head raised by one grid step still passed every outline test.
 
 ## Figures
 
