@@ -450,7 +450,7 @@ def test_drive_mismatch_statistics():
     log.info("synthetic copies: mean ln RG %s, sigma %s", mean.round(6).tolist(), sigma.round(6).tolist())
     assert mean == pytest.approx([logs.mean()] * 3, rel=1e-12)
     assert sigma == pytest.approx([logs.std(ddof=1)] * 3, rel=1e-9)
-    with pytest.raises(CharacteriseError, match="no positive RG at VCP = 0.06 V"):
+    with pytest.raises(CharacteriseError, match="sample at VCP = 0.06 V has no positive RG"):
         characterise._drive_mismatch(np.array([current, -current, current, -current, current, -current]))
 
 

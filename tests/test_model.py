@@ -154,6 +154,8 @@ def test_drive_sizing_matches_the_drawn_cell():
     assert {devices[name] for name in devices if name.startswith(("XMPD", "XMND", "XMPC", "XMNC"))} == {divider}
     assert {devices[name] for name in devices if name.startswith("XMR")} == {sizing.pfet}
     assert devices["XMP"] == sizing.pfet and devices["XMN"] == sizing.nfet
+    assert devices["XMSC"] == (sizing.sink_n.w, sizing.sink_n.l)
+    assert devices["XMDP"] == devices["XMSN"] == (sizing.mirror_n.w, sizing.mirror_n.l)
 
 
 def test_missing_sizing_and_missing_key_fail(tmp_path):

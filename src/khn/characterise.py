@@ -953,13 +953,8 @@ def _mismatch_table(jobs, results):
         data = results[job.name]["pairs.txt"][:, 1:]
         block = len(MISMATCH_PAIR_SP) + 1
         for i in range(len(MISMATCH_PAIR_SP)):
-            low, high = data[1 + i], data[block + 1 + i]
-            resistance = (MISMATCH_PAIR_VAB[1] - MISMATCH_PAIR_VAB[0]) / (low - high)
-            if np.any(resistance <= 0):
-                raise CharacteriseError(f"a mismatch sample of pair geometry {g} has no positive RG")
-            logs = [natural_log(value) for value in resistance.tolist()]
-            pair_sigma[g, i] = statistics.stdev(logs)
-            pair_mean[g, i] = statistics.mean(logs)
+            pair_mean[g, i], pair_sigma[g, i] = _ln_rg_statistics(
+                data[1 + i], data[block + 1 + i], f"a mismatch sample of pair geometry {g}")
     drive = next(job for job in jobs if job.meta["part"] == "drive")
     drive_mean, drive_sigma = _drive_mismatch(results[drive.name]["drive.txt"][:, 1:])
     seeds = [MISMATCH_SEEDS["mirrors"]] + [MISMATCH_SEEDS["pairs"] + g for g in range(len(PAIR_GEOMETRIES))]
@@ -991,13 +986,18 @@ def _drive_mismatch(data):
     count = len(MISMATCH_DRIVE_VCP)
     mean, sigma = np.zeros(count), np.zeros(count)
     for i, vcp in enumerate(MISMATCH_DRIVE_VCP):
-        low, high = data[i], data[count + i]
-        resistance = (MISMATCH_PAIR_VAB[1] - MISMATCH_PAIR_VAB[0]) / (low - high)
-        if np.any(resistance <= 0):
-            raise CharacteriseError(f"a khn_prres mismatch sample has no positive RG at VCP = {vcp:g} V")
-        logs = [natural_log(value) for value in resistance.tolist()]
-        mean[i], sigma[i] = statistics.mean(logs), statistics.stdev(logs)
+        mean[i], sigma[i] = _ln_rg_statistics(data[i], data[count + i],
+                                              f"a khn_prres mismatch sample at VCP = {vcp:g} V")
     return mean, sigma
+
+
+def _ln_rg_statistics(low, high, sample):
+    """Mean and sample sigma of ln RG over copies, from their currents at -1 mV and +1 mV across."""
+    resistance = (MISMATCH_PAIR_VAB[1] - MISMATCH_PAIR_VAB[0]) / (low - high)
+    if np.any(resistance <= 0):
+        raise CharacteriseError(f"{sample} has no positive RG")
+    logs = [natural_log(value) for value in resistance.tolist()]
+    return statistics.mean(logs), statistics.stdev(logs)
 
 
 def natural_log(value):
