@@ -18,7 +18,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 LIMITS := signoff/khn.limits.toml
 
-.PHONY: all venv views netlists layouts licon tables predict signoff test check clean
+.PHONY: all venv views netlists layouts licon tables predict signoff crossings test check clean
 
 all: signoff
 
@@ -74,6 +74,10 @@ licon: layouts
 # Sign-off
 signoff: venv views licon tables
 	signoff run signoff/khn.toml
+
+# Crossings of khn_lpf beyond the specification's corners, run by hand and not in CI
+crossings: venv views
+	signoff run signoff/crossings.toml --only spec
 
 test: venv netlists layouts
 	$(PYTHON) -m pytest -v tests

@@ -15,7 +15,7 @@ log = logging.getLogger(__name__)
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 LIMITS = ROOT / "signoff" / "khn.limits.toml"
-CONFIG = ROOT / "signoff" / "khn.toml"
+CONFIG = ROOT / "signoff" / "khn_lpf.toml"
 LPF_NETLIST = ROOT / "build" / "netlist" / "khn_lpf.spice"
 PRRES_NETLIST = ROOT / "build" / "netlist" / "khn_prres.spice"
 TIMEOUT = 900
@@ -292,7 +292,7 @@ def pair_drop_point(figures):
     return Point(dict(figures), figures["seed_spread_mv"] <= SETTLE_LIMIT_MV)
 
 
-def run_pair_drop(corner, vcp, va, folder, reltol_scale=1.0, vcn=0.3):
+def run_pair_drop(corner, vcp, va, folder, vcn, reltol_scale=1.0):
     """V(A) - V(B) of khn_prres with B floating, as drawn and with the pfet well on VDD."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

@@ -76,6 +76,7 @@ def test_corners():
     log.info("corners: %s", describe(corners))
     assert [(c.name, c.process, c.temp, c.res, c.cap) for c in corners] == [
         ("tt", "tt", 27, "nom", "nom"), ("ss_cold", "ss", -40, "high", "high"), ("ff_hot", "ff", 85, "low", "low"),
+        ("ss_hot", "ss", 85, "high", "high"), ("fs_hot", "fs", 85, "high", "high"),
         ("tt_cold", "tt", -40, "nom", "nom"), ("tt_hot", "tt", 85, "nom", "nom")]
     assert {c.vdd for c in corners} == {1.8}
 
@@ -254,21 +255,22 @@ def test_plan():
     jobs = characterise.plan(characterise.corners_from_limits(LIMITS))
     kinds = Counter(job.kind for job in jobs)
     log.info("%d jobs: %s", len(jobs), dict(kinds))
-    assert len(jobs) == 2 * 5 + 5 * 2 * 6 + 5 + 5 + 5 + 1 + 6 + 1 == 93
-    assert kinds == {"device": 10, "pair": 60, "drive": 5, "junction": 5, "capacitor": 5, "mismatch": 8}
+    assert len(jobs) == 2 * 7 + 7 * 2 * 6 + 7 + 7 + 7 + 1 + 6 + 1 == 127
+    assert kinds == {"device": 14, "pair": 84, "drive": 7, "junction": 7, "capacitor": 7, "mismatch": 8}
     assert len({job.name for job in jobs}) == len(jobs)
     for mismatch in (job for job in jobs if job.kind == "mismatch"):
         assert (mismatch.library, mismatch.corner.process, mismatch.corner.temp) == ("tt_mm", "tt", 27)
     capacitors = {job.name: (job.library, job.corner.res, job.corner.cap) for job in jobs if job.kind == "capacitor"}
     assert capacitors == {"capacitor.tt": ("tt", "nom", "nom"), "capacitor.ss_cold": ("ss", "high", "high"),
-                          "capacitor.ff_hot": ("ff", "low", "low"), "capacitor.tt_cold": ("tt", "nom", "nom"),
+                          "capacitor.ff_hot": ("ff", "low", "low"), "capacitor.ss_hot": ("ss", "high", "high"),
+                          "capacitor.fs_hot": ("fs", "high", "high"), "capacitor.tt_cold": ("tt", "nom", "nom"),
                           "capacitor.tt_hot": ("tt", "nom", "nom")}
 
 
 def test_plan_capacitor_only():
     jobs = characterise.plan(characterise.corners_from_limits(LIMITS), ["capacitor"])
     log.info("capacitor jobs: %s", ", ".join(job.name for job in jobs))
-    assert [job.kind for job in jobs] == ["capacitor"] * 5
+    assert [job.kind for job in jobs] == ["capacitor"] * 7
 
 
 # Device decks
@@ -573,7 +575,7 @@ def test_junction_tables(tmp_path):
     # Name the arguments as main does for the default limits file
     written = characterise.characterise(LIMITS, tmp_path / "out", tmp_path / "work", 2, kinds=["junction"],
                                         arguments="--limits signoff/khn.limits.toml")
-    assert written == [f"junction.{corner}.npz" for corner in ("ff_hot", "ss_cold", "tt", "tt_cold", "tt_hot")]
+    assert written == [f"junction.{corner}.npz" for corner in ("ff_hot", "fs_hot", "ss_cold", "ss_hot", "tt", "tt_cold", "tt_hot")]
     for name in written:
         log.info("comparing %s with the committed table", name)
         assert (tmp_path / "out" / name).read_bytes() == (TABLES / name).read_bytes()
@@ -598,7 +600,7 @@ def test_capacitor_tables(tmp_path, setting):
                             text=True, timeout=300)
     assert result.returncode == 0, result.stderr
     written = sorted(path.name for path in (tmp_path / "out").iterdir())
-    assert written == [f"capacitor.{corner}.npz" for corner in ("ff_hot", "ss_cold", "tt", "tt_cold", "tt_hot")]
+    assert written == [f"capacitor.{corner}.npz" for corner in ("ff_hot", "fs_hot", "ss_cold", "ss_hot", "tt", "tt_cold", "tt_hot")]
     for name in written:
         log.info("comparing %s with the committed table", name)
         assert (tmp_path / "out" / name).read_bytes() == (TABLES / name).read_bytes()

@@ -17,12 +17,12 @@ CASES = ROOT / "tests" / "cases"
 BENCH = ROOT / "benches" / "lpf.sp"
 NETLIST = ROOT / "build" / "netlist" / "khn_lpf.spice"
 TIMEOUT = 180
-MAY_FAIL = tomllib.loads((ROOT / "signoff" / "khn.toml").read_text())["bench"][0]["may_fail"]
+MAY_FAIL = tomllib.loads((ROOT / "signoff" / "khn_lpf.toml").read_text())["bench"][0]["may_fail"]
 
 
 def with_options(text, netlists=(NETLIST,), corner="tt", temp=27):
     """A stand-alone deck with the sign-off's own simulator options."""
-    options = tomllib.loads((ROOT / "signoff" / "khn.toml").read_text())["spice"]["options"]
+    options = tomllib.loads((ROOT / "signoff" / "khn_lpf.toml").read_text())["spice"]["options"]
     deck = spice.build_deck(text, netlists, corner, temp, 1.8)
     title, _, body = deck.partition("\n")
     return f"{title}\n.option {options}\n{body}"
@@ -74,6 +74,10 @@ def test_corner_frequency_matches_rg_and_c(bench, tmp_path):
     # RG of the pair alone at the bench's own Y and tuning voltages
     text = set_params((CASES / "prres_dc.sp").read_text(), ya=bench["y_v"], vcpa=bench["vcp_mid_v"], vcna=bench["vcn_v"])
     rg = spice.run(with_options(text), TIMEOUT, tmp_path / "rg", expect=("rg_ohm",))["rg_ohm"]
+
+    # Expect the probe's RG, read from its AC current, to equal the chord over 1 mV either way
+    log.info(f"RG: bench probe {bench['rg_mid_gohm']:.5g} GOhm, pair alone {1e-9 * rg:.5g} GOhm")
+    assert 1e9 * bench["rg_mid_gohm"] == pytest.approx(rg, rel=0.02)
 
     # C of the two MIM units
     text = (CASES / "mim_pair_c.sp").read_text()
@@ -158,12 +162,88 @@ def test_leak_at_g_against_hand_calculation(tmp_path):
     assert figures["dc_err_pct"] > 1
 
 
-def test_g_started_far_is_reported_unsettled(tmp_path):
+def test_g_started_far_fails_the_run(tmp_path):
     log.info("running the lpf bench at ss_cold with G started at 0 V and VCP past the solver's reach")
     text = with_options(bench_variant("lpf_g_far.sp"), corner="ss", temp=-40)
-    figures = spice.run(text, TIMEOUT, tmp_path, expect=("g_settle_lo_mv", "g_settle_mid_mv", "g_settle_mv"), may_fail=MAY_FAIL)
-    log.info(f"g_settle: low VCP {figures['g_settle_lo_mv']:.3g} mV, middle {figures['g_settle_mid_mv']:.4g} mV, "
-             f"worst {figures['g_settle_mv']:.4g} mV")
-    assert figures["g_settle_lo_mv"] < 0.1
-    assert figures["g_settle_mid_mv"] > 0.1
-    assert figures["g_settle_mv"] > 0.1
+    with pytest.raises(spice.SpiceError, match="operating point could not be simulated"):
+        spice.run(text, TIMEOUT, tmp_path, may_fail=MAY_FAIL)
+    output = (tmp_path / "ngspice.log").read_text()
+    assert "Transient op started" not in output
+
+
+# Secant search, supply shift and operating points
+
+def test_two_equal_points_end_the_search(tmp_path):
+    log.info("running the lpf bench at tt with both ends of the VCP range at 0.035 V")
+    text = with_options(bench_variant("lpf_equal_points.sp"))
+    figures = spice.run(text, TIMEOUT, tmp_path, expect=("f3db_lo_hz", "g_settle_mv"), may_fail=MAY_FAIL)
+    output = (tmp_path / "ngspice.log").read_text()
+    log.info(f"search point {figures['f3db_search_hz']:.4g} Hz at 0.035 V, g_settle_mv {figures['g_settle_mv']:.3g} mV")
+    assert output.count("f3db_search_hz") == 1
+    assert "gives the 7.07 Hz setting, so its figures are not printed" in output
+    for name in ("vcp_set_v", "f3db_set_hz", "g_settle_set_mv", "f3db_vdd_shift_pct", "thd_set_pct"):
+        assert name not in figures
+    assert len(settle_points(figures)) == 4
+
+
+def test_supply_shift_is_taken_at_1v71_and_1v89(tmp_path):
+    log.info("running the lpf bench at tt with the corner's VDD at 1.71 V")
+    deck = spice.build_deck(BENCH.read_text(), (NETLIST,), "tt", 27, 1.71)
+    title, _, body = deck.partition("\n")
+    options = tomllib.loads((ROOT / "signoff" / "khn_lpf.toml").read_text())["spice"]["options"]
+    figures = spice.run(f"{title}\n.option {options}\n{body}", TIMEOUT, tmp_path,
+                        expect=("f3db_set_hz", "f3db_vdd_low_hz", "f3db_vdd_high_hz"), may_fail=MAY_FAIL)
+    log.info(f"7.07 Hz setting at 1.71 V: {figures['f3db_set_hz']:.5g} Hz; moved to 1.71 V "
+             f"{figures['f3db_vdd_low_hz']:.5g} Hz, to 1.89 V {figures['f3db_vdd_high_hz']:.5g} Hz")
+
+    # Expect the low point to repeat the setting, which 0.95 times 1.71 V would not
+    assert figures["f3db_vdd_low_hz"] == pytest.approx(figures["f3db_set_hz"], rel=1e-3)
+    assert figures["f3db_vdd_high_hz"] > figures["f3db_set_hz"] * 1.002
+
+
+def test_an_operating_point_that_does_not_converge_prints_no_figure(tmp_path):
+    log.info("running the lpf bench at tt with two sources that fight over one node")
+    text = with_options(bench_variant("lpf_no_operating_point.sp"))
+    with pytest.raises(spice.SpiceError, match="operating point could not be simulated"):
+        spice.run(text, TIMEOUT, tmp_path, may_fail=MAY_FAIL)
+    output = (tmp_path / "ngspice.log").read_text()
+    printed = spice.read_figures("\n".join(line for line in output.splitlines() if re.match(r"\s*\w+ = \S", line)))
+    log.info(f"figures printed: {', '.join(printed)}")
+    assert "Transient op started" not in output
+    assert set(printed) == {"vcp_lo_v", "vcp_mid_v", "vcp_hi_v"}
+
+
+# Drop from Y to G at 85 C
+
+def leak_run(folder, vcn):
+    text = (CASES / "lpf_leak_at_m.sp").read_text().replace("set vcn_run = 0.25", f"set vcn_run = {vcn}")
+    deck = spice.build_deck(text, (NETLIST,), "fs", 85, 1.8, res="high", cap="high")
+    title, _, body = deck.partition("\n")
+    options = tomllib.loads((ROOT / "signoff" / "khn_lpf.toml").read_text())["spice"]["options"]
+    names = ("vcn_v", "drop_mv", "drop_m_mv", "leak_m_a", "channel_n_a", "leak_g_a", "gate_g_a", "drop_tight_mv",
+             "drop_below_mv", "drop_above_mv")
+    return spice.run(f"{title}\n.option {options}\n{body}", TIMEOUT, folder, expect=names)
+
+
+@pytest.mark.parametrize("vcn", [0.3, 0.25], ids=["earlier", "design"])
+def test_drop_at_fs_hot_is_the_leak_at_the_middle_node(tmp_path, vcn):
+    log.info(f"running khn_lpf at fs_hot, VCP 0.035 V and VCN {vcn} V, with its currents at G and M")
+    figures = leak_run(tmp_path, vcn)
+    log.info(f"Y - G {figures['drop_mv']:.4g} mV, Y - M {figures['drop_m_mv']:.4g} mV; leak at M "
+             f"{figures['leak_m_a']:.4g} A, nfet channel {figures['channel_n_a']:.4g} A, junction at G "
+             f"{figures['leak_g_a']:.3g} A, gates on G {figures['gate_g_a']:.3g} A")
+    log.info(f"Y - G with reltol/10 {figures['drop_tight_mv']:.4g} mV, from 5 mV below "
+             f"{figures['drop_below_mv']:.4g} mV and above {figures['drop_above_mv']:.4g} mV")
+
+    # Expect the same drop whatever the tolerance and the start, so the node is settled
+    for name in ("drop_tight_mv", "drop_below_mv", "drop_above_mv"):
+        assert figures[name] == pytest.approx(figures["drop_mv"], rel=0.03)
+
+    # Expect the nfet to carry the junction leak at M, and G to see only the pair
+    assert figures["channel_n_a"] == pytest.approx(figures["leak_m_a"], rel=0.03)
+    assert abs(figures["leak_g_a"]) < 0.01 * figures["leak_m_a"] and figures["gate_g_a"] == 0
+    assert 0.8 * figures["drop_m_mv"] < figures["drop_mv"] < figures["drop_m_mv"]
+    if vcn == 0.3:
+        assert figures["drop_mv"] > 0.1
+    else:
+        assert figures["drop_mv"] < 0.1

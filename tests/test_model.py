@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 import sympy
 
-from khn import graph, model, predict, spice
+from khn import graph, model, predict, spice, tables
 
 log = logging.getLogger(__name__)
 
@@ -192,6 +192,48 @@ def test_a_vcp_outside_the_tables_fails(vcp):
     cell = model.CellModel(sizing, model.corners(LIMITS)["tt"])
     with pytest.raises(model.ModelError, match="VCP"):
         cell.point(vcp)
+
+
+def falling(root, answerable_from, answerable_to=1.0):
+    """A falling line through root that the tables answer only between two values."""
+    def function(x):
+        if not answerable_from <= x <= answerable_to:
+            raise tables.TableError(f"x = {x:g} is outside the table's grid")
+        return root - x
+    return function
+
+
+def test_root_search_starts_where_the_tables_answer():
+    # Expect the leading points outside the tables to be passed over, wherever the search starts
+    for start in (0.06, 0.2):
+        assert model._root(falling(0.5, 0.15), start, 0.9, 0.02, "no root") == pytest.approx(0.5, abs=1e-9)
+    assert model._root(falling(0.5, 0.0), 0.06, 0.9, 0.02, "no root") == pytest.approx(0.5, abs=1e-9)
+
+
+@pytest.mark.parametrize("function, message", [
+    (falling(0.5, 2.0), "no point from 0.06 V to 0.9 V inside the tables"),
+    (falling(0.5, 0.15, 0.3), "outside the table's grid"),
+    (falling(0.1, 0.15), "no root above 0.16 V"),
+    (falling(1.5, 0.0), "no root below 0.9 V"),
+], ids=["never answered", "answered then not", "root below the start", "root past the end"])
+def test_root_search_fails_without_a_root(function, message):
+    with pytest.raises(model.ModelError, match=message):
+        model._root(function, 0.06, 0.9, 0.02, "no root")
+
+
+def test_cell_solves_at_ss_hot_and_1v71():
+    sizing = model.load_sizing(SIZING)
+    corner = model.corners(LIMITS)["ss_hot"]
+    log.info("FVF of the cell at ss_hot, VDD 1.71 V and 1.8 V")
+    low = model.CellModel(sizing, corner, vdd=1.71).solve_xy()
+    nominal = model.CellModel(sizing, corner).solve_xy()
+    log.info(f"X {low[0]:.4f} V, Y {low[1]:.4f} V, Ibf {1e6 * low[2]:.4f} uA at 1.71 V; "
+             f"X {nominal[0]:.4f} V, Y {nominal[1]:.4f} V, Ibf {1e6 * nominal[2]:.4f} uA at 1.8 V")
+
+    # Expect Ibf and Y to move by a small fraction of the supply's step
+    assert low[1] == pytest.approx(nominal[1], abs=0.005)
+    assert low[2] == pytest.approx(nominal[2], rel=0.01)
+    assert 0.3 < low[0] < low[1] < 1.0
 
 
 def test_rg_falls_as_the_pfet_drive_rises():

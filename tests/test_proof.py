@@ -73,7 +73,7 @@ def _measure(sizing, folder, reltol_scale):
 
     for vcp in benches.PAIR_DROP_VCPS:
         point, _ = benches.run_pair_drop(benches.PAIR_DROP_CORNER, vcp, benches.PAIR_DROP_VA, folder / f"drop_{vcp:g}",
-                                         reltol_scale)
+                                         sizing.vcn, reltol_scale)
         if not point.settled:
             raise AssertionError(f"the pair drop run at VCP {vcp} V is unsettled")
         figures[f"drop {benches.PAIR_DROP_CORNER} {vcp:g}"] = point["drop_vdd_mv"]

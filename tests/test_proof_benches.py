@@ -1,11 +1,12 @@
 """Parsing of the proof benches"""
 
 import logging
+import re
 
 import pytest
 
 import proof_benches as benches
-from khn import spice
+from khn import model, spice
 from khn.characterise import CharacteriseError
 
 log = logging.getLogger(__name__)
@@ -218,3 +219,31 @@ def test_unsettled_point_is_flagged_in_a_real_run(tmp_path):
     assert points[0.03].settled and points[0.03]["g_settle_mv"] < 0.1
     assert 20 < points[0.03]["f0_hz"] < 400
     assert not points[0.27].settled
+
+
+# Decks held at the design's VCN
+VCN_LINES = re.compile(r"^(?:vcnp? vcnp? 0|set vcn_run =) (\S+)$", re.M)
+VCN_DECKS = [CASES / name for name in ("proof_cell_dc.sp", "proof_cell_thd.sp", "proof_sfg.sp", "proof_sfg_thd.sp",
+                                       "proof_pair_drop.sp", "supply_branches.sp", "lpf_leak_at_m.sp")]
+VCN_DECKS.append(benches.ROOT / "benches" / "lpf.sp")
+
+
+def vcn_values(text):
+    values = [float(value) for value in VCN_LINES.findall(text)]
+    if not values:
+        raise ValueError("the deck sets no VCN")
+    return values
+
+
+@pytest.mark.parametrize("deck", VCN_DECKS, ids=[deck.name for deck in VCN_DECKS])
+def test_decks_hold_the_design_vcn(deck):
+    vcn = model.load_sizing(benches.ROOT / "design" / "khn.toml").vcn
+    values = vcn_values(deck.read_text())
+    log.info(f"{deck.name}: VCN {values}, design {vcn} V")
+    assert values == [vcn] * len(values)
+
+
+def test_a_deck_at_another_vcn_or_without_one_is_found():
+    assert vcn_values("vcn vcn 0 0.3\nset vcn_run = 0.25\n") == [0.3, 0.25]
+    with pytest.raises(ValueError, match="no VCN"):
+        vcn_values("vcp vcp 0 0.035\n")

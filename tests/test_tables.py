@@ -159,7 +159,7 @@ def test_drive_mismatch(tmp_path, tt):
 
 
 def test_drive_balance():
-    for corner in ("tt", "ss_cold", "ff_hot", "tt_cold", "tt_hot"):
+    for corner in ("tt", "ss_cold", "ff_hot", "ss_hot", "fs_hot", "tt_cold", "tt_hot"):
         with np.load(TABLES / f"drive.{corner}.npz") as table:
             copy, replica, leak, from_a = (table[name].astype(float) for name in ("i_t", "i_replica", "leak_gp", "i_y"))
         balance = np.max(np.abs(copy - replica - leak) / copy)
@@ -307,7 +307,7 @@ def test_device_short_width(tmp_path):
 
 
 @pytest.mark.parametrize("device", ["nfet", "pfet"])
-@pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot", "tt_cold", "tt_hot"])
+@pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot", "ss_hot", "fs_hot", "tt_cold", "tt_hot"])
 def test_device_shape(device, corner):
     with np.load(TABLES / f"{device}_01v8.{corner}.npz") as table:
         log.info("%s %s: w %s, id %s", device, corner, table["w"].tolist(), table["id"].shape)
@@ -366,9 +366,9 @@ def test_garbled_drive(tmp_path):
 
 
 def test_missing_drive_corner(tmp_path):
-    log.info("loading the drive table of corner ss_hot, and of tt from a folder without one")
-    with pytest.raises(TableError, match="no drive table for corner ss_hot.*it has .*ss_cold"):
-        DriveTable.load("ss_hot", TABLES)
+    log.info("loading the drive table of corner sf_hot, and of tt from a folder without one")
+    with pytest.raises(TableError, match="no drive table for corner sf_hot.*it has .*ss_cold"):
+        DriveTable.load("sf_hot", TABLES)
     with pytest.raises(TableError, match="no drive table for corner tt in"):
         DriveTable.load("tt", tmp_path)
 
@@ -389,9 +389,9 @@ def test_bad_mismatch_drive(tmp_path):
 
 
 def test_missing_capacitor_corner():
-    log.info("loading the capacitor table of corner ss_hot")
-    with pytest.raises(TableError, match="no capacitor table for corner ss_hot.*it has .*ss_cold"):
-        CapacitorTable.load("ss_hot", TABLES)
+    log.info("loading the capacitor table of corner sf_hot")
+    with pytest.raises(TableError, match="no capacitor table for corner sf_hot.*it has .*ss_cold"):
+        CapacitorTable.load("sf_hot", TABLES)
 
 
 def test_capacitor_other_kit():
@@ -401,9 +401,9 @@ def test_capacitor_other_kit():
 
 
 def test_missing_corner():
-    log.info("loading the nfet table of corner ss_hot")
-    with pytest.raises(TableError, match="no nfet_01v8 table for corner ss_hot.*it has .*ss_cold"):
-        DeviceTable.load("nfet", "ss_hot", TABLES)
+    log.info("loading the nfet table of corner sf_hot")
+    with pytest.raises(TableError, match="no nfet_01v8 table for corner sf_hot.*it has .*ss_cold"):
+        DeviceTable.load("nfet", "sf_hot", TABLES)
 
 
 def test_other_kit():

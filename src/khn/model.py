@@ -176,15 +176,21 @@ def sizing_from(data):
 def _root(function, low, high, step, message):
     """The first root of a falling function above low, bracketed by steps and refined by Brent's method.
 
-    A point that a table cannot answer ends the search, as the end of the range does.
+    The search starts at the first step that the tables can answer. Past that start, a point that a
+    table cannot answer ends the search, as the end of the range does.
     """
-    try:
-        previous = function(low)
-    except tables.TableError as error:
-        raise ModelError(f"{message} ({error})") from None
-    if previous <= 0:
-        raise ModelError(f"{message} (no root above {low:g} V)")
     value = low
+    while True:
+        try:
+            previous = function(value)
+            break
+        except tables.TableError as error:
+            if value >= high:
+                raise ModelError(f"{message} (no point from {low:g} V to {high:g} V inside the tables; "
+                                 f"at {high:g} V: {error})") from None
+            value = min(value + step, high)
+    if previous <= 0:
+        raise ModelError(f"{message} (no root above {value:g} V)")
     while value < high:
         upper = min(value + step, high)
         try:

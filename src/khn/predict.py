@@ -21,7 +21,7 @@ SETTING_HZ = 20.0
 TUNE_HZ = (15.0, 30.0)
 LP_THD_HZ = 5.0
 BP_THD_HZ = 20.0
-SUPPLY_SPAN = (0.95, 1.05)
+SUPPLY_VOLTS = (1.71, 1.89)
 REJECT_LOW_HZ = 1.0
 REJECT_HIGH_HZ = 1000.0
 HEADROOM_CORNER = "ss_cold"
@@ -252,10 +252,10 @@ def corner_figures(sizing, corner, folder=None, thd=True):
                     "drive.leak_gp_pa": 1e12 * point.leak_gp, "drive.i_y_pa": 1e12 * point.i_y})
     figures["ac.bp_reject_db"], figures["ac.hp_reject_db"] = rejection(filter_model, setting, f0)
 
-    # f0 at the held VCP with VDD at the ends of its range
+    # f0 at the held VCP with VDD at the ends of the operating range
     shifts = []
-    for scale in SUPPLY_SPAN:
-        moved = model.FilterModel(sizing, corner, folder, vdd=corner.vdd * scale)
+    for vdd in SUPPLY_VOLTS:
+        moved = model.FilterModel(sizing, corner, folder, vdd=vdd)
         shifts.append(abs(moved.f0(setting) / f0 - 1))
     figures["ac.f0_vdd_shift_pct"] = 100 * max(shifts)
 

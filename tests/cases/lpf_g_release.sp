@@ -2,12 +2,20 @@
 .control
 set num_threads=1
 option noinit
+optran 1 100 100 0 10u 0
 alter vcp = 0.035
+alter vcpp = 0.035
 op
 let yfirst = v(xdut.y)
 alterparam yseed = $&yfirst
+foreach node gp pd nd gn pb
+  let seed = v(xprobe.$node)
+  alterparam {$node}seed = $&seed
+end
 reset
+optran 1 100 100 0 10u 0
 alter vcp = 0.0675
+alter vcpp = 0.0675
 op
 let ibf = -i(vdd) - i(vcp) - 2*i(vcn)
 let dg = 1000*(v(xdut.g) - v(xdut.y))

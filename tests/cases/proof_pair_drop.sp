@@ -6,7 +6,7 @@
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
 vcp vcp 0 0.3
-vcn vcn 0 0.3
+vcn vcn 0 0.25
 ibn vddb vbn 1u
 xdn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1
 
@@ -23,7 +23,7 @@ set num_threads=1
 option noinit
 set vcp_run = 0.3
 set va_run = 0.85
-set vcn_run = 0.3
+set vcn_run = 0.25
 set seed_offset = 0.05
 echo "vcp_v = $vcp_run"
 echo "va_v = $va_run"

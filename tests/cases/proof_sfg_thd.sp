@@ -11,7 +11,7 @@
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
 vcp vcp 0 0.18
-vcn vcn 0 0.3
+vcn vcn 0 0.25
 ibn vddb vbn 1u
 xdn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1
 ibp vbp 0 2u

@@ -5,7 +5,7 @@
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
 vcp vcp 0 0.1
-vcn vcn 0 0.3
+vcn vcn 0 0.25
 ibn vddb vbn 1u
 xdn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1
 ibp vbp 0 2u
@@ -29,7 +29,7 @@ option noinit
 set vcp_list = ( 0.03 0.06 )
 set point_list = ( 1 2 )
 set vcp_lo = 0.03
-set vcn_run = 0.3
+set vcn_run = 0.25
 set device_list = ( xdut.xmba.msky130_fd_pr__pfet_01v8 )
 set index_list = ( 1 )
 echo "vcn_v = $vcn_run"
