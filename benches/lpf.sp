@@ -90,10 +90,8 @@ echo "vcn_v = $&vn"
 echo "dc_err_pct = $&dc_err"
 let amp = 0.2*ibf
 let vnom = v(vdd)
-let yaway = vy - 1m
 set amp = $&amp
 set vnom = $&vnom
-set yaway = $&yaway
 
 * -3 dB frequency of the cell and RG of the probe at the three VCP values
 * RG is read from the probe's current at the lowest frequency, where its capacitances carry nothing.
@@ -267,9 +265,13 @@ if $found
 end
 
 * THD at 5 Hz, 20 % modulation, last two periods, at the middle VCP and at the setting
-* Put 1 mV across the probe first. At -40 C a transient with nothing across it took over ten minutes, and one
-* with 1 mV across took 50 s.
-alter vpb = $yaway
+* Switch the probe off first, because its drive's pA nodes held some transients to tiny steps for over half an
+* hour, while the same transient with every probe source at 0 V took 9 to 17 s.
+alter vddp = 0
+alter vpa = 0
+alter vpb = 0
+alter vcpp = 0
+alter vcnp = 0
 alter @iin[sin] = [ 0 $amp 5 ]
 set thd_points = ( $vcp_mid )
 set thd_names = ( mid )
@@ -281,7 +283,6 @@ foreach vthd $thd_points
   set point = $thd_names[1]
   shift thd_names
   alter vcp = $vthd
-  alter vcpp = $vthd
   op
   if $sim_status > 0
     set failed = 1
