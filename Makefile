@@ -75,7 +75,7 @@ licon: layouts
 signoff: venv views licon tables
 	signoff run signoff/khn.toml
 
-# Crossings of khn_lpf beyond the specification's corners, run by hand and not in CI
+# Crossings of khn_lpf beyond the specification's corners, run outside CI
 crossings: venv views
 	signoff run signoff/crossings.toml --only spec
 

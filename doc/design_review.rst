@@ -2,7 +2,8 @@ Design review table
 ===================
 
 This table follows each finding of the architecture's design review, of the second plan review, of
-the third review and of the fourth review (the replica drive) into the project. A finding is closed
+the third review, of the fourth review (the replica drive) and of the fifth review (the crossings and
+the added corners) into the project. A finding is closed
 only where the named bench or test exists and runs in CI. Figures are quoted with the run that
 made them; "not built yet" means that no bench, test or part covers the finding so far.
 
@@ -338,6 +339,56 @@ Findings of the fourth review
        pseudo-resistor, section Why unit rows) weighs the unit rows against ratios set by W/L and
        against a shared sink, and keeps the unit rows. ``khn predict`` gives a filter area of
        9709 um2, against 15000 um2. All from the CI run of commit 87ab8e2.
+
+Findings of the fifth review
+----------------------------
+
+Findings 23 and 24 (the gate load on each G and the engine's error at the low end) and finding 26
+(the time of the benches) are left to later work and are not in this table yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 22 8 22 22
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - The three corners miss the lowest corner frequency.
+     - At VCP 0.035 V the extracted ``khn_lpf`` gave 10.08 Hz at ss, 85 C and high passives (10.00 Hz
+       at 1.71 V), against the 10.61 Hz that 30 Hz needs, while ss_cold kept 10.89 Hz, because RG rises
+       with temperature at the low end of the VCP range.
+     - High, binding row ``f0_reaches_30hz``
+     - Corner ``ss_hot`` is locked, and the sizing must meet the tuning rows there.
+     - ``signoff`` runs the ``lpf`` bench at all five corners of the specification, and ``khn
+       characterise`` writes the tables of ss_hot and fs_hot. ``lpf_f3db_low_vcp`` reads 10.14 Hz at
+       ss_hot and 10.27 Hz at fs_hot against 10.61 Hz, and stays a listed miss under the pending row
+       of ``f0_reaches_30hz``. ``khn predict`` gives 30.35 Hz at ss_hot for the filter, the least of the
+       five corners, with the cell bench's gate load (finding 23 is not in the model yet). The
+       crossings of the cell are run outside CI (guide Low-pass cell and pseudo-resistor, section
+       Crossings). All from the CI run of commit 15dc89c, and the crossings from the run named there.
+       The filter's ``tune`` bench is not built yet.
+   * - 25
+     - A skewed corner is lower still and leaves G off Y.
+     - fs, 85 C, high passives: 9.96 Hz at the low end of the VCP range, and G 0.106 to 0.156 mV
+       from Y at every point against 0.1 mV, with a DC error of 0.109 %.
+     - High, binding rows ``f0_reaches_30hz`` and ``lpf_g_settle``
+     - Corner ``fs_hot`` is locked, and the cause of the drop is found before the sizing relies on
+       it, and mended or listed.
+     - The drop is a real current, not an unsettled node. The n+ junction of the pair's nfet at the
+       middle node leaks about 0.53 pA to VSS at 85 C, and that current flows through the nfet from
+       Y. At VCN 0.3 V the nfet's resistance at fs_hot is 313 MOhm (runs of the schematic netlist
+       made while this change was prepared), so the middle node sits
+       0.165 mV below Y and G 0.147 mV below Y. The drop is the same with reltol ten times tighter
+       and from G started 5 mV below or above Y, and the gates on G take no current.
+       ``test_drop_at_fs_hot_is_the_leak_at_the_middle_node`` holds all of this on the schematic
+       netlist. VCN is now 0.25 V, which lowers the nfet's resistance to 73 MOhm and the drop to
+       0.034 mV. The ``lpf`` bench gives a ``g_settle_mv`` of 0.052 mV at fs_hot and 0.020 mV at
+       ss_hot, and the low end reads 10.27 Hz at fs_hot, still under 10.61 Hz (finding 22). From
+       the CI run of commit 15dc89c.
 
 Open points
 -----------

@@ -18,12 +18,13 @@ BENCH = ROOT / "benches" / "lpf.sp"
 NETLIST = ROOT / "build" / "netlist" / "khn_lpf.spice"
 TIMEOUT = 180
 MAY_FAIL = tomllib.loads((ROOT / "signoff" / "khn_lpf.toml").read_text())["bench"][0]["may_fail"]
+DESIGN_VCN = tomllib.loads((ROOT / "design" / "khn.toml").read_text())["bias"]["vcn"]
 
 
-def with_options(text, netlists=(NETLIST,), corner="tt", temp=27):
+def with_options(text, netlists=(NETLIST,), corner="tt", temp=27, vdd=1.8, res=None, cap=None):
     """A stand-alone deck with the sign-off's own simulator options."""
     options = tomllib.loads((ROOT / "signoff" / "khn_lpf.toml").read_text())["spice"]["options"]
-    deck = spice.build_deck(text, netlists, corner, temp, 1.8)
+    deck = spice.build_deck(text, netlists, corner, temp, vdd, res=res, cap=cap)
     title, _, body = deck.partition("\n")
     return f"{title}\n.option {options}\n{body}"
 
@@ -188,10 +189,7 @@ def test_two_equal_points_end_the_search(tmp_path):
 
 def test_supply_shift_is_taken_at_1v71_and_1v89(tmp_path):
     log.info("running the lpf bench at tt with the corner's VDD at 1.71 V")
-    deck = spice.build_deck(BENCH.read_text(), (NETLIST,), "tt", 27, 1.71)
-    title, _, body = deck.partition("\n")
-    options = tomllib.loads((ROOT / "signoff" / "khn_lpf.toml").read_text())["spice"]["options"]
-    figures = spice.run(f"{title}\n.option {options}\n{body}", TIMEOUT, tmp_path,
+    figures = spice.run(with_options(BENCH.read_text(), vdd=1.71), TIMEOUT, tmp_path,
                         expect=("f3db_set_hz", "f3db_vdd_low_hz", "f3db_vdd_high_hz"), may_fail=MAY_FAIL)
     log.info(f"7.07 Hz setting at 1.71 V: {figures['f3db_set_hz']:.5g} Hz; moved to 1.71 V "
              f"{figures['f3db_vdd_low_hz']:.5g} Hz, to 1.89 V {figures['f3db_vdd_high_hz']:.5g} Hz")
@@ -216,16 +214,15 @@ def test_an_operating_point_that_does_not_converge_prints_no_figure(tmp_path):
 # Drop from Y to G at 85 C
 
 def leak_run(folder, vcn):
-    text = (CASES / "lpf_leak_at_m.sp").read_text().replace("set vcn_run = 0.25", f"set vcn_run = {vcn}")
-    deck = spice.build_deck(text, (NETLIST,), "fs", 85, 1.8, res="high", cap="high")
-    title, _, body = deck.partition("\n")
-    options = tomllib.loads((ROOT / "signoff" / "khn_lpf.toml").read_text())["spice"]["options"]
+    text, count = re.subn(r"^set vcn_run = .*$", f"set vcn_run = {vcn}", (CASES / "lpf_leak_at_m.sp").read_text(),
+                          flags=re.M)
+    assert count == 1, "no single set vcn_run line in lpf_leak_at_m.sp"
     names = ("vcn_v", "drop_mv", "drop_m_mv", "leak_m_a", "channel_n_a", "leak_g_a", "gate_g_a", "drop_tight_mv",
              "drop_below_mv", "drop_above_mv")
-    return spice.run(f"{title}\n.option {options}\n{body}", TIMEOUT, folder, expect=names)
+    return spice.run(with_options(text, corner="fs", temp=85, res="high", cap="high"), TIMEOUT, folder, expect=names)
 
 
-@pytest.mark.parametrize("vcn", [0.3, 0.25], ids=["earlier", "design"])
+@pytest.mark.parametrize("vcn", [0.3, DESIGN_VCN], ids=["earlier", "design"])
 def test_drop_at_fs_hot_is_the_leak_at_the_middle_node(tmp_path, vcn):
     log.info(f"running khn_lpf at fs_hot, VCP 0.035 V and VCN {vcn} V, with its currents at G and M")
     figures = leak_run(tmp_path, vcn)

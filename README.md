@@ -2,14 +2,14 @@
 
 The KHN filter is a current-mode Kerwin-Huelsman-Newcomb biquad built from SKY130 1.8 V devices (`sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__pfet_01v8` and the MIM capacitor `sky130_fd_pr__cap_mim_m3_1`). Its signals are currents, which pass through current mirrors and through low-pass integrators. Each integrator is a flipped voltage follower (FVF) whose gate resistor RG and capacitor C set the time constant. RG is a pseudo-resistor of an nfet and a pfet in series, with a resistance of gigaohms, so the filter reaches frequencies of tens of hertz with on-chip capacitors. The control voltage VCP sets RG and so tunes the natural frequency f0.
 
-The first two cells of the filter are built so far, and the whole filter is not. Each cell has an xschem schematic and a layout that a Magic script draws, and the `lpf` bench (`benches/lpf.sp`) characterises `khn_lpf` at the three corners of the specification, on the netlist that Magic extracts with wire resistance and capacitance. The bench also reports how well each operating point has settled the gigaohm node G (`g_settle_mv`), because ngspice cannot always settle it (see "Settled operating points" in the guide Low-pass cell and pseudo-resistor).
+The first two cells of the filter are built so far, and the whole filter is not. Each cell has an xschem schematic and a layout that a Magic script draws, and the `lpf` bench (`benches/lpf.sp`) characterises `khn_lpf` at the five corners of the specification, on the netlist that Magic extracts with wire resistance and capacitance. The bench also reports how well each operating point has settled the gigaohm node G (`g_settle_mv`), because ngspice cannot always settle it (see "Settled operating points" in the guide Low-pass cell and pseudo-resistor).
 
 | Cell | Ports, in order | Contents |
 | --- | --- | --- |
 | `khn_prres` | A B VCP VCN VBN VDD VSS | The pseudo-resistor RG between A and B, with the drives of its two gates: a replica of the pfet fed through a current divider, and a pMOS follower for the nfet |
 | `khn_lpf` | X OUT VBF VBP VCP VCN VBN VDD VSS | One FVF integrator, with its input current at X, its output current at OUT, one `khn_prres` and C |
 
-VCP tunes the corner: a higher VCP gives a higher RG and a lower corner. VCP drives the source of an nMOS sink whose gate is at the ground-referred bias VBN, and the sink's current, divided by about 250, sets the current through the replica that biases the pfet's gate, so the corner barely follows VDD (the bench prints the change for VDD at 0.95 and 1.05 times its value as `f3db_vdd_shift_pct`). VCN sets the nfet's gate shift through a second such sink, which biases the nfet's follower, and is held at one value (0.3 V in the bench). The bench visits the datasheet range of VCP, 0.035 V to 0.1 V.
+VCP tunes the corner: a higher VCP gives a higher RG and a lower corner. VCP drives the source of an nMOS sink whose gate is at the ground-referred bias VBN, and the sink's current, divided by about 250, sets the current through the replica that biases the pfet's gate, so the corner barely follows VDD (the bench prints the change for VDD at 1.71 V and 1.89 V as `f3db_vdd_shift_pct`). VCN sets the nfet's gate shift through a second such sink, which biases the nfet's follower, and is held at one value (0.25 V in `design/khn.toml` and the bench). The bench visits the datasheet range of VCP, 0.035 V to 0.1 V.
 
 ## Tools
 
@@ -28,7 +28,9 @@ make          # build every view and sign it off
 make check    # run the tests, then build and sign off
 ```
 
-On its first run, `make` creates a virtual environment in `.venv` and installs the package into it with its dependencies (numpy, scipy and sympy, and pytest for the tests). The netlists are then written by xschem into `build/netlist`, and the layouts are drawn by Magic into `build/mag` and `build/gds`. `khn characterise` rebuilds the device, pseudo-resistor, drive, junction, MIM capacitor and mismatch tables in `build/tables` (a few minutes on 2 cores), and the sign-off holds the committed tables in `data/tables` equal to them (see the guide Characterisation tables). Every layout is checked for a contact (`licon1`) that sits over neither poly, diff nor tap, which the kit's DRC decks let pass (`layout/licon_check.py`). Finally `signoff run signoff/khn.toml` is run, and its reports are placed in `build/signoff/khn`.
+On its first run, `make` creates a virtual environment in `.venv` and installs the package into it with its dependencies (numpy, scipy and sympy, and pytest for the tests). The netlists are then written by xschem into `build/netlist`, and the layouts are drawn by Magic into `build/mag` and `build/gds`. `khn characterise` rebuilds the device, pseudo-resistor, drive, junction, MIM capacitor and mismatch tables in `build/tables` (a few minutes on 2 cores), and the sign-off holds the committed tables in `data/tables` equal to them (see the guide Characterisation tables). Every layout is checked for a contact (`licon1`) that sits over neither poly, diff nor tap, which the kit's DRC decks let pass (`layout/licon_check.py`). Finally `signoff run signoff/khn.toml` is run, and its reports are placed in `build/signoff/khn`. `signoff/khn.toml` takes the cells, the simulator options and the `lpf` bench with its rows from `signoff/khn_lpf.toml`.
+
+`make crossings` runs the same bench on the extracted cell at the crossings beyond the corners (`signoff/crossings.toml`). It is not part of CI, and its verdict is not a sign-off (see "Crossings" in the guide Low-pass cell and pseudo-resistor).
 
 `make check` is the command that CI runs, through `.ci/run`. Between the tests and the sign-off it also runs `khn predict`, which writes the engine model's predictions for the sizing in `design/khn.toml` to `build/predict` and prints each row of the specification with its predicted worst corner (see the guide Engine model and predictions). The proof test (`tests/test_proof.py`) holds those predictions against ngspice runs of the cells.
 

@@ -1,6 +1,6 @@
 # Low-pass cell and pseudo-resistor
 
-The filter's integrators are built from two cells. `khn_prres` is the gigaohm resistor RG with the drives of its gates, and `khn_lpf` is the FVF low-pass cell that uses it. Both are sized for now from ngspice runs at the three corners of the specification, and the sizing engine will replace these sizes later.
+The filter's integrators are built from two cells. `khn_prres` is the gigaohm resistor RG with the drives of its gates, and `khn_lpf` is the FVF low-pass cell that uses it. Both are sized for now from ngspice runs at the corners of the specification, and the sizing engine will replace these sizes later.
 
 ## khn_prres
 
@@ -85,46 +85,69 @@ M1 and the output group share one row in common centroid (M1, out, out, M1) with
 
 ## Bench and results
 
-The `lpf` bench (`benches/lpf.sp`) biases the cell from ideal currents through kit diodes: 1 uA into an nMOS diode for VBN, 2 uA out of a pMOS diode for VBP, and 1 uA into a two-diode stack for VBF. VCN is 0.3 V. The output is held at 0.9 V. The bench visits only the datasheet VCP range of `design/khn.toml`, 0.035 V to 0.1 V: both ends, its middle (0.0675 V) and the VCP that puts the cell's corner at 20 Hz / sqrt(8) = 7.07 Hz, which is the cell's corner at the filter's 20 Hz setting. A secant search finds that VCP from the low end and a first guess at 90 mV a decade, and every step is kept inside the range. A second `khn_prres` with its own supplies is held at the cell's Y with 1 mV across it either way, and gives RG at each VCP that the bench visits and the current that its drive draws from Y (the average over both signs across the pair, which is I_t and the leakage of the A well). The sink current is read at the cell's VCP pin, which carries nothing else.
+The `lpf` bench (`benches/lpf.sp`) biases the cell from ideal currents through kit diodes: 1 uA into an nMOS diode for VBN, 2 uA out of a pMOS diode for VBP, and 1 uA into a two-diode stack for VBF. VCN is 0.25 V (see "Drop from Y to G at 85 C" below for why it is not 0.3 V). The output is held at 0.9 V. The bench visits only the datasheet VCP range of `design/khn.toml`, 0.035 V to 0.1 V: both ends, its middle (0.0675 V) and the VCP that puts the cell's corner at 20 Hz / sqrt(8) = 7.07 Hz, which is the cell's corner at the filter's 20 Hz setting. A secant search finds that VCP from the low end and a first guess at 90 mV a decade, with every step kept inside the range and at most six AC runs. The search stops when its last two points coincide, so that it never divides by zero, and where it has not reached 7.07 Hz within 1 % the bench prints a plain line saying so and none of the figures of the setting, so that their rows fail.
 
-The figures below are from the sign-off in the CI run of commit 87ab8e2, on the netlists that Magic extracts with wire resistance and capacitance (`parasitics = "rc"` on both cells).
+A second `khn_prres` with its own supplies is held at the cell's Y with nothing across it at DC. Its RG at each VCP that the bench visits is read from the AC current of its B side at 1 mHz, in the same AC runs that give the cell's corner, and the current that its drive draws from Y (I_t and the leakage of the A well) is read at each operating point. The probe is switched off (every source of its own at 0 V) before the transients, because with it alive some transients crawled for over half an hour at ss_cold and fs_hot on the extracted cell, while the same transients with it off took 9 to 17 s in runs made while this change was prepared. The sink current is read at the cell's VCP pin, which carries nothing else. For the supply shift the bench moves VDD to exactly 1.71 V and 1.89 V, the ends of the operating range, whatever the corner's own VDD.
 
-| figure | tt | ss_cold | ff_hot | project row |
-| --- | --- | --- | --- | --- |
-| -3 dB frequency at VCP = 0.035 V (Hz) | 12.2 | 10.9 | 14.8 | at least 10.61, met |
-| -3 dB frequency at VCP = 0.0675 V (Hz) | 5.31 | 4.01 | 7.93 | between 0.01 and 1000, met |
-| -3 dB frequency at VCP = 0.1 V (Hz) | 2.20 | 1.35 | 4.42 | at most 5.30, met |
-| VCP for a 7.07 Hz corner (V) | 0.0564 | 0.0494 | 0.0736 | |
-| RG at VCP = 0.035 V, the 7.07 Hz setting and 0.1 V (GOhm) | 6.01, 10.3, 33.2 | 6.03, 9.26, 48.2 | 5.50, 11.6, 18.5 | |
-| largest RG, `rg_max_gohm` (GOhm) | 33.2 | 48.2 | 18.5 | |
-| sink current at the 7.07 Hz setting (nA) | 10.2 | 10.1 | 8.06 | |
-| current drawn from Y by the probe's drive at the 7.07 Hz setting (pA) | 41.0 | 37.7 | 36.2 | |
-| THD at 5 Hz, 20 % modulation, VCP = 0.0675 V (%) | 9.3 | 12.0 | 5.7 | at most 2, missed |
-| THD at 5 Hz, 20 % modulation, 7.07 Hz setting (%) | 7.2 | 7.7 | 6.4 | at most 2, missed |
-| DC output error against M1's current, VCP = 0.0675 V (%) | 0.008 | 0.042 | 0.026 | at most 1, met |
-| change of the corner for VDD at 1.71 V or 1.89 V, 7.07 Hz setting (%) | 0.92 | 1.21 | 0.70 | at most 10, met |
-| largest distance of G from Y, `g_settle_mv` (mV) | 0.060 | 0.025 | 0.025 | at most 0.1, met |
+The figures below are from the sign-off in the CI run of commit 15dc89c, on the netlists that Magic extracts with wire resistance and capacitance (`parasitics = "rc"` on both cells).
 
-Every row of the cell but `lpf_g_settle` is a stretch row, which the sign-off prints and which gates nothing. `lpf_g_settle` is binding, so a bench that cannot show its operating points settled fails. No operating point of the run needed ngspice's transient fallback. The 7.07 Hz setting now moves only from 0.049 V to 0.074 V over the corners, where the follower drive of the first cells needed 0.058 V to 0.299 V, and the largest RG that the bench reaches is 48 GOhm at ss_cold at the top of the range, against about 6e15 ohm before.
+| figure | tt | ss_cold | ff_hot | ss_hot | fs_hot | project row |
+| --- | --- | --- | --- | --- | --- | --- |
+| -3 dB frequency at VCP = 0.035 V (Hz) | 12.2 | 10.9 | 14.9 | 10.1 | 10.3 | at least 10.61, missed at ss_hot and fs_hot |
+| -3 dB frequency at VCP = 0.0675 V (Hz) | 5.31 | 4.01 | 7.92 | 5.46 | 5.53 | between 0.01 and 1000, met |
+| -3 dB frequency at VCP = 0.1 V (Hz) | 2.20 | 1.36 | 4.42 | 3.11 | 3.14 | at most 5.30, met |
+| VCP for a 7.07 Hz corner (V) | 0.0566 | 0.0495 | 0.0737 | 0.0537 | 0.0544 | |
+| RG at VCP = 0.035 V, the 7.07 Hz setting and 0.1 V (GOhm) | 6.02, 10.4, 33.4 | 6.05, 9.32, 48.6 | 5.51, 11.6, 18.6 | 6.51, 9.33, 21.3 | 6.41, 9.30, 21.0 | |
+| largest RG, `rg_max_gohm` (GOhm) | 33.4 | 48.6 | 18.6 | 21.3 | 21.0 | |
+| sink current at the 7.07 Hz setting (nA) | 10.1 | 10.1 | 8.05 | 10.7 | 10.6 | |
+| current drawn from Y by the probe's drive at the 7.07 Hz setting (pA) | 40.8 | 37.6 | 36.2 | 46.6 | 46.9 | |
+| THD at 5 Hz, 20 % modulation, VCP = 0.0675 V (%) | 9.3 | 12.0 | 5.7 | 8.5 | 8.3 | at most 2, missed |
+| THD at 5 Hz, 20 % modulation, 7.07 Hz setting (%) | 7.2 | 7.7 | 6.4 | 6.8 | 6.7 | at most 2, missed |
+| DC output error against M1's current, VCP = 0.0675 V (%) | 0.013 | 0.032 | 0.045 | 0.020 | 0.049 | at most 1, met |
+| change of the corner for VDD at 1.71 V or 1.89 V, 7.07 Hz setting (%) | 0.90 | 1.12 | 0.90 | 0.90 | 0.84 | at most 10, met |
+| largest distance of G from Y, `g_settle_mv` (mV) | 0.038 | 0.039 | 0.026 | 0.020 | 0.052 | at most 0.1, met |
+
+Every row of the cell but `lpf_g_settle` is a stretch row, which the sign-off prints and which gates nothing. `lpf_g_settle` is binding, so a bench that cannot show its operating points settled fails. The low end misses its 10.61 Hz at ss_hot and fs_hot, because RG rises with temperature at the low end of the VCP range (6.51 GOhm at ss_hot against 6.05 GOhm at ss_cold). That miss stands under the pending row of the filter's `f0_reaches_30hz`, and the sizing engine must move C or the VCP range. The 7.07 Hz setting moves from 0.049 V to 0.074 V over the corners, and the largest RG that the bench reaches is 49 GOhm at ss_cold at the top of the range.
 
 The bench reads the replica's channel current and the leak at GP nowhere, because they are internal to the cell and the extracted netlist names the replica's fingers by position only. The drive tables hold both (guide Characterisation tables), and the model's predictions give them at each corner (guide Engine model and predictions). Ibf, as the bench prints it, is the VDD current less the sink current and twice the VCN sink's, so it still holds the divider's current of about one sixteenth of the sink's, at most 0.05 % of Ibf.
 
-The THD misses are set by the pair itself. Both gates are referred to A and not to the middle of the pair, so the current for a given voltage across RG is larger when B is above A than when it is below, and near the corner the voltage across RG is a large part of the swing at Y. The replica drive holds RG constant against Y, where the follower drive let it fall with Y and partly cancelled M1's compression, so the THD at the 7.07 Hz setting rose from 6.0 %, 6.7 % and 5.4 % (CI run of commit ae5d570) to 7.2 %, 7.7 % and 6.4 %. Inside the filter the cells run at a much smaller modulation at 5 Hz, so the filter's own THD rows are decided by its `thd` bench, which is not built yet.
+The THD misses are set by the pair itself. Both gates are referred to A and not to the middle of the pair, so the current for a given voltage across RG is larger when B is above A than when it is below, and near the corner the voltage across RG is a large part of the swing at Y. The replica drive holds RG constant against Y, where the follower drive let it fall with Y and partly cancelled M1's compression, so the THD at the 7.07 Hz setting rose from 6.0 %, 6.7 % and 5.4 % at tt, ss_cold and ff_hot (CI run of commit ae5d570) to 7.2 %, 7.7 % and 6.4 %. Inside the filter the cells run at a much smaller modulation at 5 Hz, so the filter's own THD rows are decided by its `thd` bench, which is not built yet.
 
 ## Settled operating points
 
 G is held at DC only by RG and by the junctions that touch it, so the pair's current pulls it to Y with at most a few UT/RG (about 1e-12 A at ss_cold and 48 GOhm). ngspice accepts an operating point once the node voltages stop moving and each device current agrees with its linear prediction within reltol and abstol, so it can stop with G anywhere that the pair passes less current than this test resolves.
 
-The bench seeds G at Y. A first operating point at the low VCP gives Y and the voltages of the probe's drive nodes (GP, PD, ND, GN and PB), and `alterparam` and `reset` put them into `.nodeset` lines for G and for the probe's nodes. Each figure's operating point is then solved with `op` at the same bias before its AC or transient analysis, which solves the same point in the same way, and the bench prints the distance of G from Y at each (CI run of commit 87ab8e2):
+The bench seeds G at Y. A first operating point at the low VCP gives Y and the voltages of the probe's drive nodes (GP, PD, ND, GN and PB), and `alterparam` and `reset` put them into `.nodeset` lines for G and for the probe's nodes. Each figure's operating point is then solved with `op` at the same bias before its AC or transient analysis, which solves the same point in the same way, and the bench prints the distance of G from Y at each (CI run of commit 15dc89c):
 
-| figure | point | tt (mV) | ss_cold (mV) | ff_hot (mV) |
+| figure | point | tt (mV) | ss_cold (mV) | ff_hot (mV) | ss_hot (mV) | fs_hot (mV) |
+| --- | --- | --- | --- | --- | --- | --- |
+| `g_settle_lo_mv` | VCP = 0.035 V | 0.0053 | 0.0078 | 0.013 | 0.0040 | 0.040 |
+| `g_settle_mid_mv` | VCP = 0.0675 V | 0.020 | 0.013 | 0.026 | 0.013 | 0.039 |
+| `g_settle_hi_mv` | VCP = 0.1 V | 0.038 | 0.039 | 0.0071 | 0.019 | 0.021 |
+| `g_settle_set_mv` | 7.07 Hz setting | 0.018 | 0.010 | 0.015 | 0.012 | 0.052 |
+| `g_settle_vdd_low_mv`, `g_settle_vdd_high_mv` | 7.07 Hz setting, VDD = 1.71 V and 1.89 V | 0.018, 0.0050 | 0.0036, 0.0046 | 0.0081, 0.011 | 0.0078, 0.018 | 0.038, 0.031 |
+| `g_settle_thd_mid_mv`, `g_settle_thd_set_mv` | before each transient | 0.027, 0.0065 | 0.020, 0.0033 | 0.0074, 0.019 | 0.013, 0.020 | 0.035, 0.036 |
+
+### No transient fallback
+
+When Newton's method, gmin stepping and source stepping all fail, ngspice by default falls back to a short transient and takes its end as the operating point. That end is not a DC solution where gigaohm nodes and the drive's pA nodes take far longer than the 10 us of the transient to settle. In a run of the crossings on commit aa66e0e, outside CI, the probe read RG as 0.0002 GOhm at ss, -40 C and 1.71 V after its second operating point fell back, and the bench printed a largest RG of 9.26 GOhm where about 49 GOhm was right. The same happened at fs_hot in a sign-off run made while this change was prepared.
+
+The bench therefore turns the fallback off (`optran 1 100 100 0 10u 0` at the start of its control block and after its `reset`). An operating point that does not converge is then an error, and the bench prints no figure on it: `signoff` voids a run with an error in it, so every row of the bench fails at that corner, and the bench itself leaves out `rg_max_gohm` and `g_settle_mv`, which would otherwise print the largest of the points that did run. The bench was also made to converge where it failed before. The probe now sits at its DC point with nothing across it, and its ±1 mV operating points, which were the ones that fell back, are gone, because RG comes from the AC runs. No operating point of the CI run of commit 15dc89c, or of the crossings below, failed.
+
+### Drop from Y to G at 85 C
+
+At fs_hot with VCN at 0.3 V, G sat 0.106 to 0.156 mV from Y at every point on the extracted cell, with a DC error of 0.109 % (fifth review, finding 25). This is a real current and not an unsettled node. The n+ junction of the pair's nfet at the middle node M leaks about 0.53 pA to VSS at 85 C, and that current can only come from Y through the nfet. At VCN 0.3 V the fs corner's slow follower gives the nfet only 0.43 V of gate shift, so its resistance is 313 MOhm, M sits 0.165 mV below Y, and G follows M through the pfet, pulled back towards Y by the pfet's junction at G, which takes 2.4 fA from the Y-tied well. The gates on G take no current (gate tunnelling is off in the kit's models). On the schematic netlist the drop is 0.147 mV with the sign-off's options, 0.147 mV with reltol ten times tighter and 0.145 mV and 0.147 mV from G started 5 mV below and above Y. On the extracted cell the same point from those two starts gave 0.12 to 0.15 mV at the three VCP values, and runs with reltol at 1e-6, abstol at 1e-16 and vntol at 1e-9 did not converge without the transient fallback. These runs of the extracted cell were made while this change was prepared and are not part of the project.
+
+VCN sets the nfet's shift through its follower, so a lower VCN lowers the nfet's resistance and with it the drop, while the nfet stays the smaller part of RG. Runs of the schematic netlist made while this change was prepared gave:
+
+| VCN (V) | nfet resistance at fs_hot (MOhm) | Y - G at fs_hot, VCP 0.035 V (mV) | VDD - GN at ss_cold, 1.8 V (V) | VCN sink current at fs_hot (nA) |
 | --- | --- | --- | --- | --- |
-| `g_settle_lo_mv` | VCP = 0.035 V | 0.0021 | 0.0068 | 0.025 |
-| `g_settle_mid_mv` | VCP = 0.0675 V | 0.0045 | 0.016 | 0.0069 |
-| `g_settle_hi_mv` | VCP = 0.1 V | 0.060 | 0.023 | 0.011 |
-| `g_settle_set_mv` | 7.07 Hz setting | 0.0013 | 0.020 | 0.0032 |
-| `g_settle_vdd_low_mv`, `g_settle_vdd_high_mv` | 7.07 Hz setting, VDD = 1.71 V and 1.89 V | 0.00055, 0.0037 | 0.017, 0.0068 | 0.0031, 0.011 |
-| `g_settle_thd_mid_mv`, `g_settle_thd_set_mv` | before each transient | 0.013, 0.0084 | 0.025, 0.016 | 0.0053, 0.00026 |
+| 0.3 | 313 | 0.147 | 0.256 | 0.042 |
+| 0.25 (chosen) | 73 | 0.034 | 0.195 | 0.17 |
+| 0.2 | 17 | 0.008 | 0.127 | 0.67 |
+| 0.15 | 3.9 | 0.002 | 0.048 | 2.5 |
+
+The follower's mirror XMSN must keep its drain below VDD by a few UT, and at ss_cold and 1.71 V the room shrinks by a further 90 mV, so 0.2 V would leave it about 37 mV and 0.25 V leaves about 105 mV. VCN is therefore 0.25 V, in `design/khn.toml`, the bench and the test decks, and a test holds every deck at the design's VCN. The nfet's share of RG at the low end falls from about 5 % to 1 % at fs_hot, which raised the cell's corner there from 9.96 Hz to 10.27 Hz.
 
 ### Simulator options
 
@@ -144,7 +167,38 @@ The drive's nodes carry pA to nA, and on the extracted cell, where each node is 
 
 The KLU solver (`klu`) fell back at six points at tt in runs without the compatibility mode and took several times as long at ss_cold, so it was not pursued. G did settle at ss_cold at the top of the range with abstol at 1e-15, so the smaller abstol near 1e-3 UT/RG (6e-16 A at 48 GOhm) was not needed. The seeds of the cell's own drive nodes could not be set, because the schematic and the extracted netlists name them differently (`xdut.xrg.gp` and `xdut.xrg_gp`), and in the compatibility mode a `.nodeset` of a node that the netlist lacks stops the run.
 
-With the follower drive of the first cells, the benches had to reach RG of 2.4 TOhm and more, where no set of options settled G on the extracted cell (CI run of commit ae5d570). The replica drive keeps every point of the bench at or below 48 GOhm.
+With the follower drive of the first cells, the benches had to reach RG of 2.4 TOhm and more, where no set of options settled G on the extracted cell (CI run of commit ae5d570). The replica drive keeps every point of the bench at or below 49 GOhm.
+
+The options above were chosen by the runs in the table, made with the earlier probe and with the transient fallback still on. With the fallback off, an operating point that these options cannot converge now fails the run instead of leaving a wrong figure.
+
+## Crossings
+
+The crossings beyond the corners are run with `make crossings`, which calls `signoff run signoff/crossings.toml --only spec`. `signoff/crossings.toml` includes `signoff/khn_lpf.toml`, the same cells, simulator options, bench and rows that `signoff/khn.toml` includes, with its own corners, so the two configurations cannot drift apart. The crossings are not part of CI and are not signed off (the configuration includes no locked limits). The table below is from one run of it on commit 15dc89c, made while this change was prepared, in 2 min 14 s on 5 cores. ss_hot and fs_hot repeat the corners of the specification, and tt is there because the sign-off needs it.
+
+| case | process, temperature, VDD, passives | -3 dB at 0.035 V (Hz, at least 10.61) | -3 dB at 0.1 V (Hz, at most 5.30) | `g_settle_mv` (mV, at most 0.1) | supply shift (%) | DC error (%) |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | tt, 27 C, 1.8 V, nominal | 12.20 | 2.20 | 0.038 | 0.90 | 0.013 |
+| ss_cold_1v71 | ss, -40 C, 1.71 V, high | 10.81 | 1.33 | 0.087 | 2.16 | 0.022 |
+| ss_cold_low | ss, -40 C, 1.8 V, low | 13.59 | 1.69 | 0.039 | 1.21 | 0.032 |
+| ff_cold_low | ff, -40 C, 1.8 V, low | 16.48 | 2.07 | 0.030 | 1.12 | 0.002 |
+| ff_hot_1v71 | ff, 85 C, 1.71 V, low | 14.79 | 4.41 | 0.023 | 1.34 | 0.027 |
+| ff_hot_1v89 | ff, 85 C, 1.89 V, low | 14.97 | 4.45 | 0.027 | 1.34 | 0.046 |
+| ff_hot_high | ff, 85 C, 1.8 V, high | 11.95 | 3.55 | 0.026 | 0.81 | 0.045 |
+| ff_hot_high_1v71 | ff, 85 C, 1.71 V, high | 11.88 | 3.54 | 0.023 | 1.35 | 0.027 |
+| ff_hot_high_1v89 | ff, 85 C, 1.89 V, high | 12.02 | 3.58 | 0.027 | 1.44 | 0.046 |
+| ss_hot | ss, 85 C, 1.8 V, high | 10.14, missed | 3.10 | 0.020 | 0.90 | 0.020 |
+| ss_hot_1v71 | ss, 85 C, 1.71 V, high | 10.08, missed | 3.09 | 0.025 | 1.14 | 0.016 |
+| ss_hot_1v89 | ss, 85 C, 1.89 V, high | 10.20, missed | 3.13 | 0.051 | 1.27 | 0.032 |
+| fs_hot | fs, 85 C, 1.8 V, high | 10.27, missed | 3.14 | 0.052 | 0.84 | 0.049 |
+| fs_hot_1v71 | fs, 85 C, 1.71 V, high | 10.21, missed | 3.11 | 0.054 | 1.14 | 0.058 |
+| fs_hot_1v89 | fs, 85 C, 1.89 V, high | 10.36, missed | 3.16 | 0.044 | 1.51 | 0.050 |
+| fs_cold | fs, -40 C, 1.8 V, high | 11.11 | 1.36 | 0.106, missed | 1.15 | 0.004 |
+| sf_cold | sf, -40 C, 1.8 V, high | 12.71 | 1.65 | 0.037 | 1.21 | 0.033 |
+| sf_hot | sf, 85 C, 1.8 V, high | 11.72 | 3.54 | 0.023 | 0.61 | 0.028 |
+| sf_hot_1v71 | sf, 85 C, 1.71 V, high | 11.68 | 3.52 | 0.018 | 1.29 | 0.034 |
+| sf_hot_1v89 | sf, 85 C, 1.89 V, high | 11.81 | 3.57 | 0.048 | 1.30 | 0.036 |
+
+Two rows miss, and both are listed in `signoff/pending` under `brief:crossings`. The low end misses at every slow-p, hot, high-passive case, as at ss_hot and fs_hot, whatever the supply. At fs and -40 C, G at the top of the VCP range (48 GOhm) is left 0.106 mV from Y, which is 2.2 fA through RG, inside the solver's abstol of 1e-15 A, while the leak at that temperature is far smaller. The supply shift of the corner at ss_cold and 1.71 V is 2.16 %, because its reference is the setting at 1.71 V, against the 10 % row.
 
 ## Contacts over field oxide
 
@@ -158,7 +212,12 @@ A random fault draw showed that a `licon1` left over field oxide (a dummy pfet's
 - The bench's own Fourier sum over the last two periods against ngspice's `fourier` over the last period, within 15 %.
 - `g_settle_mv` against the largest of the eight points that the bench prints, at tt.
 - The settling and the DC error at ff_hot against a second simulation. The same operating point at the middle VCP runs into a 2 s transient with IN at zero (`tests/cases/lpf_g_release.sp`, over a hundred times RG C), and the distance of G from Y and the DC error at its end must agree with the bench's within 20 %.
+- The probe's RG at the middle VCP at tt, read from its AC current, against the DC run of the pair alone, within 2 %.
 - A leak of 0.2 pA drawn out of G at tt (`tests/cases/lpf_g_leak.sp`). The distance of G from Y at the middle VCP must equal the leak times the probe's RG within 20 %, and the bench must report the cell unsettled.
-- G started at 0 V at ss_cold, with the middle and high VCP at 0.40 V and 0.45 V, past the reach of the solver (`tests/cases/lpf_g_far.sp`). The bench must report those points unsettled, and the low VCP settled.
+- G started at 0 V at ss_cold, with the middle and high VCP at 0.40 V and 0.45 V, past the reach of the solver (`tests/cases/lpf_g_far.sp`). The run must fail on an operating point that does not converge, and never fall back to a transient.
+- Two sources that hold one node at two voltages (`tests/cases/lpf_no_operating_point.sp`). The run must fail, and no figure may be printed but the three VCP values that the bench echoes before its first analysis.
+- Both ends of the VCP range at 0.035 V (`tests/cases/lpf_equal_points.sp`), so that the secant search starts from two equal points. The search must stop after its first AC run, the bench must say that no VCP gives the 7.07 Hz setting, and it must print none of the setting's figures.
+- The bench at tt with the corner's VDD at 1.71 V. Its point at 1.71 V must repeat the setting within 0.1 %, which it would not if the bench scaled the corner's VDD by 0.95.
+- The drop from Y to G at fs_hot and VCP 0.035 V (`tests/cases/lpf_leak_at_m.sp`), at VCN 0.3 V and at the design's VCN. The drop must be the same within 3 % with reltol ten times tighter and from G started 5 mV below and above Y, the nfet's channel must carry the junction leak at M within 3 %, the junction at G must take under 1 % of it and the gates on G none, and the drop must exceed 0.1 mV at 0.3 V and stay under it at the design's VCN.
 
-In the CI run of commit 87ab8e2, RG was 13.8 GOhm, C was 1.962 pF and the ratio of the -3 dB frequency to 1/(2 pi RG C) was 0.948. Both Fourier sums gave 8.95 %. At ff_hot, G sat 0.0101 mV from Y both in the bench and after the 2 s transient, and the DC error was 0.0299 % in both. With the leak, G sat 2.88 mV from Y against 2.75 mV for the leak times RG, and `g_settle_mv` was 7.40 mV. With G started far, the low VCP settled to 0.00034 mV and the middle VCP was left 871 mV from Y.
+In the CI run of commit 15dc89c, RG was 13.75 GOhm from the DC run and 13.84 GOhm from the probe, C was 1.962 pF and the ratio of the -3 dB frequency to 1/(2 pi RG C) was 0.948. Both Fourier sums gave 8.94 %. At ff_hot, G sat 0.0026 mV from Y both in the bench and after the 2 s transient, and the DC error was 0.0255 % in both. With the leak, G sat 2.88 mV from Y against 2.77 mV for the leak times RG. With both ends of the range at 0.035 V the search stopped at 12.84 Hz. At VCN 0.3 V the drop at fs_hot was 0.1467 mV (0.1471 mV with reltol ten times tighter, 0.1453 mV and 0.1472 mV from the two starts), with 0.534 pA leaking at M and 0.526 pA in the nfet's channel, and at 0.25 V it was 0.0345 mV.

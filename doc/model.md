@@ -26,7 +26,7 @@ which reduce to the plan's expressions for psi1 = psi2. A sizing whose a1 group 
 `khn.model.CellModel` models `khn_lpf` at one corner. All currents come from the device tables at each device's own unit width, because the kit's models are binned in W.
 
 1. The bias voltages are solved from the diodes of the bias tree in the sizing (VBN, VBP and the VBF stack).
-2. X, Y and Ibf are solved together: the pMOS source gives Ibf at VDS = VDD - Y, the follower Mf carries it with its gate at VBF, and M1 carries it with its gate at Y.
+2. X, Y and Ibf are solved together: the pMOS source gives Ibf at VDS = VDD - Y, the follower Mf carries it with its gate at VBF, and M1 carries it with its gate at Y. The root search on X steps up from 0.06 V and starts at the first step that the device tables can answer, because at a low X M1 would need a Y so high that the source's VDS leaves the table's grid (at ss_hot and 1.71 V the first step asked for a VDS of 0.047 V against the grid's 0.05 V). Past that start, a point that the tables cannot answer ends the search, as before.
 3. The gate shifts come from the drive tables at the cell's own Y and VBN current: sp at the VCP, as the replica's VSG at the divided current I_t, and sn at VCN.
 4. RG is taken from the pair table at the cell's Y and nfet shift. Between the table's sp points, ln RG falls at the weak-inversion slope 1/(n UT), and the model integrates that slope from an anchor, the shift at the low end of the VCP range. The tuning law is therefore RG at one point and the slope, and the model reports n at the operating point.
 5. C is the MIM units from the capacitor tables (with the corner's capacitor corner) plus the gate capacitance of the output group. psi = 1 / (RG C). The poles at Y (gm of M1 over the capacitance at Y) and at X are kept in the cell's transfer.
@@ -73,7 +73,7 @@ A gain of zero, a count that is not a whole number, a corner missing from the ta
 make predict                    # or: .venv/bin/khn predict --sizing design/khn.toml
 ```
 
-The command writes `build/predict/predictions.json` (every figure at every corner, the supply branches, the tuning range, the area parts and the headroom) and `build/predict/predictions.md`, and prints the row table, the tuning range with the drive's figures at each corner, and the headroom. `--no-thd` leaves out the large-signal model, which takes most of a run's time (a whole run took 45 s in the CI run of commit 87ab8e2).
+The command writes `build/predict/predictions.json` (every figure at every corner, the supply branches, the tuning range, the area parts and the headroom) and `build/predict/predictions.md`, and prints the row table, the tuning range with the drive's figures at each corner, and the headroom. `--no-thd` leaves out the large-signal model, which takes most of a run's time (a whole run took 93 s at five corners in the CI run of commit 15dc89c).
 
 ## Proof against ngspice
 
@@ -102,64 +102,64 @@ The planted fault `rg_slope_flip` patches a copy of the tool so that the slope i
 
 ## Figures
 
-The figures below come from the CI run of commit 87ab8e2, for the sizing in `design/khn.toml`, which is the plan's (a1 = 2, HBP = 1, a0 = 5, Ib = 1 uA, output ratios 0.5) with the cells as drawn.
+The figures below come from the CI run of commit 15dc89c, for the sizing in `design/khn.toml`, which is the plan's (a1 = 2, HBP = 1, a0 = 5, Ib = 1 uA, output ratios 0.5) with the cells as drawn and VCN at 0.25 V. The supply shift moves VDD to 1.71 V and 1.89 V, the ends of the operating range.
 
 Predictions of `khn predict`:
 
-| figure | tt | ss_cold | ff_hot | row |
-| --- | --- | --- | --- | --- |
-| f0 at VCP 0.035 V (Hz) | 36.3 | 32.2 | 44.8 | at least 30, met |
-| f0 at VCP 0.1 V (Hz) | 6.60 | 4.05 | 13.5 | at most 15, met |
-| VCP for f0 = 20 Hz (V) | 0.0586 | 0.0509 | 0.0775 | |
-| Q at the 20 Hz setting | 0.707 | 0.707 | 0.707 | 0.601 to 0.813, met |
-| RG at the 20 Hz setting (GOhm) | 11.0 | 9.79 | 12.4 | |
-| n of the pair at the 20 Hz setting | 1.30 | 1.38 | 1.62 | |
-| LP THD at 5 Hz (%) | 1.05 | 1.16 | 0.99 | at most 2, met |
-| BP THD at 20 Hz (%) | 14.7 | 15.4 | 13.6 | at most 2 (stretch), missed |
-| supply current (uA) | 84.5 | 85.9 | 83.5 | at most 100, met |
-| BP rejection at 1 Hz (dB) | 23.0 | 23.0 | 23.0 | at least 20, met |
-| HP rejection at 1 Hz (dB) | 52.0 | 52.0 | 52.0 | at least 40, met |
-| f0 change with VDD at 1.71 V or 1.89 V (%) | 0.005 | 0.009 | 0.002 | at most 10, met |
+| figure | tt | ss_cold | ff_hot | ss_hot | fs_hot | row |
+| --- | --- | --- | --- | --- | --- | --- |
+| f0 at VCP 0.035 V (Hz) | 36.6 | 32.6 | 45.1 | 30.4 | 30.6 | at least 30, met |
+| f0 at VCP 0.1 V (Hz) | 6.61 | 4.06 | 13.5 | 9.33 | 9.40 | at most 15, met |
+| VCP for f0 = 20 Hz (V) | 0.0589 | 0.0512 | 0.0776 | 0.0566 | 0.0574 | |
+| Q at the 20 Hz setting | 0.707 | 0.707 | 0.707 | 0.707 | 0.707 | 0.601 to 0.813, met |
+| RG at the 20 Hz setting (GOhm) | 11.0 | 9.79 | 12.4 | 9.80 | 9.80 | |
+| n of the pair at the 20 Hz setting | 1.30 | 1.36 | 1.61 | 1.60 | 1.58 | |
+| LP THD at 5 Hz (%) | 1.05 | 1.16 | 0.99 | 1.05 | 0.86 | at most 2, met |
+| BP THD at 20 Hz (%) | 14.7 | 15.4 | 13.6 | 14.5 | 13.6 | at most 2 (stretch), missed |
+| supply current (uA) | 84.5 | 85.9 | 83.5 | 82.6 | 83.9 | at most 100, met |
+| BP rejection at 1 Hz (dB) | 23.0 | 23.0 | 23.0 | 23.0 | 23.0 | at least 20, met |
+| HP rejection at 1 Hz (dB) | 52.0 | 52.0 | 52.0 | 52.0 | 52.0 | at least 40, met |
+| f0 change with VDD at 1.71 V or 1.89 V (%) | 0.005 | 0.010 | 0.003 | 0.004 | 0.003 | at most 10, met |
 
-The predicted area is 9709 um2 (LPF-1 2715 um2, LPF-2 3519 um2, LPF-3 1379 um2, the pMOS mirror row 96 um2 and 2000 um2 for the parts not drawn yet). The nominal offsets are near zero, because LPF-3 cancels the equal offsets of the cells exactly and the model has no mismatch term. The supply-shift figure only holds the Ibf source's drain voltage, because the drive and pair tables are made at 1.8 V.
+The predicted area is 9709 um2 (LPF-1 2715 um2, LPF-2 3519 um2, LPF-3 1379 um2, the pMOS mirror row 96 um2 and 2000 um2 for the parts not drawn yet). The nominal offsets are near zero, because LPF-3 cancels the equal offsets of the cells exactly and the model has no mismatch term. The supply-shift figure only holds the Ibf source's drain voltage, because the drive and pair tables are made at 1.8 V, while the `lpf` bench measures 0.84 % to 1.12 % on the cell. The low end at ss_hot, 30.35 Hz, is the least margin of the tuning rows, and it still uses the cell bench's two output units on each G, where the filter carries 9 and 13 (fifth review, findings 23 and 24).
 
 At ss_cold and 1.71 V every signal device of the cell keeps at least 0.22 V above its VDSAT, but the 8/2 VBP diode that the benches use leaves its gate node at 0.47 V, 0.13 V under the 0.6 V that the plan asks for.
 
-The datasheet range of 0.035 V to 0.1 V covers the 0.0374 V to 0.0933 V that 15 Hz to 30 Hz needs over the corners, and the largest RG over the range is 48 GOhm, at ss_cold at the top. The tuning points and the drive at each corner:
+The datasheet range of 0.035 V to 0.1 V covers the 0.0356 V to 0.0934 V that 15 Hz to 30 Hz needs over the corners, and the largest RG over the range is 48 GOhm, at ss_cold at the top. The tuning points and the drive at each corner:
 
-| figure | tt | ss_cold | ff_hot | row |
-| --- | --- | --- | --- | --- |
-| VCP of 30 Hz (V) | 0.0427 | 0.0374 | 0.0558 | |
-| VCP of 20 Hz (V) | 0.0586 | 0.0509 | 0.0775 | |
-| VCP of 15 Hz (V) | 0.0697 | 0.0603 | 0.0933 | |
-| largest RG over the range (GOhm) | 33.2 | 48.3 | 18.3 | |
-| sink current at the 20 Hz setting (nA) | 9.58 | 9.68 | 7.36 | |
-| I_t at the 20 Hz setting (pA) | 38.7 | 36.0 | 32.2 | |
-| I_t at the top of the range (pA) | 12.7 | 7.21 | 19.5 | |
-| leak at GP at the top of the range (pA) | 0.0026 | 6.2e-8 | 1.28 | |
-| leak at GP over I_t at the top, `drive.leak_gp_pct` (%) | 0.02 | 9e-7 | 6.6 | `gp_leak`, at most 25, met |
+| figure | tt | ss_cold | ff_hot | ss_hot | fs_hot | row |
+| --- | --- | --- | --- | --- | --- | --- |
+| VCP of 30 Hz (V) | 0.0430 | 0.0378 | 0.0561 | 0.0356 | 0.0361 | |
+| VCP of 20 Hz (V) | 0.0589 | 0.0512 | 0.0776 | 0.0566 | 0.0574 | |
+| VCP of 15 Hz (V) | 0.0698 | 0.0605 | 0.0934 | 0.0723 | 0.0728 | |
+| largest RG over the range (GOhm) | 33.2 | 48.3 | 18.3 | 21.0 | 20.9 | |
+| sink current at the 20 Hz setting (nA) | 9.53 | 9.59 | 7.34 | 9.96 | 9.92 | |
+| I_t at the 20 Hz setting (pA) | 38.5 | 35.7 | 32.2 | 42.7 | 42.9 | |
+| I_t at the top of the range (pA) | 12.7 | 7.21 | 19.5 | 16.1 | 16.4 | |
+| leak at GP at the top of the range (pA) | 0.0026 | 6.2e-8 | 1.28 | 1.28 | 1.28 | |
+| leak at GP over I_t at the top, `drive.leak_gp_pct` (%) | 0.02 | 9e-7 | 6.6 | 8.0 | 7.8 | `gp_leak`, at most 25, met |
 
-The leak at GP is the junction current of the replica's p+ drains, so of the three corners only ff_hot, at 85 C, shows it.
+The leak at GP is the junction current of the replica's p+ drains, so only the three corners at 85 C show it.
 
 Proof test, predictions against ngspice on the test deck and the cell decks, and the supply branch test at its middle VCP (0.06 V at tt and ss_cold, 0.08 V at ff_hot):
 
 | figure | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
-| f0 (Hz), low, middle and high VCP | 28.31/28.31, 19.31/19.27, 13.01/12.96 | 27.74/27.87, 20.54/20.62, 12.94/12.89 | 27.66/27.41, 20.93/20.63, 14.60/14.43 |
+| f0 (Hz), low, middle and high VCP | 28.53/28.37, 19.41/19.30, 13.06/12.98 | 28.07/27.94, 20.73/20.65, 13.01/12.91 | 27.75/27.45, 20.98/20.66, 14.62/14.44 |
 | Q, middle VCP | 0.707/0.699 | 0.707/0.701 | 0.707/0.704 |
 | three cells' supply current (uA) | 7.17/7.16 | 7.29/7.28 | 7.07/7.07 |
-| DC error of one cell at OUT = 0.9 V (%) | 0.0016/0.0012, listed miss | 0.00056/0.00047 | -0.0093/-0.0024, listed miss |
+| DC error of one cell at OUT = 0.9 V (%) | 0.0016/0.0012, listed miss | 0.00056/0.00047 | 0.00064/0.0018, listed miss |
 | drop of the well-at-VDD pair at VCP 0.035, 0.0675, 0.1 V (mV) | -7.3/-8.4, -15.1/-16.8, -27.3/-30.9 | | |
-| cell THD, VCP 0.0586 V, 20 % modulation (%) | 7.33/7.22 (H2 7.28/7.19) | | |
-| LP THD at 5 Hz, graph deck, VCP 0.0586 V (%) | 1.045/1.119 (H2 1.043/1.118) | | |
-| BP THD at 20 Hz, graph deck, VCP 0.0586 V (%) | 14.67/14.22 (H2 14.4/14.0) | | |
+| cell THD, VCP 0.0588 V, 20 % modulation (%) | 7.32/7.24 (H2 7.27/7.21) | | |
+| LP THD at 5 Hz, graph deck, VCP 0.0588 V (%) | 1.044/1.127 | | |
+| BP THD at 20 Hz, graph deck, VCP 0.0588 V (%) | 14.66/14.24 | | |
 | Ibf of one cell (uA) | 2.379/2.377 | 2.420/2.415 | 2.348/2.347 |
 | VCP sink into PD (nA) | 9.24/9.24 | 7.25/7.24 | 6.94/6.93 |
 | divider's copy into ND (pA) | 584.9/584.6 | 457.3/457.0 | 440.9/440.3 |
-| VCN mirror's diode and copy (pA) | 12.03/12.02, 11.96/11.96 | 1.079/1.078, 1.060/1.059 | 51.6/51.2, 51.6/51.2 |
+| VCN mirror's diode and copy (pA) | 64.76/64.72, 64.15/64.11 | 9.535/9.528, 9.308/9.304 | 207.7/207.1, 207.2/206.6 |
 
-Every f0 lies within 1.5 % of ngspice, Q within 1.1 %, the three cells' current within 0.3 % and the drop within 12.5 %, where the model's drop is the smaller. The DC error of the cascoded cell is about 1e-5 of Ibf and misses its 20 % at tt and ff_hot. At tt the output group's drain sits 0.43 mV above X in ngspice and 0.59 mV in the model, which reads that difference between the table's VDS points. At ff_hot G sits 21 uV below Y in the model and 10 uV from Y in ngspice, and each microvolt at G moves the output by about 0.002 %. With reltol ten times tighter, the largest move of a compared figure was 0.20 % (the DC error at tt).
+Every f0 lies within 1.6 % of ngspice, Q within 1.1 %, the three cells' current within 0.3 % and the drop within 12.5 %, where the model's drop is the smaller. The DC error of the cascoded cell is about 1e-5 of Ibf and misses its 20 % at tt and ff_hot. At tt the output group's drain sits 0.43 mV above X in ngspice and 0.59 mV in the model, which reads that difference between the table's VDS points. At ff_hot G sits 21 uV below Y in the model and 10 uV from Y in ngspice, and each microvolt at G moves the output by about 0.002 %. With reltol ten times tighter, the largest move of a compared figure was 0.32 % (the DC error at ff_hot).
 
-The filter's LP and BP THD lie within 6.6 % of the transient and their second harmonics within 6.7 %, and the third harmonics, which are logged and not compared, at 0.92 and 1.12 times ngspice's. In runs of the same deck made while commit 99a384f was prepared, with the follower drive, four times finer time steps with reltol ten times tighter moved every THD figure by under 0.1 %.
+The filter's LP and BP THD lie within 7.4 % of the transient. In runs of the same deck made while commit 99a384f was prepared, with the follower drive, four times finer time steps with reltol ten times tighter moved every THD figure by under 0.1 %.
 
-At every point of the supply branch test, both ends of the range and the middle VCP at each corner, Ibf lay within 0.21 % of ngspice, the VCP sink and the divider's copy within 0.2 %, and the VCN mirror's two pA branches within 0.9 % (at ff_hot).
+At every point of the supply branch test, both ends of the range and the middle VCP at each corner, Ibf lay within 0.21 % of ngspice, the VCP sink and the divider's copy within 0.2 %, and the VCN mirror's two pA branches within 0.3 % (at ff_hot). VCN is 0.25 V, so these branches carry four to nine times the current that they carried at 0.3 V.

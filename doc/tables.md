@@ -18,6 +18,8 @@ make tables                      # fresh tables in build/tables
 | tt | tt | 27 C | 1.8 V | nominal | nominal |
 | ss_cold | ss | -40 C | 1.8 V | high | high |
 | ff_hot | ff | 85 C | 1.8 V | low | low |
+| ss_hot | ss | 85 C | 1.8 V | high | high |
+| fs_hot | fs | 85 C | 1.8 V | high | high |
 | tt_cold | tt | -40 C | 1.8 V | nominal | nominal |
 | tt_hot | tt | 85 C | 1.8 V | nominal | nominal |
 
@@ -97,7 +99,7 @@ The capacitance is taken from the fit, so W and L can take any value between the
 
 ## How the runs are made
 
-A full characterisation is 93 ngspice runs: one a device kind and corner (every W and L at once, 45 devices), one a pair geometry, well tie and corner, one a corner for the drives, for the junctions and for the capacitors, and eight for mismatch. Each run has its own folder under `build/characterise/`, one thread and, for mismatch, a fixed seed (101 for the mirrors, 102 to 107 for the pair geometries, 108 for `khn_prres`). A process pool spreads the runs over the cores and prints each one as it ends.
+A full characterisation is 127 ngspice runs for the seven corners above: one a device kind and corner (every W and L at once, 45 devices), one a pair geometry, well tie and corner, one a corner for the drives, for the junctions and for the capacitors, and eight for mismatch. Each run has its own folder under `build/characterise/`, one thread and, for mismatch, a fixed seed (101 for the mirrors, 102 to 107 for the pair geometries, 108 for `khn_prres`). A process pool spreads the runs over the cores and prints each one as it ends.
 
 In the CI run of commit 99a384f on 2 cores, the full characterisation took 330 s, and each device run took 5.1 to 8.0 s. Each device table is about 1.5 MB.
 
@@ -154,7 +156,7 @@ Mismatch sigma at tt, 30 samples:
 
 The sigma of ln RG, with the well on A, lies between 0.048 and 0.139 over the six pair geometries and three shifts; the drawn pair (2/2 with 1/2) gives 0.084, 0.093 and 0.076 at sp of 0.6, 0.45 and 0.3 V, under the 0.1 that the plan asks for.
 
-With its drives, `khn_prres` (30 copies sharing one VBN diode at 1 uA, VCN 0.3 V, V(A) 0.84 V, seed 108) gives a sigma of ln RG of 0.165, 0.168 and 0.172 at VCP of 0.04, 0.06 and 0.08 V. That is about twice the pair's own, because the sink, the two 16:1 copies and the replica add their mismatch to the pair's. The mean ln RG of the samples (22.629, 23.139 and 23.670) lies within 0.012 of one copy at tt without mismatch (RG of 6.80, 11.3 and 19.2 GOhm), inside the standard error of about 0.03 that 30 samples leave. These figures come from the tables of commit 87ab8e2.
+With its drives, `khn_prres` (30 copies sharing one VBN diode at 1 uA, VCN 0.3 V, V(A) 0.84 V, seed 108) gives a sigma of ln RG of 0.165, 0.168 and 0.172 at VCP of 0.04, 0.06 and 0.08 V. That is about twice the pair's own, because the sink, the two 16:1 copies and the replica add their mismatch to the pair's. The mean ln RG of the samples (22.629, 23.139 and 23.670) lies within 0.012 of one copy at tt without mismatch (RG of 6.80, 11.3 and 19.2 GOhm), inside the standard error of about 0.03 that 30 samples leave. These figures come from the tables of commit 87ab8e2. The mismatch samples of the drive are taken at VCN 0.3 V, the value of that time, while `design/khn.toml` now holds 0.25 V, at which the nfet's share of RG is smaller still.
 
 The drive at VCP = 0.06 V, V(A) = 0.84 V and a VBN current of 1 uA, from the same tables:
 
