@@ -18,7 +18,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 LIMITS := signoff/khn.limits.toml
 
-.PHONY: all venv views netlists layouts licon tables predict signoff crossings test check clean
+.PHONY: all venv views netlists layouts licon tables wiring predict signoff crossings test check clean
 
 all: signoff
 
@@ -63,6 +63,11 @@ build/tables/.done: $(VENV)/installed src/khn/characterise.py src/khn/spice.py $
 	$(PYTHON) -m khn characterise --limits $(LIMITS) --out build/tables --work build/characterise
 	@touch $@
 
+# Wiring capacitance on G of the extracted khn_lpf, held to data/wiring by the sign-off
+wiring: venv netlists layouts
+	signoff extract signoff/khn.toml $(CELLS)
+	$(PYTHON) -m khn wiring build/extracted/khn_lpf.spice --out build/wiring
+
 # Predictions of the engine model for the design, which the proof test holds against ngspice
 predict: $(VENV)/installed
 	$(PYTHON) -m khn predict --sizing design/khn.toml --limits $(LIMITS) --out build/predict
@@ -72,7 +77,7 @@ licon: layouts
 	$(PYTHON_EXE) layout/licon_check.py $(LAYOUTS)
 
 # Sign-off
-signoff: venv views licon tables
+signoff: venv views licon tables wiring
 	signoff run signoff/khn.toml
 
 # Crossings of khn_lpf beyond the specification's corners, run outside CI

@@ -20,6 +20,32 @@ iin 0 x dc 0 ac 1 sin(0 0.4u 5)
 vout out 0 0.9
 xdut x out vbf vbp vcp vcn vbn vdd 0 khn_lpf
 
+* G loaded as LPF-2's is, with 11 more output units of 1/8 beside the cell's own 2, each cascoded at VBF
+* into a 0.9 V source of its own, so that I(OUT) carries only the cell's own group
+vload load 0 0.9
+xg1 lc xdut.g 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1
+xg2 lc xdut.g 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1
+xg3 lc xdut.g 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1
+xg4 lc xdut.g 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1
+xg5 lc xdut.g 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1
+xg6 lc xdut.g 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1
+xg7 lc xdut.g 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1
+xg8 lc xdut.g 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1
+xg9 lc xdut.g 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1
+xg10 lc xdut.g 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1
+xg11 lc xdut.g 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1
+xgc1 load vbf lc 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1
+xgc2 load vbf lc 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1
+xgc3 load vbf lc 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1
+xgc4 load vbf lc 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1
+xgc5 load vbf lc 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1
+xgc6 load vbf lc 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1
+xgc7 load vbf lc 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1
+xgc8 load vbf lc 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1
+xgc9 load vbf lc 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1
+xgc10 load vbf lc 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1
+xgc11 load vbf lc 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1
+
 * RG probe, a second pair with its own supplies at the cell's Y and tuning voltages, nothing across it at DC
 vddp vddp 0 {vdd}
 vcpp vcpp 0 0.035

@@ -2,6 +2,8 @@
 
 import logging
 import re
+import shutil
+import subprocess
 import time
 import tomllib
 from dataclasses import dataclass
@@ -18,6 +20,7 @@ LIMITS = ROOT / "signoff" / "khn.limits.toml"
 CONFIG = ROOT / "signoff" / "khn_lpf.toml"
 LPF_NETLIST = ROOT / "build" / "netlist" / "khn_lpf.spice"
 PRRES_NETLIST = ROOT / "build" / "netlist" / "khn_prres.spice"
+EXTRACTED_LPF = ROOT / "build" / "extracted" / "khn_lpf.spice"
 TIMEOUT = 900
 SETTLE_LIMIT_MV = 0.1
 PLAN_GAINS = {"h": 1.0, "a1": 2.0, "a0": 5.0, "hbp": 1.0}
@@ -125,9 +128,11 @@ def well_at_vdd_netlist(text):
     return text
 
 
-def _run(case, netlists, corner, reltol_scale, folder, values, expect=(), may_fail=()):
+def _run(case, netlists, corner, reltol_scale, folder, values, expect=(), may_fail=(), lines=()):
     corner = corner_entry(corner)
     text = set_lines((CASES / case).read_text(), **values)
+    if lines:
+        text = with_lines(text, lines)
     deck = spice.build_deck(text, netlists, corner=corner.process, temp=corner.temp, vdd=corner.vdd,
                             res=corner.res, cap=corner.cap)
     title, _, body = deck.partition("\n")
@@ -173,10 +178,12 @@ def sfg_points(figures, vcps):
     return points
 
 
-def run_sfg(corner, vcps, gains, folder, reltol_scale=1.0):
+def run_sfg(corner, vcps, gains, folder, reltol_scale=1.0, loads=None, own_units=2):
     """f0, Q, supply current, Y and X of the three-cell signal-flow graph at each VCP.
 
-    gains holds h, a1, a0 and hbp, or is None for the plan's values. Returns the points by VCP and the log folder.
+    gains holds h, a1, a0 and hbp, or is None for the plan's values. loads holds the output units on G of
+    LPF-1, LPF-2 and LPF-3 in all, or is None for the cells' own groups alone. Returns the points by VCP and
+    the log folder.
     """
     vcps = tuple(float(vcp) for vcp in vcps)
     if not vcps or len(set(vcps)) != len(vcps):
@@ -189,13 +196,95 @@ def run_sfg(corner, vcps, gains, folder, reltol_scale=1.0):
     values.update(vcp_list=vcps, point_list=tuple(range(1, len(vcps) + 1)), vcp_lo=min(vcps))
     may_fail = [f"p{k}_f0_hz" for k in range(1, len(vcps) + 1)]
     folder = Path(folder)
-    figures = _run("proof_sfg.sp", [LPF_NETLIST], corner, reltol_scale, folder, values, may_fail=may_fail)
+    lines = filter_loads(loads, own_units) if loads else ()
+    figures = _run("proof_sfg.sp", [LPF_NETLIST], corner, reltol_scale, folder, values, may_fail=may_fail,
+                   lines=lines)
     points = sfg_points(figures, vcps)
     for vcp, point in points.items():
         log.info(f"VCP {vcp:g} V: f0 {point.figures.get('f0_hz', float('nan')):.4g} Hz, "
                  f"q {point.figures.get('q', float('nan')):.4g}, g_settle {point['g_settle_mv']:.3g} mV"
                  + ("" if point.settled else ", unsettled"))
     return points, folder
+
+
+# Extracted cell
+
+def extract(config=ROOT / "signoff" / "khn.toml"):
+    """The netlist of the drawn khn_lpf as signoff extracts it, made afresh from the current layout."""
+    program = shutil.which("signoff")
+    if program is None:
+        raise spice.SpiceError("signoff is not on PATH, so the drawn cell cannot be extracted")
+    result = subprocess.run([program, "extract", str(config.relative_to(ROOT)), "khn_prres", "khn_lpf"], cwd=ROOT,
+                            capture_output=True, text=True, timeout=600)
+    if result.returncode != 0 or not EXTRACTED_LPF.is_file():
+        raise spice.SpiceError(f"signoff extract failed with {result.returncode}: {result.stdout[-500:]}"
+                               f"{result.stderr[-500:]}")
+    return EXTRACTED_LPF
+
+
+# Gate load on G
+
+def gate_load(node, units, name, output=(1.0, 8.0), cascode=(4.0, 1.0)):
+    """Netlist lines of output units of the cell on a node, each cascoded at VBF into the 0.9 V source vload.
+
+    The units are repeated kit devices, one line each, whose drains meet at a node of their own (name).
+    """
+    if isinstance(units, bool) or not isinstance(units, int) or units < 0:
+        raise ValueError(f"give a whole number of units, not {units!r}")
+    lines = [f"x{name}g{k} {name} {node} 0 0 sky130_fd_pr__nfet_01v8 w={output[0]:g} l={output[1]:g} nf=1"
+             for k in range(1, units + 1)]
+    lines += [f"x{name}c{k} load vbf {name} 0 sky130_fd_pr__nfet_01v8 w={cascode[0]:g} l={cascode[1]:g} nf=1"
+              for k in range(1, units + 1)]
+    return lines
+
+
+def filter_loads(units, own_units):
+    """Lines that load G of the deck's cells xl1, xl2 and xl3 with units[k] output units in all.
+
+    own_units is the cell's own output group, which the netlist already holds, so each G gets the rest.
+    """
+    units = tuple(units)
+    if len(units) != 3 or min(units) < own_units:
+        raise ValueError(f"give three loads of at least {own_units} units, not {units!r}")
+    lines = ["vload load 0 0.9"]
+    for k, total in enumerate(units, start=1):
+        lines += gate_load(f"xl{k}.g", total - own_units, f"gl{k}")
+    return lines
+
+
+def with_lines(text, lines):
+    """A deck with netlist lines added ahead of its control block."""
+    if text.count("\n.control\n") != 1:
+        raise ValueError("the deck has no single .control line")
+    return text.replace("\n.control\n", "\n" + "".join(f"{line}\n" for line in lines) + ".control\n", 1)
+
+
+def cell_load_point(figures, vcp, units):
+    """The -3 dB frequency of each loaded cell by its total gate units on G."""
+    names = [f"units{k}" for k in (1, 2, 3)] + [f"f3db{k}_hz" for k in (1, 2, 3)]
+    _require(figures, ("vcp_v", "g_settle_mv", *names), "cell load run")
+    if abs(figures["vcp_v"] - vcp) > 1e-9 or tuple(int(figures[f"units{k}"]) for k in (1, 2, 3)) != tuple(units):
+        raise spice.SpiceError(f"cell load run at VCP {figures['vcp_v']} V with "
+                               f"{[figures[f'units{k}'] for k in (1, 2, 3)]} units, not {vcp} V with {list(units)}")
+    corners = {total: figures[f"f3db{k}_hz"] for k, total in enumerate(units, start=1)}
+    return Point({"corners": corners, "g_settle_mv": figures["g_settle_mv"]}, _settled(figures))
+
+
+def run_cell_load(corner, vcp, units, own_units, folder, netlist=EXTRACTED_LPF, reltol_scale=1.0):
+    """-3 dB frequency of three khn_lpf cells at one VCP, with units[k] output units in all on each G.
+
+    own_units is the cell's own output group, which the netlist already holds, so each G gets the rest.
+    """
+    units = tuple(int(total) for total in units)
+    if len(set(units)) != len(units):
+        raise ValueError(f"give three distinct loads, not {units!r}")
+    folder = Path(folder)
+    figures = _run("proof_cell_load.sp", [netlist], corner, reltol_scale, folder, {"vcp_run": vcp, "units_list": units},
+                   lines=filter_loads(units, own_units))
+    point = cell_load_point(figures, vcp, units)
+    log.info(f"VCP {vcp:g} V: " + ", ".join(f"{total} units {value:.5g} Hz" for total, value in
+                                              point["corners"].items()) + f", g_settle {point['g_settle_mv']:.3g} mV")
+    return point, folder
 
 
 # Cell alone
@@ -258,11 +347,11 @@ def sfg_thd_point(figures, vcp, amplitude, samples):
     return Point(dict(figures), _settled(figures))
 
 
-def run_sfg_thd(corner, vcp, amplitude, gains, folder, reltol_scale=1.0, samples=400):
+def run_sfg_thd(corner, vcp, amplitude, gains, folder, reltol_scale=1.0, samples=400, loads=None, own_units=2):
     """THD, second and third harmonic of LP at 5 Hz and BP at 20 Hz of the three-cell graph.
 
     IN = amplitude sin(2 pi f t). gains holds h, a1, a0, hbp, hlp and hbpo, or is None for the plan's values, and
-    samples is the number of time steps a period.
+    samples is the number of time steps a period, and loads and own_units are as in run_sfg.
     """
     gains = dict({**PLAN_GAINS, **PLAN_OUTPUT_GAINS} if gains is None else gains)
     if set(gains) != set(PLAN_GAINS) | set(PLAN_OUTPUT_GAINS):
@@ -274,7 +363,8 @@ def run_sfg_thd(corner, vcp, amplitude, gains, folder, reltol_scale=1.0, samples
     values = {name: float(value) for name, value in gains.items()}
     values.update(vcp_run=vcp, amplitude=amplitude, samples=int(samples), hz_list=tuple(SFG_THD_OUTPUTS.values()))
     folder = Path(folder)
-    figures = _run("proof_sfg_thd.sp", [LPF_NETLIST], corner, reltol_scale, folder, values)
+    lines = filter_loads(loads, own_units) if loads else ()
+    figures = _run("proof_sfg_thd.sp", [LPF_NETLIST], corner, reltol_scale, folder, values, lines=lines)
     point = sfg_thd_point(figures, vcp, amplitude, samples)
     for output, frequency in SFG_THD_OUTPUTS.items():
         log.info(f"{output} at {frequency:g} Hz: THD {point[f'{output}_thd_pct']:.4g} %, "

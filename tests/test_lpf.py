@@ -3,12 +3,16 @@
 import logging
 import math
 import re
+import sys
 import tomllib
 from pathlib import Path
 
 import pytest
 
-from khn import spice
+from khn import model, spice
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import proof_benches  # noqa: E402
 
 log = logging.getLogger(__name__)
 
@@ -19,6 +23,9 @@ NETLIST = ROOT / "build" / "netlist" / "khn_lpf.spice"
 TIMEOUT = 180
 MAY_FAIL = tomllib.loads((ROOT / "signoff" / "khn_lpf.toml").read_text())["bench"][0]["may_fail"]
 DESIGN_VCN = tomllib.loads((ROOT / "design" / "khn.toml").read_text())["bias"]["vcn"]
+SIZING = model.load_sizing(ROOT / "design" / "khn.toml")
+LOAD_LINE = re.compile(r"^xg(\d+) lc xdut\.g 0 0 sky130_fd_pr__nfet_01v8 w=(\S+) l=(\S+) nf=1$", re.M)
+CASCODE_LINE = re.compile(r"^xgc(\d+) load vbf lc 0 sky130_fd_pr__nfet_01v8 w=(\S+) l=(\S+) nf=1$", re.M)
 
 
 def with_options(text, netlists=(NETLIST,), corner="tt", temp=27, vdd=1.8, res=None, cap=None):
@@ -80,15 +87,34 @@ def test_corner_frequency_matches_rg_and_c(bench, tmp_path):
     log.info(f"RG: bench probe {bench['rg_mid_gohm']:.5g} GOhm, pair alone {1e-9 * rg:.5g} GOhm")
     assert 1e9 * bench["rg_mid_gohm"] == pytest.approx(rg, rel=0.02)
 
-    # C of the two MIM units
-    text = (CASES / "mim_pair_c.sp").read_text()
+    # C on G: the two MIM units and the gates of every output unit, the cell's own and the bench's load
+    units = model.gate_units(SIZING)["lpf2"]
+    text = set_params((CASES / "g_load_c.sp").read_text(), vg=bench["y_v"])
+    lines = proof_benches.gate_load("g", units, "lc", (SIZING.output.w, SIZING.output.l),
+                                    (SIZING.cascode.w, SIZING.cascode.l))
+    text = proof_benches.with_lines(text, lines)
     c = spice.run(with_options(text, ()), TIMEOUT, tmp_path / "c", expect=("c_f",))["c_f"]
 
     # Compare
     expected = 1 / (2 * math.pi * rg * c)
     ratio = bench["f3db_mid_hz"] / expected
-    log.info(f"RG = {rg:.4g} ohm, C = {c:.4g} F, 1/(2 pi RG C) = {expected:.4g} Hz, bench/expected = {ratio:.3f}")
-    assert 0.75 < ratio < 1.33
+    log.info(f"RG = {rg:.4g} ohm, C on G with {units} output units = {c:.4g} F, 1/(2 pi RG C) = {expected:.4g} Hz, "
+             f"bench/expected = {ratio:.3f}")
+    assert 0.95 < ratio < 1.05
+
+
+def test_bench_loads_g_as_lpf2():
+    # Expect the cell's own group and the bench's units to add up to LPF-2's gate units, each unit cascoded
+    text = BENCH.read_text()
+    loads, cascodes = LOAD_LINE.findall(text), CASCODE_LINE.findall(text)
+    total = SIZING.output.units + len(loads)
+    log.info(f"the lpf bench puts {len(loads)} units on G beside the cell's {SIZING.output.units}, "
+             f"LPF-2 carries {model.gate_units(SIZING)['lpf2']}")
+    assert total == model.gate_units(SIZING)["lpf2"]
+    assert sorted(int(k) for k, *_ in loads) == list(range(1, len(loads) + 1))
+    assert len(cascodes) == len(loads)
+    assert {(float(w), float(l)) for _, w, l in loads} == {(SIZING.output.w, SIZING.output.l)}
+    assert {(float(w), float(l)) for _, w, l in cascodes} == {(SIZING.cascode.w, SIZING.cascode.l)}
 
 
 def test_thd_matches_fourier(bench, tmp_path):
@@ -205,7 +231,7 @@ def test_an_operating_point_that_does_not_converge_prints_no_figure(tmp_path):
     with pytest.raises(spice.SpiceError, match="operating point could not be simulated"):
         spice.run(text, TIMEOUT, tmp_path, may_fail=MAY_FAIL)
     output = (tmp_path / "ngspice.log").read_text()
-    printed = spice.read_figures("\n".join(line for line in output.splitlines() if re.match(r"\s*\w+ = \S", line)))
+    printed = spice.read_figures("\n".join(line for line in output.splitlines() if re.fullmatch(r"\s*\w+ = \S+\s*", line)))
     log.info(f"figures printed: {', '.join(printed)}")
     assert "Transient op started" not in output
     assert set(printed) == {"vcp_lo_v", "vcp_mid_v", "vcp_hi_v"}

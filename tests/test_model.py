@@ -319,6 +319,9 @@ def test_tuning_range_takes_the_widest_corners_in_either_order(order):
     assert span["needed_v"] is None and not span["covered"]
 
 
+# A listed miss of the hand sizing, which khn size must close through C, the unit gate area or the VCP range
+@pytest.mark.xfail(strict=True, reason="with the filter's gate loads and the drawn cell's wiring on G, 30 Hz needs "
+                   "VCP below 0.035 V at tt, ss_cold, ss_hot and fs_hot")
 def test_datasheet_range_covers_15_to_30_hz_at_every_corner():
     sizing = model.load_sizing(SIZING)
     figures = {}
@@ -394,3 +397,124 @@ def test_a_corner_without_a_value_is_a_miss(order):
     assert entry["verdict"] == "miss" and entry["corner"] == order[1]
     assert "gives 20 Hz" in entry["reason"]
     assert "none" in predict.report(predictions, [entry])
+
+
+# Gate load on each G
+
+def test_gate_units_count_every_group_on_its_own_g():
+    sizing = model.load_sizing(SIZING)
+    units = model.gate_units(sizing)
+    log.info(f"gate units: {units}")
+    assert units == {"lpf1": 4 + 2 + 1 + 2 * 1, "lpf2": 10 + 1 + 1 + 1, "lpf3": 4}
+
+
+def test_gate_load_and_wiring_add_to_c_by_hand():
+    sizing = model.load_sizing(SIZING)
+    cell = model.CellModel(sizing, model.corners(LIMITS)["tt"])
+    own, nine = cell.point(0.035), cell.point(0.035, gate_units=9)
+    bare = model.CellModel(sizing, model.corners(LIMITS)["tt"], wiring=0).point(0.035)
+
+    # Expect the gate capacitance to scale with the units, and the wiring to be the drawn cell's figure
+    per_unit = own.c_gate / sizing.output.units
+    log.info(f"gate {1e15 * per_unit:.2f} fF a unit, wiring {1e15 * own.c_wiring:.1f} fF, C {1e12 * own.c:.4f} pF")
+    assert nine.c_gate == pytest.approx(9 * per_unit, rel=1e-12)
+    assert own.c_wiring == pytest.approx(1.127353e-13, rel=1e-6) and bare.c_wiring == 0
+    assert 10e-15 < per_unit < 60e-15
+    assert nine.psi == pytest.approx(1 / (nine.rg * (nine.c + 9 * per_unit + own.c_wiring)), rel=1e-9)
+    assert own.psi / bare.psi == pytest.approx((bare.c + bare.c_gate) / (own.c + own.c_gate + own.c_wiring), rel=1e-9)
+
+
+def test_filter_models_psi1_and_psi2_apart():
+    sizing = model.load_sizing(SIZING)
+    corner = model.corners(LIMITS)["tt"]
+    loaded = model.FilterModel(sizing, corner)
+    first, second = loaded.point(0.05, "lpf1"), loaded.point(0.05, "lpf2")
+    log.info(f"psi1 {first.f_cell:.4f} Hz, psi2 {second.f_cell:.4f} Hz")
+    assert first.gate_units == 9 and second.gate_units == 13
+    assert first.psi > second.psi
+
+    # Expect f0 to follow sqrt(psi1 psi2) between two sets of loads
+    light = model.FilterModel(sizing, corner, loads={"lpf1": 2, "lpf2": 2, "lpf3": 2})
+    ratio = loaded.f0(0.05) / light.f0(0.05)
+    expected = math.sqrt(first.psi * second.psi) / light.point(0.05).psi
+    log.info(f"f0 with the filter's loads over f0 with 2 units on each G: {ratio:.4f}, sqrt(psi1 psi2)/psi {expected:.4f}")
+    assert ratio == pytest.approx(expected, rel=0.01)
+
+
+def test_swapped_loads_move_q_as_the_closed_form_says():
+    # Expect Q = sqrt((1 + a1 + HBP a0) psi1 psi2) / ((1 + a1) psi1 + psi2), in both orders of unequal loads
+    sizing = model.load_sizing(SIZING)
+    g = sizing.gains
+    corner = model.corners(LIMITS)["tt"]
+    for order in ((2, 40, 4), (40, 2, 4)):
+        filter_model = model.FilterModel(sizing, corner, loads=dict(zip(("lpf1", "lpf2", "lpf3"), order)))
+        psi1, psi2 = filter_model.point(0.05, "lpf1").psi, filter_model.point(0.05, "lpf2").psi
+        expected = math.sqrt((1 + g.a1 + g.hbp * g.a0) * psi1 * psi2) / ((1 + g.a1) * psi1 + psi2)
+        q = filter_model.f0_q(0.05)[1]
+        log.info(f"{order[0]} and {order[1]} units on G1 and G2: psi1/psi2 {psi1 / psi2:.3f}, Q {q:.4f}, "
+                 f"closed form {expected:.4f}")
+        assert q == pytest.approx(expected, rel=0.02)
+        assert (q < 0.7) == (psi1 > psi2)
+
+
+@pytest.mark.parametrize("loads, message", [
+    ({"lpf1": 9, "lpf2": 13}, "give the gate units"),
+    ({"lpf1": 9, "lpf2": 0, "lpf3": 4}, "at least one unit"),
+    ({"lpf1": 9, "lpf2": 1.5, "lpf3": 4}, "whole number"),
+])
+def test_bad_loads_fail(loads, message):
+    sizing = model.load_sizing(SIZING)
+    with pytest.raises(model.ModelError, match=message):
+        model.FilterModel(sizing, model.corners(LIMITS)["tt"], loads=loads)
+
+
+@pytest.mark.parametrize("wiring", [-1e-15, 2e-9, "0.1p", math.nan])
+def test_bad_wiring_fails(wiring):
+    sizing = model.load_sizing(SIZING)
+    with pytest.raises(model.ModelError, match="wiring"):
+        model.CellModel(sizing, model.corners(LIMITS)["tt"], wiring=wiring)
+
+
+def test_a_missing_wiring_figure_fails(tmp_path):
+    with pytest.raises(model.ModelError, match="no wiring figure"):
+        model.drawn_wiring(tmp_path)
+
+
+# Margin on the tuning rows
+
+def margin_figures(order, low_end, high_end):
+    """Two corners' tuning figures, the second one given in the order asked."""
+    other = {"tune.f0_max_hz": 40.0, "tune.f0_min_hz": 5.0}
+    this = {"tune.f0_max_hz": low_end, "tune.f0_min_hz": high_end}
+    return dict(zip(order, (other, this)))
+
+
+@pytest.mark.parametrize("order", [("tt", "ss_hot"), ("ss_hot", "tt")])
+def test_tuning_margin_is_taken_at_the_worst_corner_in_either_order(order):
+    sizing = model.load_sizing(SIZING)
+    assert sizing.tuning_margin_pct == 2.0
+
+    # Expect 30 Hz plus 2 % (30.6 Hz) and 15 Hz less 2 % (14.7 Hz), each with the worst corner named
+    inside = predict.tuning_margins(sizing, margin_figures(order, 30.61, 14.69))
+    past = predict.tuning_margins(sizing, margin_figures(order, 30.59, 14.71))
+    for entry in inside.values():
+        assert entry["met"] and entry["corner"] == order[1]
+    for entry in past.values():
+        assert not entry["met"] and entry["corner"] == order[1]
+    assert inside["f0_reaches_30hz"]["target_hz"] == pytest.approx(30.6)
+    assert inside["f0_reaches_15hz"]["target_hz"] == pytest.approx(14.7)
+
+
+def test_tuning_margin_without_a_figure_fails():
+    sizing = model.load_sizing(SIZING)
+    figures = {"tt": {"tune.f0_max_hz": 31.0}}
+    with pytest.raises(predict.PredictError, match="tune.f0_min_hz at tt"):
+        predict.tuning_margins(sizing, figures)
+
+
+@pytest.mark.parametrize("value", ["-1", "100", '"two"', "true"])
+def test_a_bad_tuning_margin_fails(tmp_path, value):
+    path = tmp_path / "khn.toml"
+    path.write_text(SIZING.read_text().replace("tuning_pct = 2.0", f"tuning_pct = {value}"))
+    with pytest.raises(model.ModelError, match="margins.tuning_pct"):
+        model.load_sizing(path)

@@ -52,12 +52,18 @@ def _gains(sizing):
     return {"h": g.h, "a1": g.a1, "a0": g.a0, "hbp": g.hbp}
 
 
+def _loads(sizing):
+    """Output units on G of LPF-1, LPF-2 and LPF-3, which the graph decks add beside each cell's own group."""
+    loads = model.gate_units(sizing)
+    return (loads["lpf1"], loads["lpf2"], loads["lpf3"])
+
+
 def _measure(sizing, folder, reltol_scale):
     """Every compared figure from the benches, by name."""
     figures = {}
     for corner in CORNERS:
         points, _ = benches.run_sfg(corner, benches.PROOF_VCPS[corner], _gains(sizing),
-                                    folder / f"sfg_{corner}", reltol_scale)
+                                    folder / f"sfg_{corner}", reltol_scale, _loads(sizing), sizing.output.units)
         for vcp, point in points.items():
             if not point.settled:
                 raise AssertionError(f"{corner} VCP {vcp} V is unsettled ({point['g_settle_mv']:.3g} mV)")
@@ -83,7 +89,7 @@ def _measure(sizing, folder, reltol_scale):
 def _predict(sizing, corners):
     figures = {}
     for corner in CORNERS:
-        filter_model = model.FilterModel(sizing, corners[corner])
+        filter_model = model.FilterModel(sizing, corners[corner], wiring=0)
         for vcp in benches.PROOF_VCPS[corner]:
             f0, q = filter_model.f0_q(vcp)
             figures[f"f0 {corner} {vcp:g}"] = f0
@@ -92,10 +98,10 @@ def _predict(sizing, corners):
 
         # The test deck's supply carries the three cells only
         figures[f"idd {corner}"] = 3e6 * filter_model.point(middle).idd
-        cell = model.CellModel(sizing, corners[corner])
+        cell = model.CellModel(sizing, corners[corner], wiring=0)
         figures[f"dc_err {corner}"] = 100 * cell.point(middle, vout=DC_VOUT).dc_error
 
-    cell = model.CellModel(sizing, corners[benches.PAIR_DROP_CORNER])
+    cell = model.CellModel(sizing, corners[benches.PAIR_DROP_CORNER], wiring=0)
     for vcp in benches.PAIR_DROP_VCPS:
         figures[f"drop {benches.PAIR_DROP_CORNER} {vcp:g}"] = 1e3 * cell.pair_drop(vcp, benches.PAIR_DROP_VA, tie="vdd")
     return figures
@@ -104,7 +110,8 @@ def _predict(sizing, corners):
 @pytest.fixture(scope="module")
 def measured(sizing, tmp_path_factory):
     log.info("the whole filter is not built yet, so f0, Q and the supply current are held on a test deck of the "
-             "signal-flow graph built from three khn_lpf cells with ideal mirrors")
+             "signal-flow graph built from three khn_lpf cells with ideal mirrors, each G loaded with its groups' "
+             "gates as in the filter")
     return _measure(sizing, tmp_path_factory.mktemp("proof"), 1.0)
 
 
@@ -146,10 +153,10 @@ def test_cell_distortion_matches_a_transient(sizing, corners, tmp_path):
     corner, modulation = CELL_THD_CORNER, CELL_THD_MODULATION
 
     # Take the model's 20 Hz setting, rounded to 0.1 mV as ngspice keeps six digits of a control variable
-    vcp = round(model.FilterModel(sizing, corners[corner]).vcp_for(CELL_THD_F0), 4)
+    vcp = round(model.FilterModel(sizing, corners[corner], wiring=0).vcp_for(CELL_THD_F0), 4)
     point, _ = benches.run_cell_thd(corner, vcp, modulation, tmp_path)
     assert point.settled
-    cell = model.CellModel(sizing, corners[corner])
+    cell = model.CellModel(sizing, corners[corner], wiring=0)
     predicted = model.cell_thd(cell, vcp, modulation)
     log.info(f"cell THD at {corner}, VCP {vcp} V, {modulation:.0%} modulation: predicted {predicted['thd_pct']:.3f} %, "
              f"ngspice {point['thd_pct']:.3f} %; H2 {predicted['h2_pct']:.3f} % against {point['h2_pct']:.3f} %")
@@ -159,7 +166,7 @@ def test_cell_distortion_matches_a_transient(sizing, corners, tmp_path):
 
 def test_filter_distortion_matches_a_transient(sizing, corners, tmp_path):
     corner = FILTER_THD_CORNER
-    filter_model = model.FilterModel(sizing, corners[corner])
+    filter_model = model.FilterModel(sizing, corners[corner], wiring=0)
 
     # Round the setting to 0.1 mV, because ngspice keeps six digits of a control variable
     vcp = round(filter_model.vcp_for(FILTER_THD_F0), 4)
@@ -167,7 +174,8 @@ def test_filter_distortion_matches_a_transient(sizing, corners, tmp_path):
     log.info(f"the whole filter is not built yet, so its THD at {corner} and VCP {vcp} V (the model's "
              f"{FILTER_THD_F0:g} Hz setting) is held on the graph deck of three khn_lpf cells with ideal mirrors")
     gains = dict(_gains(sizing), hlp=sizing.gains.hlp, hbpo=sizing.gains.hbpo)
-    point, _ = benches.run_sfg_thd(corner, vcp, amplitude, gains, tmp_path)
+    point, _ = benches.run_sfg_thd(corner, vcp, amplitude, gains, tmp_path, loads=_loads(sizing),
+                                   own_units=sizing.output.units)
     assert point.settled, f"G is unsettled in the THD run ({point['g_settle_mv']:.3g} mV)"
 
     # Compare THD and H2 of LP at 5 Hz and BP at 20 Hz, and log H3
@@ -190,6 +198,67 @@ def test_compared_figures_move_under_1_percent_with_reltol_ten_times_tighter(siz
         log.info(f"{name:<22} {measured[name]:12.6g} {tight[name]:12.6g} moved {100 * move:.4f} %")
     moved = [name for name, move in moves.items() if move >= RELTOL_MOVE]
     assert not moved, "figures moved by 1 % or more: " + ", ".join(moved)
+
+
+# Low end of the VCP range on the extracted cell, with the filter's gate loads
+
+LOAD_CORNERS = ("tt", "ss_hot")
+LOAD_TOLERANCE = 0.03
+
+# Loss of the cell's corner frequency with VDD at 1.71 V at ss_hot (fifth review), which the margin must hold
+SUPPLY_LOSS_PCT = 0.8
+
+# Figures that miss their 3 % and stay listed, with the cause
+LOAD_MISSES = {}
+
+
+@pytest.fixture(scope="module")
+def extracted():
+    log.info("extracting the drawn khn_lpf with signoff extract")
+    return benches.extract()
+
+
+def _load_figures(sizing, corners, extracted, folder):
+    loads = model.gate_units(sizing)
+    units = (sizing.output.units, loads["lpf1"], loads["lpf2"])
+    low = sizing.vcp_range[0]
+    predicted, measured = {}, {}
+    for corner in LOAD_CORNERS:
+        point, _ = benches.run_cell_load(corner, low, units, sizing.output.units, folder / corner, extracted)
+        assert point.settled, f"G is unsettled at {corner} ({point['g_settle_mv']:.3g} mV)"
+        cell = model.CellModel(sizing, corners[corner])
+        for total, value in point["corners"].items():
+            measured[f"f3db {corner} {total} units"] = value
+            predicted[f"f3db {corner} {total} units"] = cell.corner_hz(cell.point(low, gate_units=total))
+    return predicted, measured
+
+
+@pytest.fixture(scope="module")
+def load_rows(sizing, corners, extracted, tmp_path_factory):
+    log.info("khn_lpf at the low end of the VCP range, on the extracted netlist with the gate units of the "
+             "cell bench, LPF-1 and LPF-2 on G, against the engine with the drawn cell's wiring on G")
+    predicted, measured = _load_figures(sizing, corners, extracted, tmp_path_factory.mktemp("load"))
+    rows = compare(predicted, measured, LOAD_TOLERANCE, LOAD_MISSES)
+    log.info(f"{'figure':<26} {'predicted':>10} {'ngspice':>10} {'ratio':>8}  verdict")
+    for name, guess, value, ratio, verdict in rows:
+        log.info(f"{name:<26} {guess:10.5g} {value:10.5g} {ratio:8.4f}  {verdict}")
+    return rows
+
+
+def test_cell_corner_with_the_filter_loads_holds_within_3_percent(load_rows):
+    misses = [row for row in load_rows if row[-1] == "miss"]
+    for name, guess, value, ratio, _ in misses:
+        print(f"f3db miss: {name} predicted {guess:.5g}, ngspice {value:.5g} (ratio {ratio:.4f})")
+    assert not misses, f"{len(misses)} cell corners miss by more than {LOAD_TOLERANCE:.0%}"
+
+
+def test_tuning_margin_covers_the_engine_error_and_the_supply(sizing, load_rows):
+    # Expect the sizing's margin to hold the largest engine error at the low end and the loss at 1.71 V
+    worst = 100 * max(abs(row[3] - 1) for row in load_rows)
+    needed = worst + SUPPLY_LOSS_PCT
+    log.info(f"largest engine error at the low end {worst:.2f} %, with {SUPPLY_LOSS_PCT} % at 1.71 V {needed:.2f} %; "
+             f"the sizing keeps {sizing.tuning_margin_pct:g} %")
+    assert sizing.tuning_margin_pct >= needed
 
 
 # The comparison itself

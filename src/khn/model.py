@@ -1,5 +1,6 @@
 """Engine model of the KHN filter."""
 
+import copy
 import functools
 import math
 import tomllib
@@ -10,7 +11,7 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator, RegularGridInterpolator
 from scipy.optimize import brentq
 
-from khn import characterise, graph, tables
+from khn import characterise, graph, tables, wiring
 
 DESIGN = Path("design/khn.toml")
 LIMITS = Path("signoff/khn.limits.toml")
@@ -76,6 +77,7 @@ class Sizing:
     mirror_n: Device
     gains: graph.Gains
     counts: dict = field(default_factory=dict)
+    tuning_margin_pct: float = 0.0
 
 
 def _count(name, value):
@@ -153,6 +155,9 @@ def sizing_from(data):
     vcp_range = tuple(float(v) for v in bias["vcp_range"])
     if len(vcp_range) != 2 or not vcp_range[0] < vcp_range[1]:
         raise ModelError(f"bias.vcp_range must be [low, high], not {bias['vcp_range']!r}")
+    margin = data.get("margins", {}).get("tuning_pct", 0.0)
+    if isinstance(margin, bool) or not isinstance(margin, (int, float)) or not 0 <= margin < 100:
+        raise ModelError(f"margins.tuning_pct must be a percentage from 0 to 100, not {margin!r}")
     tie = pair.get("tie", "a")
     if tie not in ("a", "vdd"):
         raise ModelError(f"pair.tie must be 'a' or 'vdd', not {tie!r}")
@@ -170,7 +175,28 @@ def sizing_from(data):
         replica=_count("pair.replica", pair["replica"]),
         sink_n=_device("pair.sink_n", pair["sink_n"], units=False),
         mirror_n=_device("pair.mirror_n", pair["mirror_n"], units=False),
-        gains=gain_set, counts=counts)
+        gains=gain_set, counts=counts, tuning_margin_pct=float(margin))
+
+
+def gate_units(sizing):
+    """Output units of 1/8 whose gates sit on each cell's G, from the groups' counts.
+
+    G1 of LPF-1 carries the a1, HBP, HBPO and HHP groups (HHP twice, for its -2 y1 term), G2 of LPF-2 the a0,
+    HLP, HBPO and HHP groups, and G3 of LPF-3 the a1 group of the compensation.
+    """
+    counts = sizing.counts
+    units = {name: counts[name]["units"] for name in graph.GAINS}
+    return {"lpf1": units["a1"] + units["hbp"] + units["hbpo"] + 2 * units["hhp"],
+            "lpf2": units["a0"] + units["hlp"] + units["hbpo"] + units["hhp"],
+            "lpf3": units["a1"]}
+
+
+def drawn_wiring(folder=None):
+    """Wiring capacitance (F) on G of the drawn khn_lpf, from its committed figure."""
+    try:
+        return wiring.load("khn_lpf", *(() if folder is None else (folder,))).capacitance
+    except wiring.WiringError as error:
+        raise ModelError(f"no wiring figure of khn_lpf: {error}") from None
 
 
 def _root(function, low, high, step, message):
@@ -353,6 +379,9 @@ class CellPoint:
     rg: float
     c: float
     c_parasitic: float
+    c_gate: float
+    c_wiring: float
+    gate_units: int
     psi: float
     n_factor: float
     sink_p: float
@@ -381,12 +410,23 @@ class CellPoint:
 
 
 class CellModel:
-    """khn_lpf at one corner: bias, operating point, RG, C and psi against VCP."""
+    """khn_lpf at one corner: bias, operating point, RG, C and psi against VCP.
 
-    def __init__(self, sizing, corner, folder=None, vdd=None):
+    gate_units is the number of output units on G (by default the cell's own output group, as the cell
+    bench has it), and wiring the wiring capacitance on G (by default that of the drawn cell; 0 for a
+    schematic netlist).
+    """
+
+    def __init__(self, sizing, corner, folder=None, vdd=None, gate_units=None, wiring=None):
         self.sizing = sizing
         self.corner = corner
         self.vdd = corner.vdd if vdd is None else vdd
+        self.gate_units = sizing.output.units if gate_units is None else _count("gate units", gate_units)
+        if wiring is None:
+            wiring = drawn_wiring()
+        if isinstance(wiring, bool) or not isinstance(wiring, (int, float)) or not 0 <= wiring < 1e-9:
+            raise ModelError(f"the wiring capacitance on G must be between 0 and 1 nF, not {wiring!r}")
+        self.wiring = float(wiring)
         self.devices = Devices(corner.name, folder)
         try:
             self.pairs = tables.PairTable.load(corner.name, folder)
@@ -410,6 +450,7 @@ class CellModel:
         """Ibf from the pMOS source into Y."""
         return self.devices.current("pfet", self.sizing.source, self.bias.vbp, self.vdd - y)
 
+    @functools.lru_cache(maxsize=8)
     def solve_xy(self, current_in=0.0):
         """X and Y of the FVF with a current into X, and Ibf."""
         s, devices, vbf = self.sizing, self.devices, self.bias.vbf
@@ -497,9 +538,11 @@ class CellModel:
         """The tuning law's anchor, the pfet shift at the low end of the VCP range."""
         return self.shift_p(self.sizing.vcp_range[0], y)
 
-    def point(self, vcp, vout=None):
+    def point(self, vcp, vout=None, gate_units=None):
+        """The operating point at a VCP, with gate_units output units on G (by default the model's own)."""
         s, devices = self.sizing, self.devices
         vout = s.vout if vout is None else vout
+        units = self.gate_units if gate_units is None else _count("gate units", gate_units)
         x, y, ibf = self.solve_xy()
         i_m1 = devices.current("nfet", s.m1, y, x)
         pair, sn = self.pair_model(y)
@@ -511,13 +554,13 @@ class CellModel:
         g = y - pair.drop(sp)
         i_out, oc = self.output(g, vout)
 
-        # C at G: the MIM units and the output group's gate
+        # C at G: the MIM units, the gates of every output unit on G and the wiring
         try:
             c = self.capacitors.capacitance(s.capacitor.w, s.capacitor.l, s.capacitor.units)
         except tables.TableError as error:
             raise ModelError(f"corner {self.corner.name}: {error}") from None
-        c_gate = s.output.width * devices.look("nfet", "cgg", s.output, g, oc)
-        psi = 1.0 / (rg * (c + c_gate))
+        c_gate = units * s.output.w * devices.look("nfet", "cgg", s.output, g, oc)
+        psi = 1.0 / (rg * (c + c_gate + self.wiring))
 
         # Poles at Y and X from the parasitic capacitance there
         gm1 = s.m1.width * devices.look("nfet", "gm", s.m1, y, x)
@@ -534,7 +577,8 @@ class CellModel:
 
         return CellPoint(
             corner=self.corner.name, vdd=self.vdd, vcp=vcp, ibf=ibf, x=x, y=y, g=g, oc=oc, i_m1=i_m1, i_out=i_out,
-            sp=sp, sn=sn, rg=rg, c=c, c_parasitic=c_gate, psi=psi, n_factor=n_factor,
+            sp=sp, sn=sn, rg=rg, c=c, c_parasitic=c_gate + self.wiring, c_gate=c_gate, c_wiring=self.wiring,
+            gate_units=units, psi=psi, n_factor=n_factor,
             **drive,
             pole_y=gm1 / c_y, pole_x=gmf / c_x, gain=gm_out / gm1)
 
@@ -555,6 +599,15 @@ class CellModel:
         jw = 2j * math.pi * np.asarray(frequencies, dtype=float)
         return point.gain * point.psi / (jw + point.psi) / (1 + jw / point.pole_y) / (1 + jw / point.pole_x)
 
+    def corner_hz(self, point):
+        """The -3 dB frequency (Hz) of the cell's transfer at a point, as the lpf bench measures it."""
+        dc = abs(self.transfer(point, [0.0])[0])
+
+        def excess(frequency):
+            return abs(self.transfer(point, [frequency])[0]) / dc - math.sqrt(0.5)
+
+        return brentq(excess, point.f_cell / 10, point.f_cell * 10, xtol=1e-9)
+
 
 # Filter predictions
 
@@ -567,24 +620,40 @@ def _interval(low, high, function, target):
 
 
 class FilterModel:
-    """The filter's signal-flow graph with table-modelled cells at one corner."""
+    """The filter's signal-flow graph with table-modelled cells at one corner.
 
-    def __init__(self, sizing, corner, folder=None, vdd=None):
+    LPF-1 and LPF-2 are the same cell with their own gate loads on G (by default the sizing's, see
+    gate_units), so psi1 and psi2 differ. wiring is the wiring capacitance on each G, by default that of
+    the drawn cell.
+    """
+
+    CELLS = ("lpf1", "lpf2", "lpf3")
+
+    def __init__(self, sizing, corner, folder=None, vdd=None, loads=None, wiring=None):
         self.sizing = sizing
-        self.cell = CellModel(sizing, corner, folder, vdd)
+        self.cell = CellModel(sizing, corner, folder, vdd, wiring=wiring)
+        units = gate_units(sizing)
+        if loads is not None:
+            if set(loads) != set(self.CELLS):
+                raise ModelError(f"give the gate units of {', '.join(self.CELLS)}, not {', '.join(map(str, loads))}")
+            units = {name: _count(f"gate units of {name}", loads[name]) for name in self.CELLS}
+        self.loads = units
 
-    @functools.lru_cache(maxsize=64)
-    def point(self, vcp):
-        return self.cell.point(vcp)
+    @functools.lru_cache(maxsize=192)
+    def point(self, vcp, cell="lpf1"):
+        """The operating point of one cell at a VCP, with its own gate load on G."""
+        if cell not in self.loads:
+            raise ModelError(f"the filter has no cell {cell!r}, only {', '.join(self.CELLS)}")
+        return self.cell.point(vcp, gate_units=self.loads[cell])
 
     def response(self, vcp, frequencies=FREQUENCIES):
-        point = self.point(vcp)
-        cell = self.cell.transfer(point, frequencies)
-        return graph.response(self.sizing.gains, cell, cell)
+        first = self.cell.transfer(self.point(vcp, "lpf1"), frequencies)
+        second = self.cell.transfer(self.point(vcp, "lpf2"), frequencies)
+        return graph.response(self.sizing.gains, first, second)
 
     def f0_q(self, vcp):
-        """f0 and Q as the benches define them, on a grid of three decades either side of the cell's corner."""
-        centre = self.point(vcp).f_cell
+        """f0 and Q as the benches define them, on a grid of three decades either side of the cells' corners."""
+        centre = math.sqrt(self.point(vcp, "lpf1").f_cell * self.point(vcp, "lpf2").f_cell)
         frequencies = centre * np.logspace(-3, 3, 1201)
         lp = self.response(vcp, frequencies)["lp"]
         try:
@@ -614,10 +683,10 @@ class LargeSignalCell:
     SPAN = 0.08
     STEPS = 17
 
-    def __init__(self, cell, vcp):
+    def __init__(self, cell, vcp, gate_units=None):
         self.cell = cell
         s, devices = cell.sizing, cell.devices
-        point = cell.point(vcp)
+        point = cell.point(vcp, gate_units=gate_units)
         self.point = point
         self.ibf = point.i_m1
         self.c = point.c + point.c_parasitic
@@ -637,6 +706,13 @@ class LargeSignalCell:
             pair, _ = cell.pair_model(float(y))
             self.curves.append(pair.curve(cell.shift_p(vcp, float(y))))
         self.vab_limit = float(cell.pairs.vab[-1])
+
+    def loaded(self, gate_units):
+        """The same cell with another gate load on G, which changes only its C."""
+        other = copy.copy(self)
+        other.point = self.cell.point(self.point.vcp, gate_units=gate_units)
+        other.c = other.point.c + other.point.c_parasitic
+        return other
 
     def y_of(self, current):
         if current <= 0:
@@ -710,8 +786,8 @@ def _distortion(harmonics):
 def filter_thd(model, vcp, amplitude, frequency, output, periods=8, record=2):
     """THD (%) of one output of the two-cell graph with ideal mirrors, for IN = amplitude sin(2 pi f t)."""
     gains = model.sizing.gains
-    first = LargeSignalCell(model.cell, vcp)
-    second = first
+    first = LargeSignalCell(model.cell, vcp, model.loads["lpf1"])
+    second = first.loaded(model.loads["lpf2"])
     w = 2 * math.pi * frequency
     peak = {"across_mv": 0.0}
 

@@ -86,6 +86,9 @@ def rows(limits=model.LIMITS):
     return result
 
 
+# Tuning rows, which a sizing meets with its own margin: the figure and whether the limit is a least or a most
+TUNING_ROWS = {"f0_reaches_30hz": ("tune.f0_max_hz", "min"), "f0_reaches_15hz": ("tune.f0_min_hz", "max")}
+
 # Project rows that the model alone judges
 PROJECT_ROWS = (
     Row("gp_leak", "drive.leak_gp_pct", None, 25.0, False),
@@ -154,9 +157,11 @@ def supply_branches(sizing, point):
 
 def offsets(filter_model, vcp, compensate=True):
     """LP, BP and HP DC currents (A) with IN at zero, from each cell's own output error."""
-    point = filter_model.point(vcp)
-    error = point.dc_error * point.ibf
-    return graph.offset_values(filter_model.sizing.gains, (error, error, error), compensate=compensate)
+    errors = []
+    for cell in filter_model.CELLS:
+        point = filter_model.point(vcp, cell)
+        errors.append(point.dc_error * point.ibf)
+    return graph.offset_values(filter_model.sizing.gains, tuple(errors), compensate=compensate)
 
 
 def rejection(filter_model, vcp, f0):
@@ -176,13 +181,11 @@ def filter_area(sizing):
     generators = area.Generators()
     counts = sizing.counts
     m1 = sizing.m1.units
-    lpf1_units = counts["a1"]["units"] + counts["hbp"]["units"] + counts["hbpo"]["units"] + 2 * counts["hhp"]["units"]
-    lpf2_units = counts["a0"]["units"] + counts["hlp"]["units"] + counts["hbpo"]["units"] + counts["hhp"]["units"]
-    lpf3_units = counts["a1"]["units"]
+    loads = model.gate_units(sizing)
     capacitor = area.Capacitor(sizing.capacitor.w, sizing.capacitor.l, sizing.capacitor.units)
     parts = {}
-    for name, units, cap in (("LPF-1", lpf1_units, capacitor), ("LPF-2", lpf2_units, capacitor),
-                             ("LPF-3", lpf3_units, None)):
+    for name, units, cap in (("LPF-1", loads["lpf1"], capacitor), ("LPF-2", loads["lpf2"], capacitor),
+                             ("LPF-3", loads["lpf3"], None)):
         counts_of_cell = area.LpfCounts(
             m1, units, sizing.follower.units, sizing.source.units, (sizing.m1.w, sizing.m1.l),
             (sizing.output.w, sizing.output.l), (sizing.follower.w, sizing.follower.l),
@@ -244,8 +247,10 @@ def corner_figures(sizing, corner, folder=None, thd=True):
 
     f0, q = filter_model.f0_q(setting)
     point = filter_model.point(setting)
-    figures.update({"ac.f0_hz": f0, "ac.q": q, "cell.psi_hz": point.f_cell, "cell.rg_ohm": point.rg,
-                    "cell.c_f": point.c + point.c_parasitic, "cell.y_v": point.y, "cell.x_v": point.x,
+    second = filter_model.point(setting, "lpf2")
+    figures.update({"ac.f0_hz": f0, "ac.q": q, "cell.psi1_hz": point.f_cell, "cell.psi2_hz": second.f_cell,
+                    "cell.rg_ohm": point.rg, "cell.c1_f": point.c + point.c_parasitic,
+                    "cell.c2_f": second.c + second.c_parasitic, "cell.y_v": point.y, "cell.x_v": point.x,
                     "cell.ibf_ua": 1e6 * point.ibf, "cell.n": point.n_factor, "cell.sp_v": point.sp,
                     "cell.sn_v": point.sn, "cell.dc_err_pct": 100 * point.dc_error,
                     "drive.i_sink_na": 1e9 * point.sink_p, "drive.i_t_pa": 1e12 * point.i_t,
@@ -294,7 +299,7 @@ NOT_PREDICTED = {
 }
 
 
-def predict(sizing, limits=model.LIMITS, folder=None, thd=True):
+def predict(sizing, limits=model.LIMITS, folder=None, thd=True, wiring_folder=None):
     corners = model.corners(limits)
     result = {"corners": {}, "notes": {}, "whole": {}, "not_predicted": dict(NOT_PREDICTED)}
     for name, corner in corners.items():
@@ -306,6 +311,9 @@ def predict(sizing, limits=model.LIMITS, folder=None, thd=True):
     total, parts = filter_area(sizing)
     result["whole"]["khn_filter.area_um2"] = total
     result["range"] = tuning_range(sizing, result["corners"])
+    result["margins"] = tuning_margins(sizing, result["corners"])
+    result["gate_units"] = model.gate_units(sizing)
+    result["wiring_f"] = model.drawn_wiring(wiring_folder)
     result["area_parts_um2"] = parts
     if HEADROOM_CORNER in corners:
         result["headroom"] = headroom(sizing, folder, limits=limits)
@@ -325,6 +333,27 @@ def tuning_range(sizing, corner_figures):
         "covered": bool(needed) and low <= needed[0] and needed[1] <= high,
         "rg_max_ohm": max(figures["drive.rg_max_ohm"] for figures in corner_figures.values()),
     }
+
+
+def tuning_margins(sizing, corner_figures, rows_of=TUNING_ROWS):
+    """Each tuning row against its limit moved inward by the sizing's margin, at its worst corner."""
+    margin = sizing.tuning_margin_pct / 100
+    result = {}
+    for name, (figure, bound) in rows_of.items():
+        values = {corner: figures.get(figure) for corner, figures in corner_figures.items()}
+        if any(value is None for value in values.values()):
+            raise PredictError(f"row {name} has no {figure} at {', '.join(c for c, v in values.items() if v is None)}")
+        if bound == "min":
+            target = TUNE_HZ[1] * (1 + margin)
+            corner = min(values, key=values.get)
+            met = values[corner] >= target
+        else:
+            target = TUNE_HZ[0] * (1 - margin)
+            corner = max(values, key=values.get)
+            met = values[corner] <= target
+        result[name] = {"figure": figure, "bound": bound, "target_hz": target, "corner": corner,
+                        "value_hz": values[corner], "met": met}
+    return result
 
 
 # Report
@@ -362,6 +391,17 @@ def report(predictions, verdicts):
             cells = " | ".join("none" if value is None else f"{value:.4f}" for value in values)
             lines.append(f"| {corner} | {cells} | {figures['drive.rg_max_ohm']:.3g} | "
                          f"{figures['drive.i_t_top_pa']:.3g} | {figures['drive.leak_gp_top_pa']:.3g} |")
+    if "gate_units" in predictions:
+        units = predictions["gate_units"]
+        lines += ["", f"Gate load on G: LPF-1 {units['lpf1']}, LPF-2 {units['lpf2']} and LPF-3 {units['lpf3']} output "
+                  f"units; wiring on each G {1e15 * predictions['wiring_f']:.1f} fF, from the drawn khn_lpf."]
+    if "margins" in predictions:
+        lines += ["", "| tuning row | worst corner | value (Hz) | with the sizing's margin (Hz) | verdict |",
+                  "| --- | --- | --- | --- | --- |"]
+        for name, entry in predictions["margins"].items():
+            bound = "at least" if entry["bound"] == "min" else "at most"
+            lines.append(f"| {name} | {entry['corner']} | {entry['value_hz']:.4g} | {bound} {entry['target_hz']:.4g} | "
+                         f"{'met' if entry['met'] else 'short'} |")
     if "headroom" in predictions:
         room = predictions["headroom"]
         lines += ["", f"Headroom at {room['corner']} and {room['vdd']:g} V:", "",
@@ -415,6 +455,9 @@ def main(argv=None):
     print(text, end="")
     misses = [entry["row"] for entry in verdicts if entry["verdict"] == "miss"]
     print(f"predicted misses: {', '.join(misses) if misses else 'none'}")
+    short = [name for name, entry in predictions["margins"].items() if not entry["met"]]
+    print(f"tuning rows short of the sizing's {sizing.tuning_margin_pct:g} % margin: "
+          f"{', '.join(short) if short else 'none'}")
     short = short_of_headroom(predictions)
     print(f"short of headroom at {HEADROOM_CORNER} and {HEADROOM_VDD:g} V: {', '.join(short) if short else 'none'}")
     print(f"khn predict took {time.monotonic() - start:.0f} s")
