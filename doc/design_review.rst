@@ -343,8 +343,7 @@ Findings of the fourth review
 Findings of the fifth review
 ----------------------------
 
-Findings 23 and 24 (the gate load on each G and the engine's error at the low end) and finding 26
-(the time of the benches) are left to later work and are not in this table yet.
+Finding 26 (the time of the benches) is left to later work and is not in this table yet.
 
 .. list-table::
    :header-rows: 1
@@ -366,10 +365,11 @@ Findings 23 and 24 (the gate load on each G and the engine's error at the low en
      - ``signoff`` runs the ``lpf`` bench at all five corners of the specification, and ``khn
        characterise`` writes the tables of ss_hot and fs_hot. ``lpf_f3db_low_vcp`` reads 10.14 Hz at
        ss_hot and 10.27 Hz at fs_hot against 10.61 Hz, and stays a listed miss under the pending row
-       of ``f0_reaches_30hz``. ``khn predict`` gives 30.35 Hz at ss_hot for the filter, the least of the
-       five corners, with the cell bench's gate load (finding 23 is not in the model yet). The
+       of ``f0_reaches_30hz``. ``khn predict`` gave 30.35 Hz at ss_hot for the filter, the least of the
+       five corners, with the cell bench's gate load. The
        crossings of the cell are run outside CI (guide Low-pass cell and pseudo-resistor, section
        Crossings). All from the CI run of commit 15dc89c, and the crossings from the run named there.
+       With the filter's gate loads (finding 23) the miss is larger, and the sizing must close it.
        The filter's ``tune`` bench is not built yet.
    * - 25
      - A skewed corner is lower still and leaves G off Y.
@@ -389,6 +389,41 @@ Findings 23 and 24 (the gate load on each G and the engine's error at the low en
        0.034 mV. The ``lpf`` bench gives a ``g_settle_mv`` of 0.052 mV at fs_hot and 0.020 mV at
        ss_hot, and the low end reads 10.27 Hz at fs_hot, still under 10.61 Hz (finding 22). From
        the CI run of commit 15dc89c.
+
+   * - 23
+     - The filter's G nodes carry far more gate than the cell bench's.
+     - G1 carries 9 output units (a1, HBP, HBPO, HHP) and G2 13 (a0, HLP, HBPO, HHP) against 2 in
+       the cell. The extracted cell at VCP 0.035 V with those loads gave 8.92 and 8.36 Hz at ss_hot
+       and 10.61 and 9.87 Hz at tt, so a filter f0 of about 24.4 Hz and 28.9 Hz against 30 Hz.
+     - High, binding row ``f0_reaches_30hz`` at every corner
+     - The engine counts every group's gates on its own G (``khn.model.gate_units``) and models psi1
+       and psi2 apart in f0, Q, the tuning range, the offsets and the THD. The ``lpf`` bench loads G
+       as LPF-2 is loaded, with 11 repeated kit units and their cascodes in the testbench beside the
+       cell's own 2, so that its proxy rows mean what they say. The sizing must move C, the unit
+       gate area or the VCP range.
+     - ``test_cell_corner_with_the_filter_loads_holds_within_3_percent`` runs the extracted cell
+       with 2, 9 and 13 units at tt and ss_hot (9.90 Hz with 13 units at tt, 8.40 Hz at ss_hot),
+       ``test_bench_loads_g_as_lpf2`` holds the bench's load to the sizing's counts, and the graph
+       deck of the proof test carries the same loads on its three G nodes. ``khn predict`` now gives
+       f0 at the low end of 29.2 Hz at tt and 24.7 Hz at ss_hot, and prints ``f0_reaches_30hz`` as a
+       miss of the hand sizing (guide Sizing for least area). All from the CI run of commit a1f3495.
+       The filter's ``tune`` bench is not built yet.
+   * - 24
+     - The engine's low-end corner sits above the extracted cell by more than the margin that the
+       plan kept.
+     - Engine cell corner at VCP 0.035 V of 10.615 Hz at ss_hot and 12.819 Hz at tt against 10.080
+       and 12.158 Hz extracted (+5.3 % and +5.4 %).
+     - High, binding row ``f0_reaches_30hz``
+     - The wiring capacitance on G comes from the extracted cell. ``khn wiring`` reads the netlist
+       that ``signoff extract`` writes (byte-equal to the one that ``signoff run`` simulates) and
+       writes 112.7 fF on G of ``khn_lpf``, 104.3 fF of it to VSS over the MIM units, into
+       ``data/wiring/khn_lpf.toml``. The engine adds it to C, and the sizing keeps a margin of 2 %
+       on each tuning row, the engine's error plus the 0.8 % lost at 1.71 V.
+     - The proof test of finding 23 puts the engine 0.6 % to 1.0 % above the extracted cell.
+       ``test_tuning_margin_covers_the_engine_error_and_the_supply`` holds the margin in
+       ``design/khn.toml`` to that error plus 0.8 %, and ``test_committed_equals_fresh_extraction``
+       fails when the drawn cell changes and the committed wiring figure does not (the sign-off's
+       ``rebuilt`` check holds the same). All from the CI run of commit a1f3495.
 
 Open points
 -----------

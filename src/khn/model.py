@@ -179,7 +179,7 @@ def sizing_from(data):
 
 
 def gate_units(sizing):
-    """Output units of 1/8 whose gates sit on each cell's G, from the groups' counts.
+    """Units of the output device whose gates sit on each cell's G, from the groups' counts.
 
     G1 of LPF-1 carries the a1, HBP, HBPO and HHP groups (HHP twice, for its -2 y1 term), G2 of LPF-2 the a0,
     HLP, HBPO and HHP groups, and G3 of LPF-3 the a1 group of the compensation.

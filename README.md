@@ -2,7 +2,7 @@
 
 The KHN filter is a current-mode Kerwin-Huelsman-Newcomb biquad built from SKY130 1.8 V devices (`sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__pfet_01v8` and the MIM capacitor `sky130_fd_pr__cap_mim_m3_1`). Its signals are currents, which pass through current mirrors and through low-pass integrators. Each integrator is a flipped voltage follower (FVF) whose gate resistor RG and capacitor C set the time constant. RG is a pseudo-resistor of an nfet and a pfet in series, with a resistance of gigaohms, so the filter reaches frequencies of tens of hertz with on-chip capacitors. The control voltage VCP sets RG and so tunes the natural frequency f0.
 
-The first two cells of the filter are built so far, and the whole filter is not. Each cell has an xschem schematic and a layout that a Magic script draws, and the `lpf` bench (`benches/lpf.sp`) characterises `khn_lpf` at the five corners of the specification, on the netlist that Magic extracts with wire resistance and capacitance. The bench also reports how well each operating point has settled the gigaohm node G (`g_settle_mv`), because ngspice cannot always settle it (see "Settled operating points" in the guide Low-pass cell and pseudo-resistor).
+The first two cells of the filter are built so far, and the whole filter is not. Each cell has an xschem schematic and a layout that a Magic script draws, and the `lpf` bench (`benches/lpf.sp`) characterises `khn_lpf` at the five corners of the specification, on the netlist that Magic extracts with wire resistance and capacitance. The testbench loads the cell's gigaohm node G with the gates of LPF-2's output groups (13 units of the output device in all), as the filter will, so the cell's corner frequencies are those of the more heavily loaded integrator. The bench also reports how well each operating point has settled the gigaohm node G (`g_settle_mv`), because ngspice cannot always settle it (see "Settled operating points" in the guide Low-pass cell and pseudo-resistor).
 
 | Cell | Ports, in order | Contents |
 | --- | --- | --- |

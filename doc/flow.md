@@ -1,31 +1,31 @@
 # Flow times
 
-CI runs `.ci/run`, which finds a Python of 3.11 or newer and calls `make check`. On a fresh clone, `make` first creates `.venv` and installs the package into it. `make check` then runs the tests, netlists both cells with xschem, draws both layouts with Magic, runs the licon check on both layouts, rebuilds the characterisation tables with `khn characterise` and runs `signoff run signoff/khn.toml`. The crossings (`make crossings`) are not part of CI. The budget for the whole of `.ci/run` is 45 minutes on 2 cores.
+CI runs `.ci/run`, which finds a Python of 3.11 or newer and calls `make check`. On a fresh clone, `make` first creates `.venv` and installs the package into it. `make check` then runs the tests, netlists both cells with xschem, draws both layouts with Magic, runs the licon check on both layouts, rebuilds the characterisation tables with `khn characterise`, extracts both cells with `signoff extract` and writes the wiring on G with `khn wiring` (`make wiring`, a few seconds), and runs `signoff run signoff/khn.toml`. The crossings (`make crossings`) are not part of CI. The budget for the whole of `.ci/run` is 45 minutes on 2 cores.
 
 ## Whole CI run on 2 cores
 
-The times below come from one run of `.ci/run` on a fresh clone of commit 15dc89c, on 23 December 2026, started as `taskset -c 5,6 env -i PATH=... PDK_ROOT=/opt/pdk HOME=(an empty folder) CI=true bash .ci/run` on an AMD EPYC host. A run of the crossings (guide Low-pass cell and pseudo-resistor, section Crossings) shared the machine's cores 0 to 4 for its first minutes. The step times are the ones that `.ci/run` prints, and the times inside `make check` are the ones that pytest, `khn characterise`, `khn predict` and `signoff` print in the same log.
+The times below come from one run of `.ci/run` on a fresh clone of commit a1f3495, on 23 December 2026, started as `taskset -c 0,1 env -i PATH=... PDK_ROOT=/opt/pdk HOME=(an empty folder) CI=true bash .ci/run` on an AMD EPYC host. Other test runs and a run of the crossings (guide Low-pass cell and pseudo-resistor, section Crossings) shared the machine's cores 2 to 7 for parts of it. The step times are the ones that `.ci/run` prints, and the times inside `make check` are the ones that pytest, `khn characterise`, `khn predict` and `signoff` print in the same log.
 
 | step | time |
 | --- | --- |
-| machine, system packages, EDA tools | 1 s |
-| Python environment (`make venv`: fresh `.venv`, `pip install -e '.[test]'`) | 21 s |
-| `make check` | 1138 s |
-| whole `.ci/run` (sum of its step times) | 1159 s |
+| machine, system packages, EDA tools | 0 s |
+| Python environment (`make venv`: fresh `.venv`, `pip install -e '.[test]'`) | 19 s |
+| `make check` | 988 s |
+| whole `.ci/run` (sum of its step times) | 1007 s |
 
-Inside `make check`, pytest took 355 s for 497 tests. The ngspice runs of `tests/test_lpf.py`, the fresh runs of `tests/test_tables.py`, the proof test (its decks at three corners, run twice, and the filter THD transient), the supply branch test, the capacitor characterisation in three host settings and one run of `khn characterise` for the junction tables alone take most of it. `khn predict` then took 93 s at the five corners, against 44 s at three corners in the CI run of commit 87ab8e2. The full characterisation (`make tables`, 127 ngspice runs over the 2 cores, for the five corners of the specification and tt at -40 C and 85 C) took 455 s, against 280 s for 93 runs before ss_hot and fs_hot were added. A run of `khn characterise` alone on 2 cores of the same host, made while this change was prepared with other ngspice runs on the other cores, took 424 s and wrote the 12 new tables, with the 31 earlier ones byte-equal to the committed ones. The sign-off reported these check times, which overlap because `signoff` runs its checks side by side:
+Inside `make check`, pytest took 268 s for 544 tests (one of them the listed miss of the hand sizing's tuning range, which pytest marks as an expected failure). The ngspice runs of `tests/test_lpf.py`, the fresh runs of `tests/test_tables.py`, the proof test (its decks at three corners, run twice, the filter THD transient and the loaded extracted cell at two corners, 8.6 s and 6.7 s), the supply branch test, the capacitor characterisation in three host settings and one run of `khn characterise` for the junction tables alone take most of it. `khn predict` then took 41 s at the five corners, against 93 s in the CI run of commit 15dc89c, because the FVF's X, Y and Ibf are now solved once for each corner and supply and kept, instead of again at every operating point. The full characterisation (`make tables`, 127 ngspice runs over the 2 cores, for the five corners of the specification and tt at -40 C and 85 C) took 473 s. The sign-off reported these check times, which overlap because `signoff` runs its checks side by side:
 
 | check | time |
 | --- | --- |
 | lock | N/A in a clone with no `../shared/lock` beside it |
-| rebuilt (43 tables against `data/tables`) | 0 s |
+| rebuilt (43 tables against `data/tables` and the wiring figure against `data/wiring`) | 0 s |
 | drc (KLayout deck and Magic, both cells) | 6 s |
-| lvs (both cells) | 1 s |
+| lvs (both cells) | 2 s |
 | pex (both cells, with wire resistance) | 4 s |
-| spec (`lpf` bench at the five corners on the extracted netlist) | 95 s |
-| faults (four planted layout faults and four patches of the tool, `rg_slope_flip`, `area_reach`, `drive_branch` and `filter_thd_bp_sum`, whose tests run on a clean and on a patched copy) | 137 s |
+| spec (`lpf` bench at the five corners on the extracted netlist) | 88 s |
+| faults (four planted layout faults and four patches of the tool, `rg_slope_flip`, `area_reach`, `drive_branch` and `filter_thd_bp_sum`, whose tests run on a clean and on a patched copy) | 109 s |
 
-The five decks of the `lpf` bench ran two at a time on the 2 cores and took 31 s (tt), 43 s (ss_cold), 29 s (ff_hot), 32 s (ss_hot) and 31 s (fs_hot) from their deck files to the end of their logs, against 54 s, 67 s and 50 s for three corners in the CI run of commit 87ab8e2. The bench now reads RG from its AC runs instead of eight operating points of the probe, and switches the probe off before its transients. The CI run of commit 1e878f9, which kept the probe alive in the transients, failed: the decks at two corners had not finished after the sign-off's 30-minute time-out, and `make check` took 2843 s. The whole `.ci/run` at 1159 s is well inside the 45 minutes on 2 cores.
+The five decks of the `lpf` bench ran two at a time on the 2 cores and took 29 s (tt), 50 s (ss_cold), 27 s (ff_hot), 26 s (ss_hot) and 27 s (fs_hot) from their deck files to the end of their logs, against 31 s, 43 s, 29 s, 32 s and 31 s before G carried LPF-2's 11 extra units and their cascodes (CI run of commit 15dc89c). The CI run of commit 1e878f9, which kept the probe alive in the transients, failed: the decks at two corners had not finished after the sign-off's 30-minute time-out, and `make check` took 2843 s. The whole `.ci/run` at 1007 s is well inside the 45 minutes on 2 cores.
 
 In the characterisation of the CI run of commit 99a384f, the device runs took 5.1 to 8.0 s each on one core (4.3 to 4.8 s in the CI run of commit c5ba716, of which about 3.6 s was the loading of the model library). The pair runs that ran a sweep again alone (see the guide Characterisation tables) took 16.5 to 49.9 s.
 
