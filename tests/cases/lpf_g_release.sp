@@ -3,6 +3,7 @@
 set num_threads=1
 option noinit
 optran 1 100 100 0 10u 0
+option klu
 alter vcp = 0.035
 alter vcpp = 0.035
 op
@@ -14,6 +15,7 @@ foreach node gp pd nd gn pb
 end
 reset
 optran 1 100 100 0 10u 0
+option klu
 alter vcp = 0.0675
 alter vcpp = 0.0675
 op

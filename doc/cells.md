@@ -85,7 +85,7 @@ M1 and the output group share one row in common centroid (M1, out, out, M1) with
 
 ## Bench and results
 
-The `lpf` bench (`benches/lpf.sp`) biases the cell from ideal currents through kit diodes: 1 uA into an nMOS diode for VBN, 2 uA out of a pMOS diode for VBP, and 1 uA into a two-diode stack for VBF. VCN is 0.25 V (see "Drop from Y to G at 85 C" below for why it is not 0.3 V). The output is held at 0.9 V. G carries the gates that LPF-2 of the filter puts on it: beside the cell's own output group of 2 units, the testbench adds 11 units of the output device (`sky130_fd_pr__nfet_01v8`, 1/8), each repeated on its own line, with a 4/1 cascode each at VBF into a 0.9 V source of their own, so that I(OUT) still carries only the cell's own group. The cell itself never holds these units. With them, the cell's rows of 10.61 Hz and 5.30 Hz at the ends of the VCP range stand for the filter's 30 Hz and 15 Hz with the heavier of its two gate loads, and `test_bench_loads_g_as_lpf2` holds the count to the sizing. The bench visits only the datasheet VCP range of `design/khn.toml`, 0.035 V to 0.1 V: both ends, its middle (0.0675 V) and the VCP that puts the cell's corner at 20 Hz / sqrt(8) = 7.07 Hz, which is the cell's corner at the filter's 20 Hz setting. A secant search finds that VCP from the low end and a first guess at 90 mV a decade, with every step kept inside the range and at most six AC runs. The search stops when its last two points coincide, so that it never divides by zero, and where it has not reached 7.07 Hz within 1 % the bench prints a plain line saying so and none of the figures of the setting, so that their rows fail.
+The `lpf` bench (`benches/lpf.sp`) biases the cell from ideal currents through kit diodes: 1 uA into an nMOS diode for VBN, 2 uA out of a pMOS diode for VBP, and 1 uA into a two-diode stack for VBF. VCN is 0.25 V (see "Drop from Y to G at 85 C" below for why it is not 0.3 V). The output is held at 0.9 V. G carries the gates that LPF-2 of the filter puts on it: beside the cell's own output group of 2 units, the testbench adds 11 units of the output device (`sky130_fd_pr__nfet_01v8`, 1/8), each repeated on its own line, with a 4/1 cascode each at VBF into a 0.9 V source of their own, so that I(OUT) still carries only the cell's own group. The cell itself never holds these units. With them, the cell's rows of 10.61 Hz and 5.30 Hz at the ends of the VCP range stand for the filter's 30 Hz and 15 Hz with the heavier of its two gate loads, and `test_bench_loads_g_as_lpf2` holds the count to the sizing. The bench visits only the datasheet VCP range of `design/khn.toml`, 0.035 V to 0.1 V: both ends, its middle (0.0675 V) and the VCP that puts the cell's corner at 20 Hz / sqrt(8) = 7.07 Hz, which is the cell's corner at the filter's 20 Hz setting. Every analysis runs on the KLU solver (see "Simulator options" below). A secant search finds that VCP from the low end and a first guess at 90 mV a decade, with every step kept inside the range and at most six AC runs. The search stops when its last two points coincide, so that it never divides by zero, and where it has not reached 7.07 Hz within 1 % the bench prints a plain line saying so and none of the figures of the setting, so that their rows fail.
 
 A second `khn_prres` with its own supplies is held at the cell's Y with nothing across it at DC. Its RG at each VCP that the bench visits is read from the AC current of its B side at 1 mHz, in the same AC runs that give the cell's corner, and the current that its drive draws from Y (I_t and the leakage of the A well) is read at each operating point. The probe is switched off (every source of its own at 0 V) before the transients, because with it alive some transients crawled for over half an hour at ss_cold and fs_hot on the extracted cell, while the same transients with it off took 9 to 17 s in runs made while this change was prepared. The sink current is read at the cell's VCP pin, which carries nothing else. For the supply shift the bench moves VDD to exactly 1.71 V and 1.89 V, the ends of the operating range, whatever the corner's own VDD.
 
@@ -165,7 +165,7 @@ The drive's nodes carry pA to nA, and on the extracted cell, where each node is 
 | 6: run 5 with `rshunt=1e16` | settled, no fallback | one point fell back | settled, no fallback |
 | 7: run 5 with `rshunt=1e18` (chosen) | 0.060 mV, no fallback | 0.025 mV, no fallback | 0.025 mV, no fallback |
 
-The KLU solver (`klu`) fell back at six points at tt in runs without the compatibility mode and took several times as long at ss_cold, so it was not pursued. G did settle at ss_cold at the top of the range with abstol at 1e-15, so the smaller abstol near 1e-3 UT/RG (6e-16 A at 48 GOhm) was not needed. The seeds of the cell's own drive nodes could not be set, because the schematic and the extracted netlists name them differently (`xdut.xrg.gp` and `xdut.xrg_gp`), and in the compatibility mode a `.nodeset` of a node that the netlist lacks stops the run.
+The KLU solver (`klu`) fell back at six points at tt in runs without the compatibility mode and took several times as long at ss_cold, so it was not pursued then. With LPF-2's gate load on G it is the bench's solver. In the CI run of commit 1b5b0eb, the default solver left G 0.123 mV from Y at tt and the top of the VCP range (RG 33 GOhm, so about 3.7 fA of KCL error at G), although the nfet's middle node sat within 1e-5 mV of Y and nothing at G carries that current, while the CI run of commit a1f3495, whose extracted netlist named two pieces of OUT the other way round, gave 0.051 mV at the same point. Runs of the two sign-off decks of each corner with KLU, made while this change was prepared, left G within 0.081 mV of Y at every point, where the default solver's worst was 0.123 mV, and took 12 to 32 s a deck against 26 to 50 s. With KLU, reltol at 1e-6 or abstol at 1e-16 after the reset, the fs_hot deck found no operating point, and a pivot tolerance of 0.9 held the transients past 15 minutes, so the bench keeps the sign-off's options. The bench sets `option klu` at the start of its control block and again after its `reset`. G did settle at ss_cold at the top of the range with abstol at 1e-15, so the smaller abstol near 1e-3 UT/RG (6e-16 A at 48 GOhm) was not needed. The seeds of the cell's own drive nodes could not be set, because the schematic and the extracted netlists name them differently (`xdut.xrg.gp` and `xdut.xrg_gp`), and in the compatibility mode a `.nodeset` of a node that the netlist lacks stops the run.
 
 With the follower drive of the first cells, the benches had to reach RG of 2.4 TOhm and more, where no set of options settled G on the extracted cell (CI run of commit ae5d570). The replica drive keeps every point of the bench at or below 49 GOhm.
 
