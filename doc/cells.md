@@ -89,25 +89,25 @@ The `lpf` bench (`benches/lpf.sp`) biases the cell from ideal currents through k
 
 A second `khn_prres` with its own supplies is held at the cell's Y with nothing across it at DC. Its RG at each VCP that the bench visits is read from the AC current of its B side at 1 mHz, in the same AC runs that give the cell's corner, and the current that its drive draws from Y (I_t and the leakage of the A well) is read at each operating point. The probe is switched off (every source of its own at 0 V) before the transients, because with it alive some transients crawled for over half an hour at ss_cold and fs_hot on the extracted cell, while the same transients with it off took 9 to 17 s in runs made while this change was prepared. The sink current is read at the cell's VCP pin, which carries nothing else. For the supply shift the bench moves VDD to exactly 1.71 V and 1.89 V, the ends of the operating range, whatever the corner's own VDD.
 
-The figures below are from the sign-off in the CI run of commit a1f3495, on the netlists that Magic extracts with wire resistance and capacitance (`parasitics = "rc"` on both cells), with G loaded as LPF-2's is.
+The figures below are from the sign-off in the CI run of commit 8bf4f72, on the netlists that Magic extracts with wire resistance and capacitance (`parasitics = "rc"` on both cells), with G loaded as LPF-2's is.
 
 | figure | tt | ss_cold | ff_hot | ss_hot | fs_hot | project row |
 | --- | --- | --- | --- | --- | --- | --- |
-| -3 dB frequency at VCP = 0.035 V (Hz) | 9.90 | 9.01 | 11.8 | 8.40 | 8.53 | at least 10.61, missed at all but ff_hot |
-| -3 dB frequency at VCP = 0.0675 V (Hz) | 4.31 | 3.32 | 6.31 | 4.52 | 4.59 | between 0.01 and 1000, met |
-| -3 dB frequency at VCP = 0.1 V (Hz) | 1.79 | 1.13 | 3.52 | 2.57 | 2.60 | at most 5.30, met |
+| -3 dB frequency at VCP = 0.035 V (Hz) | 9.88 | 9.00 | 11.8 | 8.40 | 8.53 | at least 10.61, missed at all but ff_hot |
+| -3 dB frequency at VCP = 0.0675 V (Hz) | 4.31 | 3.32 | 6.29 | 4.51 | 4.58 | between 0.01 and 1000, met |
+| -3 dB frequency at VCP = 0.1 V (Hz) | 1.79 | 1.12 | 3.51 | 2.57 | 2.60 | at most 5.30, met |
 | VCP for a 7.07 Hz corner (V) | 0.0484 | 0.0432 | 0.0615 | 0.0439 | 0.0447 | |
-| RG at VCP = 0.035 V, the 7.07 Hz setting and 0.1 V (GOhm) | 6.02, 8.44, 33.4 | 6.05, 7.71, 48.6 | 5.51, 9.24, 18.6 | 6.51, 7.73, 21.3 | 6.41, 7.73, 21.0 | |
+| RG at VCP = 0.035 V, the 7.07 Hz setting and 0.1 V (GOhm) | 6.02, 8.43, 33.4 | 6.05, 7.70, 48.6 | 5.51, 9.24, 18.6 | 6.51, 7.73, 21.3 | 6.41, 7.72, 21.0 | |
 | largest RG, `rg_max_gohm` (GOhm) | 33.4 | 48.6 | 18.6 | 21.3 | 21.0 | |
 | sink current at the 7.07 Hz setting (nA) | 12.5 | 12.3 | 10.7 | 13.3 | 13.2 | |
 | current drawn from Y by the probe's drive at the 7.07 Hz setting (pA) | 50.3 | 45.5 | 47.1 | 57.4 | 57.7 | |
 | THD at 5 Hz, 20 % modulation, VCP = 0.0675 V (%) | 10.7 | 13.1 | 7.2 | 9.7 | 9.5 | at most 2, missed |
-| THD at 5 Hz, 20 % modulation, 7.07 Hz setting (%) | 7.1 | 7.7 | 6.4 | 6.8 | 6.7 | at most 2, missed |
-| DC output error against M1's current, VCP = 0.0675 V (%) | 0.013 | 0.0034 | 0.022 | 0.020 | 0.034 | at most 1, met |
-| change of the corner for VDD at 1.71 V or 1.89 V, 7.07 Hz setting (%) | 0.84 | 1.05 | 0.65 | 0.63 | 0.63 | at most 10, met |
-| largest distance of G from Y, `g_settle_mv` (mV) | 0.051 | 0.077 | 0.025 | 0.029 | 0.025 | at most 0.1, met |
+| THD at 5 Hz, 20 % modulation, 7.07 Hz setting (%) | 7.2 | 7.7 | 6.4 | 6.8 | 6.7 | at most 2, missed |
+| DC output error against M1's current, VCP = 0.0675 V (%) | 0.023 | 0.015 | 0.034 | 0.040 | 0.044 | at most 1, met |
+| change of the corner for VDD at 1.71 V or 1.89 V, 7.07 Hz setting (%) | 0.87 | 1.06 | 0.65 | 0.66 | 0.64 | at most 10, met |
+| largest distance of G from Y, `g_settle_mv` (mV) | 0.016 | 0.081 | 0.015 | 0.023 | 0.037 | at most 0.1, met |
 
-Every row of the cell but `lpf_g_settle` is a stretch row, which the sign-off prints and which gates nothing. `lpf_g_settle` is binding, so a bench that cannot show its operating points settled fails. With LPF-2's gate load the low end misses its 10.61 Hz at every corner but ff_hot, and most at ss_hot, because the 13 units on G carry about 0.6 pF beside the 1.96 pF of MIM and RG rises with temperature at the low end of the VCP range (6.51 GOhm at ss_hot against 6.05 GOhm at ss_cold). The miss stands under the pending row of the filter's `f0_reaches_30hz`, and the sizing must close it (guide Sizing for least area). In the CI run of commit 15dc89c, with the cell's own 2 units on G, the low end read 12.2 Hz at tt and 10.1 Hz at ss_hot. The 7.07 Hz setting moves from 0.043 V to 0.062 V over the corners, and the largest RG that the bench reaches is 49 GOhm at ss_cold at the top of the range. The decks took 29 s (tt), 50 s (ss_cold), 27 s (ff_hot), 26 s (ss_hot) and 27 s (fs_hot), two at a time on 2 cores.
+Every row of the cell but `lpf_g_settle` is a stretch row, which the sign-off prints and which gates nothing. `lpf_g_settle` is binding, so a bench that cannot show its operating points settled fails. With LPF-2's gate load the low end misses its 10.61 Hz at every corner but ff_hot, and most at ss_hot, because the 13 units on G carry about 0.6 pF beside the 1.96 pF of MIM and RG rises with temperature at the low end of the VCP range (6.51 GOhm at ss_hot against 6.05 GOhm at ss_cold). The miss stands under the pending row of the filter's `f0_reaches_30hz`, and the sizing must close it (guide Sizing for least area). In the CI run of commit 15dc89c, with the cell's own 2 units on G, the low end read 12.2 Hz at tt and 10.1 Hz at ss_hot. The 7.07 Hz setting moves from 0.043 V to 0.062 V over the corners, and the largest RG that the bench reaches is 49 GOhm at ss_cold at the top of the range. The decks took 15 s (tt), 13 s (ss_cold), 13 s (ff_hot), 14 s (ss_hot) and 27 s (fs_hot), two at a time on 2 cores.
 
 The bench reads the replica's channel current and the leak at GP nowhere, because they are internal to the cell and the extracted netlist names the replica's fingers by position only. The drive tables hold both (guide Characterisation tables), and the model's predictions give them at each corner (guide Engine model and predictions). Ibf, as the bench prints it, is the VDD current less the sink current and twice the VCN sink's, so it still holds the divider's current of about one sixteenth of the sink's, at most 0.05 % of Ibf.
 
@@ -117,22 +117,22 @@ The THD misses are set by the pair itself. Both gates are referred to A and not 
 
 G is held at DC only by RG and by the junctions that touch it, so the pair's current pulls it to Y with at most a few UT/RG (about 1e-12 A at ss_cold and 48 GOhm). ngspice accepts an operating point once the node voltages stop moving and each device current agrees with its linear prediction within reltol and abstol, so it can stop with G anywhere that the pair passes less current than this test resolves.
 
-The bench seeds G at Y. A first operating point at the low VCP gives Y and the voltages of the probe's drive nodes (GP, PD, ND, GN and PB), and `alterparam` and `reset` put them into `.nodeset` lines for G and for the probe's nodes. Each figure's operating point is then solved with `op` at the same bias before its AC or transient analysis, which solves the same point in the same way, and the bench prints the distance of G from Y at each (CI run of commit a1f3495):
+The bench seeds G at Y. A first operating point at the low VCP gives Y and the voltages of the probe's drive nodes (GP, PD, ND, GN and PB), and `alterparam` and `reset` put them into `.nodeset` lines for G and for the probe's nodes. Each figure's operating point is then solved with `op` at the same bias before its AC or transient analysis, which solves the same point in the same way, and the bench prints the distance of G from Y at each (CI run of commit 8bf4f72):
 
 | figure | point | tt (mV) | ss_cold (mV) | ff_hot (mV) | ss_hot (mV) | fs_hot (mV) |
 | --- | --- | --- | --- | --- | --- | --- |
-| `g_settle_lo_mv` | VCP = 0.035 V | 0.0092 | 0.0096 | 0.0053 | 0.0036 | 0.025 |
-| `g_settle_mid_mv` | VCP = 0.0675 V | 0.021 | 0.026 | 0.013 | 0.013 | 0.012 |
-| `g_settle_hi_mv` | VCP = 0.1 V | 0.051 | 0.077 | 0.025 | 0.029 | 0.0077 |
-| `g_settle_set_mv` | 7.07 Hz setting | 0.013 | 0.012 | 0.011 | 0.0057 | 0.022 |
-| `g_settle_vdd_low_mv`, `g_settle_vdd_high_mv` | 7.07 Hz setting, VDD = 1.71 V and 1.89 V | 0.013, 0.013 | 0.012, 0.012 | 0.011, 0.011 | 0.0058, 0.0058 | 0.022, 0.022 |
-| `g_settle_thd_mid_mv`, `g_settle_thd_set_mv` | before each transient | 0.021, 0.013 | 0.026, 0.014 | 0.013, 0.011 | 0.013, 0.0057 | 0.012, 0.022 |
+| `g_settle_lo_mv` | VCP = 0.035 V | 0.010 | 0.011 | 0.00078 | 0.0032 | 0.029 |
+| `g_settle_mid_mv` | VCP = 0.0675 V | 0.0057 | 0.011 | 0.0069 | 0.023 | 0.029 |
+| `g_settle_hi_mv` | VCP = 0.1 V | 0.016 | 0.081 | 0.0072 | 0.015 | 0.026 |
+| `g_settle_set_mv` | 7.07 Hz setting | 0.0049 | 0.015 | 0.0078 | 0.0024 | 0.034 |
+| `g_settle_vdd_low_mv`, `g_settle_vdd_high_mv` | 7.07 Hz setting, VDD = 1.71 V and 1.89 V | 0.0078, 0.011 | 0.0064, 0.010 | 0.015, 0.0096 | 0.00031, 0.011 | 0.022, 0.032 |
+| `g_settle_thd_mid_mv`, `g_settle_thd_set_mv` | before each transient | 0.0057, 0.0027 | 0.0093, 0.0016 | 0.0069, 0.0073 | 0.023, 0.0024 | 0.0062, 0.037 |
 
 ### No transient fallback
 
 When Newton's method, gmin stepping and source stepping all fail, ngspice by default falls back to a short transient and takes its end as the operating point. That end is not a DC solution where gigaohm nodes and the drive's pA nodes take far longer than the 10 us of the transient to settle. In a run of the crossings on commit aa66e0e, outside CI, the probe read RG as 0.0002 GOhm at ss, -40 C and 1.71 V after its second operating point fell back, and the bench printed a largest RG of 9.26 GOhm where about 49 GOhm was right. The same happened at fs_hot in a sign-off run made while this change was prepared.
 
-The bench therefore turns the fallback off (`optran 1 100 100 0 10u 0` at the start of its control block and after its `reset`). An operating point that does not converge is then an error, and the bench prints no figure on it: `signoff` voids a run with an error in it, so every row of the bench fails at that corner, and the bench itself leaves out `rg_max_gohm` and `g_settle_mv`, which would otherwise print the largest of the points that did run. The bench was also made to converge where it failed before. The probe now sits at its DC point with nothing across it, and its ±1 mV operating points, which were the ones that fell back, are gone, because RG comes from the AC runs. No operating point of the CI run of commit a1f3495, or of the crossings below, failed.
+The bench therefore turns the fallback off (`optran 1 100 100 0 10u 0` at the start of its control block and after its `reset`). An operating point that does not converge is then an error, and the bench prints no figure on it: `signoff` voids a run with an error in it, so every row of the bench fails at that corner, and the bench itself leaves out `rg_max_gohm` and `g_settle_mv`, which would otherwise print the largest of the points that did run. The bench was also made to converge where it failed before. The probe now sits at its DC point with nothing across it, and its ±1 mV operating points, which were the ones that fell back, are gone, because RG comes from the AC runs. No operating point of the CI runs of commits a1f3495 and 8bf4f72, or of the crossings below, failed.
 
 ### Drop from Y to G at 85 C
 
@@ -173,32 +173,32 @@ The options above were chosen by the runs in the table, made with the earlier pr
 
 ## Crossings
 
-The crossings beyond the corners are run with `make crossings`, which calls `signoff run signoff/crossings.toml --only spec`. `signoff/crossings.toml` includes `signoff/khn_lpf.toml`, the same cells, simulator options, bench and rows that `signoff/khn.toml` includes, with its own corners, so the two configurations cannot drift apart. The crossings are not part of CI and are not signed off (the configuration includes no locked limits). The table below is from one run of it on commit a1f3495, with G loaded as LPF-2's is, made while this change was prepared, in 2 min 1 s on 6 cores. ss_hot and fs_hot repeat the corners of the specification, and tt is there because the sign-off needs it.
+The crossings beyond the corners are run with `make crossings`, which calls `signoff run signoff/crossings.toml --only spec`. `signoff/crossings.toml` includes `signoff/khn_lpf.toml`, the same cells, simulator options, bench and rows that `signoff/khn.toml` includes, with its own corners, so the two configurations cannot drift apart. The crossings are not part of CI and are not signed off (the configuration includes no locked limits). The table below is from one run of it on commit 8bf4f72, with G loaded as LPF-2's is and every analysis on KLU, made while this change was prepared, whose spec check took 82 s on 4 cores. ss_hot and fs_hot repeat the corners of the specification, and tt is there because the sign-off needs it.
 
 | case | process, temperature, VDD, passives | -3 dB at 0.035 V (Hz, at least 10.61) | -3 dB at 0.1 V (Hz, at most 5.30) | `g_settle_mv` (mV, at most 0.1) | supply shift (%) | DC error (%) |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | tt, 27 C, 1.8 V, nominal | 9.90, missed | 1.79 | 0.051 | 0.84 | 0.013 |
-| ss_cold_1v71 | ss, -40 C, 1.71 V, high | 8.93, missed | 1.11 | 0.079 | 2.10 | 0.003 |
-| ss_cold_low | ss, -40 C, 1.8 V, low | 10.77 | 1.35 | 0.077 | 1.10 | 0.003 |
-| ff_cold_low | ff, -40 C, 1.8 V, low | 13.06 | 1.65 | 0.060 | 1.10 | 0.010 |
-| ff_hot_1v71 | ff, 85 C, 1.71 V, low | 11.78 | 3.50 | 0.025 | 1.30 | 0.022 |
-| ff_hot_1v89 | ff, 85 C, 1.89 V, low | 11.91 | 3.55 | 0.025 | 1.29 | 0.023 |
-| ff_hot_high | ff, 85 C, 1.8 V, high | 9.91, missed | 2.95 | 0.025 | 0.63 | 0.022 |
-| ff_hot_high_1v71 | ff, 85 C, 1.71 V, high | 9.85, missed | 2.93 | 0.025 | 1.26 | 0.022 |
-| ff_hot_high_1v89 | ff, 85 C, 1.89 V, high | 9.97, missed | 2.97 | 0.025 | 1.26 | 0.023 |
-| ss_hot | ss, 85 C, 1.8 V, high | 8.40, missed | 2.57 | 0.029 | 0.63 | 0.020 |
-| ss_hot_1v71 | ss, 85 C, 1.71 V, high | 8.35, missed | 2.56 | 0.029 | 1.26 | 0.020 |
-| ss_hot_1v89 | ss, 85 C, 1.89 V, high | 8.45, missed | 2.59 | 0.028 | 1.26 | 0.020 |
-| fs_hot | fs, 85 C, 1.8 V, high | 8.53, missed | 2.60 | 0.025 | 0.63 | 0.034 |
-| fs_hot_1v71 | fs, 85 C, 1.71 V, high | 8.47, missed | 2.58 | 0.026 | 1.27 | 0.035 |
-| fs_hot_1v89 | fs, 85 C, 1.89 V, high | 8.58, missed | 2.62 | 0.024 | 1.26 | 0.035 |
-| fs_cold | fs, -40 C, 1.8 V, high | 9.19, missed | 1.14 | 0.078 | 1.05 | 0.003 |
-| sf_cold | sf, -40 C, 1.8 V, high | 10.51, missed | 1.36 | 0.060 | 1.05 | 0.010 |
-| sf_hot | sf, 85 C, 1.8 V, high | 9.72, missed | 2.93 | 0.027 | 0.63 | 0.021 |
-| sf_hot_1v71 | sf, 85 C, 1.71 V, high | 9.66, missed | 2.91 | 0.027 | 1.26 | 0.020 |
-| sf_hot_1v89 | sf, 85 C, 1.89 V, high | 9.78, missed | 2.95 | 0.026 | 1.26 | 0.021 |
+| tt | tt, 27 C, 1.8 V, nominal | 9.89, missed | 1.79 | 0.023 | 1.08 | 0.024 |
+| ss_cold_1v71 | ss, -40 C, 1.71 V, high | 8.93, missed | 1.10 | 0.065 | 2.18 | 0.037 |
+| ss_cold_low | ss, -40 C, 1.8 V, low | 10.75 | 1.34 | 0.058 | 1.22 | 0.027 |
+| ff_cold_low | ff, -40 C, 1.8 V, low | 13.07 | 1.64 | 0.011 | 1.14 | 0.031 |
+| ff_hot_1v71 | ff, 85 C, 1.71 V, low | 11.78 | 3.50 | 0.026 | 1.06 | 0.032 |
+| ff_hot_1v89 | ff, 85 C, 1.89 V, low | 11.89 | 3.54 | 0.014 | 1.23 | 0.026 |
+| ff_hot_high | ff, 85 C, 1.8 V, high | 9.91, missed | 2.95 | 0.021 | 0.78 | 0.018 |
+| ff_hot_high_1v71 | ff, 85 C, 1.71 V, high | 9.85, missed | 2.93 | 0.026 | 1.07 | 0.032 |
+| ff_hot_high_1v89 | ff, 85 C, 1.89 V, high | 9.95, missed | 2.96 | 0.017 | 1.32 | 0.026 |
+| ss_hot | ss, 85 C, 1.8 V, high | 8.40, missed | 2.57 | 0.021 | 0.58 | 0.024 |
+| ss_hot_1v71 | ss, 85 C, 1.71 V, high | 8.34, missed | 2.55 | 0.019 | 1.10 | 0.026 |
+| ss_hot_1v89 | ss, 85 C, 1.89 V, high | 8.45, missed | 2.58 | 0.028 | 1.12 | 0.027 |
+| fs_hot | fs, 85 C, 1.8 V, high | 8.53, missed | 2.60 | 0.055 | 0.70 | 0.052 |
+| fs_hot_1v71 | fs, 85 C, 1.71 V, high | 8.47, missed | 2.58 | 0.036 | 1.26 | 0.048 |
+| fs_hot_1v89 | fs, 85 C, 1.89 V, high | 8.58, missed | 2.62 | 0.036 | 1.29 | 0.035 |
+| fs_cold | fs, -40 C, 1.8 V, high | 9.19, missed | 1.13 | 0.010 | 1.05 | 0.016 |
+| sf_cold | sf, -40 C, 1.8 V, high | 10.51, missed | 1.36 | 0.030 | 1.09 | 0.037 |
+| sf_hot | sf, 85 C, 1.8 V, high | 9.70, missed | 2.92 | 0.021 | 0.76 | 0.017 |
+| sf_hot_1v71 | sf, 85 C, 1.71 V, high | 9.64, missed | 2.90 | 0.048 | 1.42 | 0.025 |
+| sf_hot_1v89 | sf, 85 C, 1.89 V, high | 9.77, missed | 2.95 | 0.010 | 1.38 | 0.032 |
 
-With LPF-2's gate load on G, the low end misses its 10.61 Hz in 16 of the 20 cases, down to 8.35 Hz at ss, 85 C and 1.71 V. It is met only in the four cases with low passives, and the miss is listed in `signoff/pending` under `brief:crossings`. Every case settles G within 0.079 mV. In the run of commit 15dc89c, with the cell's own 2 units on G, fs at -40 C left G 0.106 mV from Y at the top of the VCP range (2.2 fA through 48 GOhm, inside the solver's abstol of 1e-15 A), and in this run the same case settled within 0.078 mV. The gate load adds no DC current at G, so the two runs differ only in how the solver reached the point. The supply shift of the corner at ss_cold and 1.71 V is 2.10 %, because its reference is the setting at 1.71 V, against the 10 % row.
+With LPF-2's gate load on G, the low end misses its 10.61 Hz in 16 of the 20 cases, down to 8.34 Hz at ss, 85 C and 1.71 V. It is met only in the four cases with low passives, and the miss is listed in `signoff/pending` under `brief:crossings`. Every case settles G within 0.065 mV (ss, -40 C, 1.71 V). In the run of commit 15dc89c, with the cell's own 2 units on G and the default solver, fs at -40 C left G 0.106 mV from Y at the top of the VCP range (2.2 fA through 48 GOhm), and in this run the same case settled within 0.010 mV. The supply shift of the corner at ss_cold and 1.71 V is 2.18 %, because its reference is the setting at 1.71 V, against the 10 % row.
 
 ## Contacts over field oxide
 
@@ -221,4 +221,4 @@ A random fault draw showed that a `licon1` left over field oxide (a dummy pfet's
 - The bench at tt with the corner's VDD at 1.71 V. Its point at 1.71 V must repeat the setting within 0.1 %, which it would not if the bench scaled the corner's VDD by 0.95.
 - The drop from Y to G at fs_hot and VCP 0.035 V (`tests/cases/lpf_leak_at_m.sp`), at VCN 0.3 V and at the design's VCN. The drop must be the same within 3 % with reltol ten times tighter and from G started 5 mV below and above Y, the nfet's channel must carry the junction leak at M within 3 %, the junction at G must take under 1 % of it and the gates on G none, and the drop must exceed 0.1 mV at 0.3 V and stay under it at the design's VCN.
 
-In the CI run of commit a1f3495, RG was 13.75 GOhm from the DC run and 13.84 GOhm from the probe, C on G was 2.557 pF and the ratio of the -3 dB frequency to 1/(2 pi RG C) was 0.993 (0.948 in the CI run of commit 15dc89c, when C held the MIM units alone and the bench's G only the cell's own group). Both Fourier sums gave 10.47 %. At ff_hot, G sat 0.0026 mV from Y both in the bench and after the 2 s transient, and the DC error was 0.0255 % in both. With the leak, G sat 2.88 mV from Y against 2.77 mV for the leak times RG. With both ends of the range at 0.035 V the search stopped at 10.32 Hz. At VCN 0.3 V the drop at fs_hot was 0.1467 mV (0.1471 mV with reltol ten times tighter, 0.1453 mV and 0.1472 mV from the two starts), with 0.534 pA leaking at M and 0.526 pA in the nfet's channel, and at 0.25 V it was 0.0345 mV.
+In the CI run of commit 8bf4f72, RG was 13.75 GOhm from the DC run and 13.84 GOhm from the probe, C on G was 2.557 pF and the ratio of the -3 dB frequency to 1/(2 pi RG C) was 0.993 (0.948 in the CI run of commit 15dc89c, when C held the MIM units alone and the bench's G only the cell's own group). Both Fourier sums gave 10.47 %. At ff_hot, G sat 0.0026 mV from Y both in the bench and after the 2 s transient, and the DC error was 0.0255 % in both. With the leak, G sat 2.88 mV from Y against 2.77 mV for the leak times RG. With both ends of the range at 0.035 V the search stopped at 10.32 Hz. At VCN 0.3 V the drop at fs_hot was 0.1467 mV (0.1471 mV with reltol ten times tighter, 0.1453 mV and 0.1472 mV from the two starts), with 0.534 pA leaking at M and 0.526 pA in the nfet's channel, and at 0.25 V it was 0.0345 mV.

@@ -4,28 +4,28 @@ CI runs `.ci/run`, which finds a Python of 3.11 or newer and calls `make check`.
 
 ## Whole CI run on 2 cores
 
-The times below come from one run of `.ci/run` on a fresh clone of commit a1f3495, on 23 December 2026, started as `taskset -c 0,1 env -i PATH=... PDK_ROOT=/opt/pdk HOME=(an empty folder) CI=true bash .ci/run` on an AMD EPYC host. Other test runs and a run of the crossings (guide Low-pass cell and pseudo-resistor, section Crossings) shared the machine's cores 2 to 7 for parts of it. The step times are the ones that `.ci/run` prints, and the times inside `make check` are the ones that pytest, `khn characterise`, `khn predict` and `signoff` print in the same log.
+The times below come from one run of `.ci/run` on a fresh clone of commit 8bf4f72, on 23 December 2026, started as `taskset -c 0,1 env -i PATH=... PDK_ROOT=/opt/pdk HOME=(an empty folder) CI=true bash .ci/run` on an AMD EPYC host. The machine's other cores were idle. The step times are the ones that `.ci/run` prints, and the times inside `make check` are the ones that pytest, `khn characterise`, `khn predict` and `signoff` print in the same log.
 
 | step | time |
 | --- | --- |
 | machine, system packages, EDA tools | 0 s |
-| Python environment (`make venv`: fresh `.venv`, `pip install -e '.[test]'`) | 19 s |
-| `make check` | 988 s |
-| whole `.ci/run` (sum of its step times) | 1007 s |
+| Python environment (`make venv`: fresh `.venv`, `pip install -e '.[test]'`) | 25 s |
+| `make check` | 936 s |
+| whole `.ci/run` (sum of its step times) | 961 s |
 
-Inside `make check`, pytest took 268 s for 544 tests (one of them the listed miss of the hand sizing's tuning range, which pytest marks as an expected failure). The ngspice runs of `tests/test_lpf.py`, the fresh runs of `tests/test_tables.py`, the proof test (its decks at three corners, run twice, the filter THD transient and the loaded extracted cell at two corners, 8.6 s and 6.7 s), the supply branch test, the capacitor characterisation in three host settings and one run of `khn characterise` for the junction tables alone take most of it. `khn predict` then took 41 s at the five corners, against 93 s in the CI run of commit 15dc89c, because the FVF's X, Y and Ibf are now solved once for each corner and supply and kept, instead of again at every operating point. The full characterisation (`make tables`, 127 ngspice runs over the 2 cores, for the five corners of the specification and tt at -40 C and 85 C) took 473 s. The sign-off reported these check times, which overlap because `signoff` runs its checks side by side:
+Inside `make check`, pytest took 328 s for 544 tests (one of them the listed miss of the hand sizing's tuning range, which pytest marks as an expected failure). The ngspice runs of `tests/test_lpf.py`, the fresh runs of `tests/test_tables.py`, the proof test (its decks at three corners, run twice, the filter THD transient and the loaded extracted cell at two corners, 11.2 s and 7.4 s), the supply branch test, the capacitor characterisation in three host settings and one run of `khn characterise` for the junction tables alone take most of it. `khn predict` then took 44 s at the five corners, against 93 s in the CI run of commit 15dc89c, because the FVF's X, Y and Ibf are now solved once for each corner and supply and kept, instead of again at every operating point. The full characterisation (`make tables`, 127 ngspice runs over the 2 cores, for the five corners of the specification and tt at -40 C and 85 C) took 409 s. The sign-off reported these check times, which overlap because `signoff` runs its checks side by side:
 
 | check | time |
 | --- | --- |
 | lock | N/A in a clone with no `../shared/lock` beside it |
 | rebuilt (43 tables against `data/tables` and the wiring figure against `data/wiring`) | 0 s |
-| drc (KLayout deck and Magic, both cells) | 6 s |
+| drc (KLayout deck and Magic, both cells) | 5 s |
 | lvs (both cells) | 2 s |
-| pex (both cells, with wire resistance) | 4 s |
-| spec (`lpf` bench at the five corners on the extracted netlist) | 88 s |
-| faults (four planted layout faults and four patches of the tool, `rg_slope_flip`, `area_reach`, `drive_branch` and `filter_thd_bp_sum`, whose tests run on a clean and on a patched copy) | 109 s |
+| pex (both cells, with wire resistance) | 3 s |
+| spec (`lpf` bench at the five corners on the extracted netlist) | 56 s |
+| faults (four planted layout faults and four patches of the tool, `rg_slope_flip`, `area_reach`, `drive_branch` and `filter_thd_bp_sum`, whose tests run on a clean and on a patched copy) | 92 s |
 
-The five decks of the `lpf` bench ran two at a time on the 2 cores and took 29 s (tt), 50 s (ss_cold), 27 s (ff_hot), 26 s (ss_hot) and 27 s (fs_hot) from their deck files to the end of their logs, against 31 s, 43 s, 29 s, 32 s and 31 s before G carried LPF-2's 11 extra units and their cascodes (CI run of commit 15dc89c). The CI run of commit 1e878f9, which kept the probe alive in the transients, failed: the decks at two corners had not finished after the sign-off's 30-minute time-out, and `make check` took 2843 s. The whole `.ci/run` at 1007 s is well inside the 45 minutes on 2 cores.
+The five decks of the `lpf` bench ran two at a time on the 2 cores and took 15 s (tt), 13 s (ss_cold), 13 s (ff_hot), 14 s (ss_hot) and 27 s (fs_hot) from their deck files to the end of their logs. With the default solver and G already loaded as LPF-2's is, they took 29 s, 50 s, 27 s, 26 s and 27 s (CI run of commit a1f3495), and 31 s, 43 s, 29 s, 32 s and 31 s before the load (CI run of commit 15dc89c). The bench runs every analysis on KLU (guide Low-pass cell and pseudo-resistor, section Simulator options). The CI run of commit 1e878f9, which kept the probe alive in the transients, failed: the decks at two corners had not finished after the sign-off's 30-minute time-out, and `make check` took 2843 s. The whole `.ci/run` at 961 s is well inside the 45 minutes on 2 cores.
 
 In the characterisation of the CI run of commit 99a384f, the device runs took 5.1 to 8.0 s each on one core (4.3 to 4.8 s in the CI run of commit c5ba716, of which about 3.6 s was the loading of the model library). The pair runs that ran a sweep again alone (see the guide Characterisation tables) took 16.5 to 49.9 s.
 
