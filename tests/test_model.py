@@ -495,8 +495,8 @@ def test_tuning_margin_is_taken_at_the_worst_corner_in_either_order(order):
     assert sizing.tuning_margin_pct == 2.0
 
     # Expect 30 Hz plus 2 % (30.6 Hz) and 15 Hz less 2 % (14.7 Hz), each with the worst corner named
-    inside = predict.tuning_margins(sizing, margin_figures(order, 30.61, 14.69))
-    past = predict.tuning_margins(sizing, margin_figures(order, 30.59, 14.71))
+    inside = predict.tuning_margins(sizing, margin_figures(order, 30.61, 14.69), rows())
+    past = predict.tuning_margins(sizing, margin_figures(order, 30.59, 14.71), rows())
     for entry in inside.values():
         assert entry["met"] and entry["corner"] == order[1]
     for entry in past.values():
@@ -505,11 +505,14 @@ def test_tuning_margin_is_taken_at_the_worst_corner_in_either_order(order):
     assert inside["f0_reaches_15hz"]["target_hz"] == pytest.approx(14.7)
 
 
-def test_tuning_margin_without_a_figure_fails():
+def test_tuning_margin_without_a_figure_or_a_row_fails():
     sizing = model.load_sizing(SIZING)
     figures = {"tt": {"tune.f0_max_hz": 31.0}}
     with pytest.raises(predict.PredictError, match="tune.f0_min_hz at tt"):
-        predict.tuning_margins(sizing, figures)
+        predict.tuning_margins(sizing, figures, rows())
+    without = [row for row in rows() if row.name != "f0_reaches_15hz"]
+    with pytest.raises(predict.PredictError, match="no row f0_reaches_15hz"):
+        predict.tuning_margins(sizing, margin_figures(("tt", "ss_hot"), 31.0, 14.0), without)
 
 
 @pytest.mark.parametrize("value", ["-1", "100", '"two"', "true"])

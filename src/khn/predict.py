@@ -86,8 +86,8 @@ def rows(limits=model.LIMITS):
     return result
 
 
-# Tuning rows, which a sizing meets with its own margin: the figure and whether the limit is a least or a most
-TUNING_ROWS = {"f0_reaches_30hz": ("tune.f0_max_hz", "min"), "f0_reaches_15hz": ("tune.f0_min_hz", "max")}
+# Tuning rows, which a sizing meets with its own margin
+TUNING_ROWS = ("f0_reaches_30hz", "f0_reaches_15hz")
 
 # Project rows that the model alone judges
 PROJECT_ROWS = (
@@ -299,7 +299,7 @@ NOT_PREDICTED = {
 }
 
 
-def predict(sizing, limits=model.LIMITS, folder=None, thd=True, wiring_folder=None):
+def predict(sizing, limits=model.LIMITS, folder=None, thd=True):
     corners = model.corners(limits)
     result = {"corners": {}, "notes": {}, "whole": {}, "not_predicted": dict(NOT_PREDICTED)}
     for name, corner in corners.items():
@@ -311,9 +311,9 @@ def predict(sizing, limits=model.LIMITS, folder=None, thd=True, wiring_folder=No
     total, parts = filter_area(sizing)
     result["whole"]["khn_filter.area_um2"] = total
     result["range"] = tuning_range(sizing, result["corners"])
-    result["margins"] = tuning_margins(sizing, result["corners"])
+    result["margins"] = tuning_margins(sizing, result["corners"], rows(limits))
     result["gate_units"] = model.gate_units(sizing)
-    result["wiring_f"] = model.drawn_wiring(wiring_folder)
+    result["wiring_f"] = model.drawn_wiring()
     result["area_parts_um2"] = parts
     if HEADROOM_CORNER in corners:
         result["headroom"] = headroom(sizing, folder, limits=limits)
@@ -335,24 +335,29 @@ def tuning_range(sizing, corner_figures):
     }
 
 
-def tuning_margins(sizing, corner_figures, rows_of=TUNING_ROWS):
+def tuning_margins(sizing, corner_figures, limit_rows):
     """Each tuning row against its limit moved inward by the sizing's margin, at its worst corner."""
     margin = sizing.tuning_margin_pct / 100
+    found = {row.name: row for row in limit_rows}
     result = {}
-    for name, (figure, bound) in rows_of.items():
-        values = {corner: figures.get(figure) for corner, figures in corner_figures.items()}
+    for name in TUNING_ROWS:
+        if name not in found:
+            raise PredictError(f"the limits have no row {name}")
+        row = found[name]
+        values = {corner: figures.get(row.figure) for corner, figures in corner_figures.items()}
         if any(value is None for value in values.values()):
-            raise PredictError(f"row {name} has no {figure} at {', '.join(c for c, v in values.items() if v is None)}")
-        if bound == "min":
-            target = TUNE_HZ[1] * (1 + margin)
+            raise PredictError(f"row {name} has no {row.figure} at "
+                               f"{', '.join(c for c, v in values.items() if v is None)}")
+        if row.low is not None:
+            target = row.low * (1 + margin)
             corner = min(values, key=values.get)
             met = values[corner] >= target
         else:
-            target = TUNE_HZ[0] * (1 - margin)
+            target = row.high * (1 - margin)
             corner = max(values, key=values.get)
             met = values[corner] <= target
-        result[name] = {"figure": figure, "bound": bound, "target_hz": target, "corner": corner,
-                        "value_hz": values[corner], "met": met}
+        result[name] = {"figure": row.figure, "bound": "min" if row.low is not None else "max",
+                        "target_hz": target, "corner": corner, "value_hz": values[corner], "met": met}
     return result
 
 
