@@ -18,7 +18,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 LIMITS := signoff/khn.limits.toml
 
-.PHONY: all venv views netlists layouts licon tables wiring predict signoff crossings test check clean
+.PHONY: all venv views netlists layouts licon tables wiring size predict signoff crossings test check clean
 
 all: signoff
 
@@ -68,16 +68,24 @@ wiring: venv netlists layouts
 	signoff extract signoff/khn.toml $(CELLS)
 	$(PYTHON) -m khn wiring build/extracted/khn_lpf.spice --out build/wiring
 
-# Predictions of the engine model for the design, which the proof test holds against ngspice
+# Sizing for least area, rebuilt from source and held to design/khn.sizing.json by the sign-off
+size: build/size/khn.sizing.json
+
+build/size/khn.sizing.json: $(VENV)/installed design/khn.toml $(LIMITS) $(wildcard src/khn/*.py) \
+  $(wildcard data/tables/*.npz) $(wildcard data/wiring/*.toml) $(wildcard layout/*.tcl)
+	@mkdir -p build/size
+	$(PYTHON) -m khn size --design design/khn.toml --limits $(LIMITS) --out $@
+
+# Predictions of the engine model for the engine's sizing
 predict: $(VENV)/installed
-	$(PYTHON) -m khn predict --sizing design/khn.toml --limits $(LIMITS) --out build/predict
+	$(PYTHON) -m khn predict --sizing design/khn.sizing.json --limits $(LIMITS) --out build/predict
 
 # Licon over neither poly, diff nor tap, which the kit's decks let pass
 licon: layouts
 	$(PYTHON_EXE) layout/licon_check.py $(LAYOUTS)
 
 # Sign-off
-signoff: venv views licon tables wiring
+signoff: venv views licon tables wiring size
 	signoff run signoff/khn.toml
 
 # Crossings of khn_lpf beyond the specification's corners, run outside CI

@@ -398,3 +398,300 @@ def run_pair_drop(corner, vcp, va, folder, vcn, reltol_scale=1.0):
     log.info(f"VCP {vcp:g} V: drop with the well on VDD {point['drop_vdd_mv']:.4g} mV, "
              f"as drawn {point['drop_a_mv']:.4g} mV")
     return point, folder
+
+
+# Sized cells
+
+# Unit lines of khn_lpf as drawn, by the sizing's device that sets their size, and the parameters of that size
+LPF_UNITS = {"m1": ("XM1A", "XM1B"), "output": ("XOA", "XOB"), "cascode": ("XCA", "XCB"),
+             "follower": ("XMFA", "XMFB"), "source": ("XMBA", "XMBB"), "capacitor": ("XC1", "XC2")}
+LPF_SIZES = {"m1": ("w_m1", "l_m1"), "output": ("w_out", "l_out"), "cascode": ("w_casc", "l_casc"),
+             "follower": ("w_mf", "l_mf"), "source": ("w_mb", "l_mb"), "capacitor": ("w_cap", "l_cap")}
+
+# Replica and divider unit lines of khn_prres as drawn
+PRRES_UNITS = {"replica": tuple(f"XMR{k}" for k in range(16)), "divider_p": tuple(f"XMPD{k}" for k in range(16)),
+               "divider_n": tuple(f"XMND{k}" for k in range(16))}
+
+# Length of a drain or source region of the kit's devices as xschem writes them (um)
+DIFFUSION = 0.29
+
+_DEVICE = re.compile(r"^(?P<name>X\w+)\s+(?P<nodes>(?:\S+\s+)+?)(?P<model>sky130_fd_pr__\w+)"
+                     r"(?P<fields>(?:\s+\w+=(?:'[^']*'|[^\s'=]+))*)\s*$")
+_FIELD = re.compile(r"(\w+)=('[^']*'|[^\s'=]+)")
+
+
+@dataclass(frozen=True)
+class DeviceLine:
+    """One kit device of a netlist: its name, nodes, model and fields as written."""
+    name: str
+    nodes: tuple
+    model: str
+    fields: dict
+
+    def text(self):
+        return " ".join([self.name, *self.nodes, self.model, *(f"{key}={value}" for key, value in self.fields.items())])
+
+
+def device_line(line, where):
+    """A kit device line read into its parts; a line that does not read as one fails."""
+    match = _DEVICE.match(line.strip())
+    nodes = match["nodes"].split() if match else []
+    fields = dict(_FIELD.findall(match["fields"])) if match else {}
+    wanted = 2 if match and "cap_mim" in match["model"] else 4
+    if not match or len(nodes) != wanted or not {"W", "L"} <= set(fields):
+        raise ValueError(f"{where}: cannot read the device line {line.strip()!r}")
+    return DeviceLine(match["name"], tuple(nodes), match["model"], fields)
+
+
+def _logical_lines(text):
+    """Netlist lines with each + continuation joined to the line it continues."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def _subcircuit(lines, name, where):
+    """First and last line index of a subcircuit's body."""
+    starts = [k for k, line in enumerate(lines) if re.match(rf"\.subckt\s+{name}\s", line, re.I)]
+    if len(starts) != 1:
+        raise ValueError(f"{where} holds {len(starts)} .subckt {name} lines, not one")
+    end = next((k for k in range(starts[0] + 1, len(lines)) if re.match(r"\.ends\b", lines[k], re.I)), None)
+    if end is None:
+        raise ValueError(f"{where}: .subckt {name} has no .ends")
+    return starts[0] + 1, end
+
+
+def _instances(body, cell, where):
+    """The instance lines of a subcircuit's body by name."""
+    found = {}
+    for line in body:
+        fields = line.split()
+        if fields and fields[0][0] in "Xx":
+            if fields[0] in found:
+                raise ValueError(f"{where}: {cell} has two lines of {fields[0]}")
+            found[fields[0]] = line
+    return found
+
+
+def _drawn(instances, names, cell, where):
+    missing = [name for name in names if name not in instances]
+    if missing:
+        raise ValueError(f"{where}: {cell} has no device line of {', '.join(missing)}")
+    return [device_line(instances[name], f"{where}, {cell}") for name in names]
+
+
+def _letters(k):
+    return chr(65 + k) if k < 26 else chr(64 + k // 26) + chr(65 + k % 26)
+
+
+def _unit_name(first, k):
+    """The name of unit k of a group whose first unit is first, in the group's own way of counting."""
+    prefix = first.rstrip("0123456789")
+    if prefix != first:
+        return f"{prefix}{int(first[len(prefix):]) + k}"
+    return first[:-1] + _letters(k)
+
+
+def _units(drawn, count):
+    """count unit lines of a group: each drawn line where the count is as drawn, else the first drawn line as the
+    first unit, the last as the last and the second as each one between, so that the outer units keep their
+    outer diffusion."""
+    if count == len(drawn):
+        templates = list(drawn)
+    else:
+        templates = [drawn[0] if k == 0 else drawn[-1] if k == count - 1 else drawn[1] for k in range(count)]
+    return [DeviceLine(_unit_name(drawn[0].name, k), line.nodes, line.model, line.fields)
+            for k, line in enumerate(templates)]
+
+
+def _literal(line, name, where):
+    try:
+        return float(line.fields[name])
+    except (KeyError, ValueError):
+        raise ValueError(f"{where}: {line.name} has no number for {name}: {line.text()!r}") from None
+
+
+def _resized(line, size, where):
+    """A device line of literal values at a new W and L, with its diffusion and contact resistance to match.
+
+    xschem writes a whole drain or source region as area W * 0.29 and perimeter 2 (W + 0.29), and a region
+    shared with the next unit as half of each. So ad and as scale with W, and pd and ps move by the two W edges
+    times the region's share; this gives back 2 (W + 0.29) or W + 0.29 for the lines as drawn. nrd and nrs are
+    0.29 / W.
+    """
+    (w, l), old = size, _literal(line, "W", where)
+    fields = dict(line.fields, W=_number(w), L=_number(l))
+    for area, perimeter in (("ad", "pd"), ("as", "ps")):
+        value = _literal(line, area, where)
+        share = value / (DIFFUSION * old)
+        fields[area] = _number(value * w / old)
+        fields[perimeter] = _number(_literal(line, perimeter, where) + 2 * share * (w - old))
+    for name in ("nrd", "nrs"):
+        fields[name] = _number(_literal(line, name, where) * old / w)
+    return DeviceLine(line.name, line.nodes, line.model, fields)
+
+
+def _replaced(body, groups):
+    """A body with each group of drawn lines, named by its first line, replaced by its new lines."""
+    first = {names[0]: lines for names, lines in groups.items()}
+    dropped = {name for names in groups for name in names[1:]}
+    result = []
+    for line in body:
+        name = line.split()[0] if line.split() else ""
+        if name in first:
+            result += [device.text() for device in first[name]]
+        elif name not in dropped:
+            result.append(line)
+    return result
+
+
+def _set_sizes(body, values, where):
+    """A body whose .param lines give each named parameter a new value; each must be set exactly once."""
+    for name, value in values.items():
+        pattern = re.compile(rf"(?<=\s){re.escape(name)}=\S+")
+        counts = [len(pattern.findall(line)) if line.lower().startswith(".param") else 0 for line in body]
+        if sum(counts) != 1:
+            raise ValueError(f"{where}: khn_lpf sets {name} on {sum(counts)} .param lines, not one")
+        body = [pattern.sub(f"{name}={_number(value)}", line) if count else line for line, count in zip(body, counts)]
+    return body
+
+
+def sized_netlist(sizing, netlist=LPF_NETLIST):
+    """khn_lpf and khn_prres of a netlist with the devices of a sizing, as netlist text.
+
+    khn_lpf takes its unit sizes through its .param line, whose device lines write ad, as, pd and ps from W
+    already, and its unit counts by repeating unit lines. A MOS capacitor unit is an nfet with its gate on G
+    and the rest on VSS, written as M1's lines are. khn_prres takes the pair's pfet and nfet, the replica
+    units and the divider's diodes and copies; the sinks and the mirror of its drive stay as drawn, as the
+    model's drive tables hold them. Each device of khn_prres holds literal values, which _resized moves to the
+    new W.
+    """
+    netlist = Path(netlist)
+    where = netlist.name
+    lines = _logical_lines(netlist.read_text())
+    s = sizing
+    devices = {"m1": s.m1, "output": s.output, "cascode": s.cascode, "follower": s.follower, "source": s.source,
+               "capacitor": s.capacitor}
+    counts = {"m1": s.m1.units, "output": s.output.units, "cascode": s.output.units, "follower": s.follower.units,
+              "source": s.source.units, "capacitor": s.capacitor.units}
+
+    # khn_lpf
+    start, end = _subcircuit(lines, "khn_lpf", where)
+    body = lines[start:end]
+    sizes = {}
+    for name, (w, l) in LPF_SIZES.items():
+        sizes[w], sizes[l] = devices[name].w, devices[name].l
+    body = _set_sizes(body, sizes, where)
+    instances = _instances(body, "khn_lpf", where)
+    groups = {}
+    for name, names in LPF_UNITS.items():
+        drawn = _drawn(instances, names, "khn_lpf", where)
+
+        # Draw a MOS capacitor unit as M1's line with the capacitor's size
+        if name == "capacitor" and s.capacitor_kind == "nfet_01v8":
+            m1 = _drawn(instances, LPF_UNITS["m1"][:1], "khn_lpf", where)[0]
+            fields = dict(m1.fields, L="{l_cap}", W="{w_cap}", nf="1")
+            drawn = [DeviceLine(line.name, ("VSS", "G", "VSS", "VSS"), m1.model, fields) for line in drawn]
+        groups[names] = _units(drawn, counts[name])
+    lines[start:end] = _replaced(body, groups)
+
+    # khn_prres
+    start, end = _subcircuit(lines, "khn_prres", where)
+    body = lines[start:end]
+    instances = _instances(body, "khn_prres", where)
+    inside = f"{where}, khn_prres"
+    divider = (s.divider.w, s.divider.l)
+    groups = {}
+    for name, size in (("XMP", s.pfet), ("XMN", s.nfet), ("XMPC", divider), ("XMNC", divider)):
+        line = _resized(_drawn(instances, (name,), "khn_prres", where)[0], size, inside)
+
+        # Tie the pair's well to VDD where the sizing asks for it
+        if name == "XMP" and s.tie == "vdd":
+            line = DeviceLine(line.name, (*line.nodes[:3], "VDD"), line.model, line.fields)
+        groups[(name,)] = [line]
+    for name, size, count in (("replica", s.pfet, s.replica), ("divider_p", divider, s.divider.units),
+                              ("divider_n", divider, s.divider.units)):
+        drawn = _drawn(instances, PRRES_UNITS[name], "khn_prres", where)
+        groups[PRRES_UNITS[name]] = [_resized(line, size, inside) for line in _units(drawn, count)]
+    lines[start:end] = _replaced(body, groups)
+    return "\n".join(lines) + "\n"
+
+
+# Signal-flow graph of the sized cells
+
+SIZE_SFG_FIGURES = ("f_start_hz", "vcp_v", "g_op_mv", "g_ac_mv", "g_settle_mv", "idd_ua", "iout1_ua", "iout2_ua",
+                    "iout3_ua", "lp_dc")
+SIZE_SFG_SIGNS = {"sign_a1": -1, "sign_hbp": 1, "sign_a0": -1}
+
+
+def sized_loads(sizing, loads, wiring):
+    """Lines of the VBP diode's units, the gate loads of the filter on each G and a wiring capacitance on each G.
+
+    loads holds the output units on G of lpf1, lpf2 and lpf3 in all (model.gate_units), of the sizing's output
+    and cascode sizes; each G gets them less the cell's own group, and wiring farads to ground.
+    """
+    vbp = sizing.vbp
+    if vbp.get("device") != "pfet":
+        raise ValueError(f"the deck draws the VBP diode as pfet units, not {vbp.get('device')!r}")
+    lines = [f"xdp{k} vbp vbp vddb vddb sky130_fd_pr__pfet_01v8 w={_number(vbp['w'])} l={_number(vbp['l'])} nf=1"
+             for k in range(1, vbp.get("units", 1) + 1)]
+    own = sizing.output.units
+    lines.append("vload load 0 {vout_run}")
+    for k, cell in enumerate(("lpf1", "lpf2", "lpf3"), start=1):
+        if loads[cell] < own:
+            raise ValueError(f"{cell} has {loads[cell]} output units on G, fewer than its own {own}")
+        lines += gate_load(f"xl{k}.g", loads[cell] - own, f"gl{k}", output=(sizing.output.w, sizing.output.l),
+                           cascode=(sizing.cascode.w, sizing.cascode.l))
+        lines.append(f"cw{k} xl{k}.g 0 {wiring:.6g}")
+    return lines
+
+
+def size_sfg_point(figures, vcp):
+    """The figures of a sized graph run, checked for its VCP and its f0."""
+    _require(figures, SIZE_SFG_FIGURES, "sized sfg run")
+    if abs(figures["vcp_v"] - vcp) > 1e-6:
+        raise spice.SpiceError(f"the sized sfg run ran at VCP = {figures['vcp_v']} V, not {vcp} V")
+    point = Point(dict(figures), _settled(figures))
+    if point.settled:
+        _require(figures, SFG_SETTLED_FIGURES, "sized sfg run")
+        if figures["f0_hz"] < SWEEP_RATIO * figures["f_start_hz"]:
+            raise spice.SpiceError(f"sized sfg run: f0 = {figures['f0_hz']:.4g} Hz is less than {SWEEP_RATIO} times "
+                                   f"the sweep's start at {figures['f_start_hz']:g} Hz")
+    return point
+
+
+def run_size_sfg(sizing, vcp, folder, loads, wiring, corner="tt", reltol_scale=1.0):
+    """f0, Q, the cells' supply current and each cell's DC output current of the graph of three sized cells.
+
+    The cells are those of sized_netlist, biased as the sizing gives it, at one VCP; loads and wiring are as in
+    sized_loads.
+    """
+    signs = {name: getattr(sizing.gains, name) for name in SIZE_SFG_SIGNS}
+    if signs != SIZE_SFG_SIGNS:
+        raise ValueError(f"the deck draws the loop groups with signs {SIZE_SFG_SIGNS}, not {signs}")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / "khn_lpf_sized.spice"
+    netlist.write_text("* khn_lpf and khn_prres with the devices of a sizing, made by tests/proof_benches.py\n"
+                       + sized_netlist(sizing))
+
+    # Scale the ideal mirrors by M1's units over the cell's own output units, which sense y
+    s, g = sizing, sizing.gains
+    scale = s.m1.units / s.output.units
+    values = {"h": g.h, "a1": g.a1 * scale, "a0": g.a0 * scale, "hbp": g.hbp * scale, "vcp_run": vcp, "vcn_run": s.vcn, "vout_run": s.vout,
+              "i_vbn": s.vbn["current"], "w_vbn": s.vbn["w"], "l_vbn": s.vbn["l"], "i_vbp": s.vbp["current"],
+              "i_vbf": s.vbf["current"], "w_vbf_upper": s.vbf["upper"][0], "l_vbf_upper": s.vbf["upper"][1],
+              "w_vbf_lower": s.vbf["lower"][0], "l_vbf_lower": s.vbf["lower"][1]}
+    if s.vbn.get("device", "nfet") != "nfet":
+        raise ValueError(f"the deck draws the VBN diode as an nfet, not {s.vbn.get('device')!r}")
+    figures = _run("size_sfg.sp", [netlist], corner, reltol_scale, folder, values, may_fail=["f0_hz"],
+                   lines=sized_loads(sizing, loads, wiring))
+    point = size_sfg_point(figures, vcp)
+    log.info(f"VCP {vcp:g} V: f0 {point.figures.get('f0_hz', float('nan')):.4g} Hz, "
+             f"q {point.figures.get('q', float('nan')):.4g}, idd {point['idd_ua']:.4g} uA, "
+             f"g_settle {point['g_settle_mv']:.3g} mV" + ("" if point.settled else ", unsettled"))
+    return point, folder

@@ -4,7 +4,7 @@ import sys
 
 __version__ = "0.1.0"
 
-COMMANDS = {"characterise": "khn.characterise", "predict": "khn.predict", "wiring": "khn.wiring"}
+COMMANDS = {"characterise": "khn.characterise", "predict": "khn.predict", "size": "khn.size", "wiring": "khn.wiring"}
 
 
 def main(argv=None):

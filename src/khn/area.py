@@ -250,12 +250,14 @@ def mirror_row(units, w, l, device, generators=None):
 
 # Pseudo-resistor block
 
-def prres_block(generators=None):
+def prres_block(generators=None, sizes=None, counts=None):
     """Outline of khn_prres, computed from its script as the script places its devices.
 
     From the VSS rail up, row N holds the nMOS divider, row S the sinks and the pMOS mirror in its
     VDD well, row G the pair and the replica inside the guard ring, and row P the pMOS divider
     under the VDD rail. XMFP sits in its GN well at the bottom left, left of rows N and S.
+    sizes gives another (W, L) of any device, and counts another finger count of XMR, XMPD or XMND,
+    in place of the script's.
     """
     generators = generators or Generators()
     get = generators.prres.number
@@ -263,6 +265,14 @@ def prres_block(generators=None):
     length = {name: get(f"length({name})") for name in PRRES_DEVICES}
     fingers = dict.fromkeys(width, 1)
     fingers.update({name: generators.prres.count(f"fingers({name})") for name in PRRES_FINGERED})
+    for name, size in (sizes or {}).items():
+        if name not in width:
+            raise ValueError(f"khn_prres has no device {name}")
+        width[name], length[name] = _size(name, size)
+    for name, count in (counts or {}).items():
+        if name not in PRRES_FINGERED:
+            raise ValueError(f"khn_prres has no fingered device {name}")
+        fingers[name] = _count(f"fingers of {name}", count, least=2)
     for half, divider in PRRES_HALVES.items():
         width[half], length[half] = width[divider], length[divider]
         fingers[half] = fingers[divider] // 2 + (1 if half.endswith("A") else 0)
@@ -381,6 +391,14 @@ def _capacitor_span(capacitor, gap):
     return capacitor.units * unit + (pairs + single / 2) * gap + (groups - 1) * MET3_SPACE
 
 
+def capacitor_footprint(capacitor, generators=None):
+    """Width and height (um) of MIM units laid as khn_lpf lays them, with their bottom plates."""
+    if not isinstance(capacitor, Capacitor):
+        raise ValueError(f"capacitor must be a Capacitor, not {capacitor!r}")
+    generators = generators or Generators()
+    return _capacitor_span(capacitor, generators.lpf.number("cap_gap")), capacitor.l + CAPACITOR_RIM
+
+
 def _row_a_ends(counts, generators):
     """Left and right ends of the diffusion of row A in khn_lpf (um)."""
     get = generators.lpf.number
@@ -408,14 +426,15 @@ def capacitor_block(counts, generators=None):
     return tuple(round(generators.snap(edge), 6) for edge in edges)
 
 
-def lpf_cell(counts, generators=None):
+def lpf_cell(counts, generators=None, block=None):
     """Outline of khn_lpf for the given counts, arranged as khn_lpf.tcl arranges its own.
 
     Row A holds M1 and the output group, row B the followers and the output cascodes, and row C
     the pMOS sources of Ibf in their n-well, each row with a dummy at both ends. The tracks of
     the stack run between rows B and A. khn_prres stands below the stack at the right end of
     row A, and the MIM units lie over the rows, centred on row A. When rows B and C reach past
-    the left edge of khn_prres, the block and the right-hand columns move right.
+    the left edge of khn_prres, the block and the right-hand columns move right. block is the
+    outline of another khn_prres than the script's.
     """
     if not isinstance(counts, LpfCounts):
         raise ValueError(f"counts must be LpfCounts, not {counts!r}")
@@ -423,7 +442,7 @@ def lpf_cell(counts, generators=None):
     get = generators.lpf.number
     gap, well_margin = get("device_gap"), get("well_margin")
     track_pitch, column_pitch = get("track_pitch"), get("column_pitch")
-    block = prres_block(generators)
+    block = block or prres_block(generators)
 
     # Rows
     row_a_w = max(counts.m1[0], counts.output[0])

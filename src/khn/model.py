@@ -2,6 +2,7 @@
 
 import copy
 import functools
+import json
 import math
 import tomllib
 from dataclasses import dataclass, field
@@ -11,7 +12,7 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator, RegularGridInterpolator
 from scipy.optimize import brentq
 
-from khn import characterise, graph, tables, wiring
+from khn import area, characterise, graph, tables, wiring
 
 DESIGN = Path("design/khn.toml")
 LIMITS = Path("signoff/khn.limits.toml")
@@ -24,9 +25,21 @@ class ModelError(ValueError):
     """A sizing or a point that the model cannot answer."""
 
 
+# Kinds of the integrating capacitor: the kit's MIM capacitor, or an nfet with its gate on G
+CAPACITOR_KINDS = ("cap_mim_m3_1", "nfet_01v8")
+
+# Length of the nfet of a MOS capacitor (um), and its drain and source voltage (V), at VSS
+MOS_CAPACITOR_L = 8.0
+MOS_CAPACITOR_VDS = 0.05
+
+
 # Corners
 
 Corner = characterise.Corner
+
+# The replica that the drive tables hold: the pfet's W and L, and its count
+_REPLICA_DEVICE = next(device for device in characterise.DRIVE_DEVICES if device.name in characterise.REPLICA)
+DRAWN_REPLICA = ((_REPLICA_DEVICE.w, _REPLICA_DEVICE.l), len(characterise.REPLICA))
 
 
 def corners(limits=LIMITS):
@@ -78,6 +91,8 @@ class Sizing:
     gains: graph.Gains
     counts: dict = field(default_factory=dict)
     tuning_margin_pct: float = 0.0
+    capacitor_kind: str = "cap_mim_m3_1"
+    capacitor_place: str = "over"
 
 
 def _count(name, value):
@@ -106,18 +121,30 @@ def _device(name, entry, units=True):
 
 
 def load_sizing(path=DESIGN):
-    """A sizing from a design file, with each gain made from its unit counts."""
+    """A sizing from a design file (TOML) or from the engine's sizing (JSON), with each gain made from its unit counts."""
     path = Path(path)
     try:
-        data = tomllib.loads(path.read_text())
+        text = path.read_text()
     except FileNotFoundError:
         raise ModelError(f"sizing {path} does not exist") from None
-    except tomllib.TOMLDecodeError as error:
+    try:
+        if path.suffix == ".json":
+            data = json.loads(text)
+            if not isinstance(data, dict) or not isinstance(data.get("sizing"), dict):
+                raise ModelError(f"sizing {path} has no sizing table")
+            data = data["sizing"]
+        else:
+            data = tomllib.loads(text)
+    except (tomllib.TOMLDecodeError, json.JSONDecodeError) as error:
         raise ModelError(f"sizing {path} cannot be read: {error}") from None
     try:
         return sizing_from(data)
     except KeyError as error:
         raise ModelError(f"sizing {path} has no {error.args[0]}") from None
+    except (TypeError, ValueError) as error:
+        if isinstance(error, ModelError):
+            raise
+        raise ModelError(f"sizing {path} holds a value of the wrong kind: {error}") from None
 
 
 def sizing_from(data):
@@ -161,11 +188,19 @@ def sizing_from(data):
     tie = pair.get("tie", "a")
     if tie not in ("a", "vdd"):
         raise ModelError(f"pair.tie must be 'a' or 'vdd', not {tie!r}")
+    kind = cell["capacitor"].get("kind", "cap_mim_m3_1")
+    if kind not in CAPACITOR_KINDS:
+        raise ModelError(f"cell.capacitor.kind must be one of {', '.join(CAPACITOR_KINDS)}, not {kind!r}")
+    place = cell["capacitor"].get("place", "over")
+    if place not in ("over", "beside"):
+        raise ModelError(f"cell.capacitor.place must be 'over' or 'beside', not {place!r}")
+    vbp = dict(bias["vbp"])
+    vbp["units"] = _count("bias.vbp.units", vbp.get("units", 1))
     return Sizing(
         ib=_positive("bias.ib", bias["ib"]), ibf=_positive("bias.ibf", bias["ibf"]),
         input_bias=_positive("bias.input", bias["input"]),
         vcn=_positive("bias.vcn", bias["vcn"]), vcp_range=vcp_range, vout=_positive("bias.vout", bias["vout"]),
-        vbn=dict(bias["vbn"]), vbp=dict(bias["vbp"]), vbf=dict(bias["vbf"]),
+        vbn=dict(bias["vbn"]), vbp=vbp, vbf=dict(bias["vbf"]),
         m1=m1, output=_device("cell.output", cell["output"]), follower=_device("cell.follower", cell["follower"]),
         cascode=_device("cell.cascode", cell["cascode"], units=False),
         source=_device("cell.source", cell["source"]), capacitor=_device("cell.capacitor", cell["capacitor"]),
@@ -175,7 +210,8 @@ def sizing_from(data):
         replica=_count("pair.replica", pair["replica"]),
         sink_n=_device("pair.sink_n", pair["sink_n"], units=False),
         mirror_n=_device("pair.mirror_n", pair["mirror_n"], units=False),
-        gains=gain_set, counts=counts, tuning_margin_pct=float(margin))
+        gains=gain_set, counts=counts, tuning_margin_pct=float(margin), capacitor_kind=kind,
+        capacitor_place=place)
 
 
 def gate_units(sizing):
@@ -197,6 +233,35 @@ def drawn_wiring(folder=None):
         return wiring.load("khn_lpf", *(() if folder is None else (folder,))).capacitance
     except wiring.WiringError as error:
         raise ModelError(f"no wiring figure of khn_lpf: {error}") from None
+
+
+@functools.cache
+def _drawn_capacitor():
+    """MIM units (W, L, units) that khn_lpf draws, from its layout script."""
+    try:
+        capacitor = area.drawn_lpf().capacitor
+    except (area.LayoutScriptError, ValueError) as error:
+        raise ModelError(f"the drawn capacitor of khn_lpf cannot be read: {error}") from None
+    return capacitor.w, capacitor.l, capacitor.units
+
+
+def sizing_wiring(sizing, folder=None):
+    """Wiring capacitance (F) on G for a sizing, from the drawn cell's figure.
+
+    The part to VSS lies almost whole over the MIM units, so it is scaled with their area; the rest is
+    taken as drawn. A MOS capacitor keeps only the rest.
+    """
+    try:
+        figure = wiring.load("khn_lpf", *(() if folder is None else (folder,)))
+    except wiring.WiringError as error:
+        raise ModelError(f"no wiring figure of khn_lpf: {error}") from None
+    to_vss = figure.to.get("VSS", 0.0)
+    rest = figure.capacitance - to_vss
+    if sizing.capacitor_kind != "cap_mim_m3_1":
+        return rest
+    w, l, units = _drawn_capacitor()
+    c = sizing.capacitor
+    return rest + to_vss * (c.w * c.l * c.units) / (w * l * units)
 
 
 def _root(function, low, high, step, message):
@@ -227,6 +292,74 @@ def _root(function, low, high, step, message):
             return brentq(function, value, upper, xtol=1e-10)
         value = upper
     raise ModelError(f"{message} (no root below {high:g} V)")
+
+
+# Mismatch of RG
+
+@dataclass(frozen=True)
+class RgSigma:
+    sigma: float
+    pair: float
+    drive: float
+    sp: float
+    vcp: float
+    note: str
+
+
+def _drive_weights(divider, divider_units, replica_area, replica_units):
+    """Pelgrom weights (1/um2) of the drive's devices whose mismatch reaches one copy's ln RG.
+
+    The VCP sink counts against nothing, because the copies share the VBN diode. Each 16:1 copy counts
+    against its diode, and the replica's mean against the pair's pfet, whose own mismatch the pair's
+    sigma holds. n and p devices are taken to have the same Pelgrom coefficient.
+    """
+    sink = next(device for device in characterise.DRIVE_DEVICES if device.name == "XMSP")
+    return (1 / (sink.w * sink.l)
+            + 2 * (1 + 1 / divider_units) / divider
+            + (1 / replica_units) / replica_area)
+
+
+def rg_sigma(sizing, sp, vcp, folder=None):
+    """Sigma of ln RG of one cell at tt: the pair's own, and the drive's scaled from the drawn drive's samples.
+
+    The drawn drive's share is the sampled sigma of khn_prres less the pair's own in quadrature. It is
+    scaled by the Pelgrom weights of the sizing's divider unit and replica against the drawn ones. A
+    shift or VCP outside the sampled ones is taken at the nearest sampled value, and the note says so.
+    """
+    try:
+        table = tables.MismatchTable.load(folder)
+        drives = tables.DriveTable.load("tt", folder)
+    except tables.TableError as error:
+        raise ModelError(f"no mismatch figures: {error}") from None
+    notes = []
+    shifts = np.sort(table.pair_sp)
+    used_sp = float(np.clip(sp, shifts[0], shifts[-1]))
+    if used_sp != sp:
+        notes.append(f"the pair's sigma is taken at sp = {used_sp:g} V, not {sp:.3f} V")
+    points = np.sort(table.drive_vcp)
+    used_vcp = float(np.clip(vcp, points[0], points[-1]))
+    if used_vcp != vcp:
+        notes.append(f"the drive's sigma is taken at VCP = {used_vcp:g} V, not {vcp:.5g} V")
+    try:
+        pair = table.pair(sizing.pfet, sizing.nfet, used_sp)
+        drawn_sp = drives.shift("p", used_vcp, characterise.MISMATCH_DRIVE_VA, characterise.MISMATCH_DRIVE_IBN)
+        nfet, pfet = ((device.w, device.l) for device in characterise.PAIR_DEVICES)
+        drawn_pair = table.pair(pfet, nfet, float(np.clip(drawn_sp, shifts[0], shifts[-1])))
+        sampled = table.drive(used_vcp)
+    except tables.TableError as error:
+        raise ModelError(f"no mismatch figures for this sizing: {error}") from None
+    drawn_drive = sampled ** 2 - drawn_pair ** 2
+    if drawn_drive <= 0:
+        raise ModelError(f"the sampled sigma of khn_prres ({sampled:.3f}) is not above the drawn pair's own "
+                         f"({drawn_pair:.3f}), so the drive's share cannot be found")
+    copy = next(device for device in characterise.DRIVE_DEVICES if device.name == "XMPC")
+    diode_units = sum(device.name.startswith("XMPD") for device in characterise.DRIVE_DEVICES)
+    (replica_w, replica_l), replica_units = DRAWN_REPLICA
+    drawn = _drive_weights(copy.w * copy.l, diode_units, replica_w * replica_l, replica_units)
+    own = _drive_weights(sizing.divider.w * sizing.divider.l, sizing.divider.units,
+                         sizing.pfet[0] * sizing.pfet[1], sizing.replica)
+    drive = math.sqrt(drawn_drive * own / drawn)
+    return RgSigma(sigma=math.hypot(pair, drive), pair=pair, drive=drive, sp=sp, vcp=vcp, note="; ".join(notes))
 
 
 # Device currents
@@ -423,7 +556,7 @@ class CellModel:
         self.vdd = corner.vdd if vdd is None else vdd
         self.gate_units = sizing.output.units if gate_units is None else _count("gate units", gate_units)
         if wiring is None:
-            wiring = drawn_wiring()
+            wiring = sizing_wiring(sizing)
         if isinstance(wiring, bool) or not isinstance(wiring, (int, float)) or not 0 <= wiring < 1e-9:
             raise ModelError(f"the wiring capacitance on G must be between 0 and 1 nF, not {wiring!r}")
         self.wiring = float(wiring)
@@ -440,7 +573,7 @@ class CellModel:
     def _bias(self):
         s = self.sizing
         vbn = self.devices.vgs("nfet", Device(s.vbn["w"], s.vbn["l"]), s.vbn["current"])
-        vbp = self.devices.vgs("pfet", Device(s.vbp["w"], s.vbp["l"]), s.vbp["current"])
+        vbp = self.devices.vgs("pfet", Device(s.vbp["w"], s.vbp["l"], s.vbp.get("units", 1)), s.vbp["current"])
         upper, lower = Device(*s.vbf["upper"]), Device(*s.vbf["lower"])
         nbf = self.devices.vgs("nfet", lower, s.vbf["current"])
         vgs_upper = self.devices.vgs("nfet", upper, s.vbf["current"], vsb=nbf)
@@ -470,7 +603,11 @@ class CellModel:
             return y, ibf
 
         def follower_error(x):
-            y, ibf = y_of(x)
+            # M1 cannot carry Ibf at a VDS this low, so the search steps on
+            try:
+                y, ibf = y_of(x)
+            except ModelError as error:
+                raise tables.TableError(str(error)) from None
             if y - x < 0.05:
                 return -50.0
             return math.log(devices.current("nfet", s.follower, vbf - x, y - x, x) / ibf)
@@ -513,11 +650,37 @@ class CellModel:
         return pair.drop(sp)
 
     def shift_p(self, vcp, y):
-        """V(A) - V(GP) that the replica drive sets at a VCP and Y."""
+        """V(A) - V(GP) that the replica drive sets at a VCP and Y.
+
+        The drive table holds the drawn replica. A replica of another pfet, or of another count, carries
+        the same channel current, and its source-gate voltage moves by the difference of the two
+        replicas' VSG at that current, from the device tables.
+        """
         try:
-            return self.drives.shift("p", vcp, y, self.sizing.vbn["current"])
+            sp = self.drives.shift("p", vcp, y, self.sizing.vbn["current"])
         except tables.TableError as error:
             raise ModelError(f"corner {self.corner.name}: VCP = {vcp:g} V: {error}") from None
+        s = self.sizing
+        if (tuple(s.pfet), s.replica) == DRAWN_REPLICA:
+            return sp
+        current = self.drive_current("i_replica", y, vcp)
+        (w, l), units = DRAWN_REPLICA
+        drawn = self.diode_vgs("pfet", w, l, current / units)
+        return sp + self.diode_vgs("pfet", *s.pfet, current / s.replica) - drawn
+
+    @functools.lru_cache(maxsize=8)
+    def _diode_curve(self, kind, w, l):
+        volts = np.arange(0.05, 1.4, 0.005)
+        return volts, np.log([self.devices.current(kind, Device(w, l), float(v), float(v)) for v in volts])
+
+    def diode_vgs(self, kind, w, l, current):
+        """VGS (V) of one diode-connected device of W/L at a current, on a 5 mV grid of the device table."""
+        volts, log_current = self._diode_curve(kind, float(w), float(l))
+        value = math.log(current)
+        if not (log_current[0] <= value <= log_current[-1] and np.all(np.diff(log_current) > 0)):
+            raise ModelError(f"{kind} W/L {w:g}/{l:g} as a diode cannot carry {current:.3g} A "
+                             f"with VGS from {volts[0]:g} to {volts[-1]:g} V")
+        return float(np.interp(value, log_current, volts))
 
     def shift_n(self, y):
         """V(GN) - V(A) that the VCN drive sets at Y."""
@@ -554,11 +717,8 @@ class CellModel:
         g = y - pair.drop(sp)
         i_out, oc = self.output(g, vout)
 
-        # C at G: the MIM units, the gates of every output unit on G and the wiring
-        try:
-            c = self.capacitors.capacitance(s.capacitor.w, s.capacitor.l, s.capacitor.units)
-        except tables.TableError as error:
-            raise ModelError(f"corner {self.corner.name}: {error}") from None
+        # C at G: the capacitor, the gates of every output unit on G and the wiring
+        c = self.capacitance(g)
         c_gate = units * s.output.w * devices.look("nfet", "cgg", s.output, g, oc)
         psi = 1.0 / (rg * (c + c_gate + self.wiring))
 
@@ -581,6 +741,17 @@ class CellModel:
             gate_units=units, psi=psi, n_factor=n_factor,
             **drive,
             pole_y=gm1 / c_y, pole_x=gmf / c_x, gain=gm_out / gm1)
+
+    def capacitance(self, g):
+        """C (F) of the integrating capacitor at this corner, with G at g for a MOS capacitor."""
+        s = self.sizing
+        if s.capacitor_kind == "nfet_01v8":
+            device = Device(s.capacitor.w, s.capacitor.l, s.capacitor.units)
+            return device.width * self.devices.look("nfet", "cgg", device, g, MOS_CAPACITOR_VDS)
+        try:
+            return self.capacitors.capacitance(s.capacitor.w, s.capacitor.l, s.capacitor.units)
+        except tables.TableError as error:
+            raise ModelError(f"corner {self.corner.name}: {error}") from None
 
     def drive_currents(self, vcp, y):
         """Branch currents of the drive from VDD, and I_t, the leak at GP and the current from Y (A)."""

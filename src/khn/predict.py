@@ -15,6 +15,7 @@ from khn import area, graph, model
 log = logging.getLogger(__name__)
 
 OUT = Path("build/predict")
+SIZING = Path("design/khn.sizing.json")
 
 # Test conditions of the benches that the predictions stand for
 SETTING_HZ = 20.0
@@ -26,6 +27,9 @@ REJECT_LOW_HZ = 1.0
 REJECT_HIGH_HZ = 1000.0
 HEADROOM_CORNER = "ss_cold"
 HEADROOM_VDD = 1.71
+
+# Lowest gate node of a pMOS diode, so that the cascoded nMOS group that feeds it keeps its headroom (V)
+PMOS_GATE_MIN = 0.6
 
 # VCP window in which the tuning points are searched, inside the drive table's axis (V)
 SEARCH_WINDOW = (0.0, 0.2)
@@ -176,23 +180,47 @@ def rejection(filter_model, vcp, f0):
     return db(bp[1] / bp[0]) if bp[0] > 0 else math.inf, db(hp[2] / hp[0]) if hp[0] > 0 else math.inf
 
 
-def filter_area(sizing):
+def prres_sizes(sizing):
+    """Device sizes and finger counts of khn_prres for a sizing, as area.prres_block takes them."""
+    divider = (sizing.divider.w, sizing.divider.l)
+    sizes = {"XMP": tuple(sizing.pfet), "XMN": tuple(sizing.nfet), "XMR": tuple(sizing.pfet),
+             "XMPD": divider, "XMND": divider}
+    return sizes, {"XMR": sizing.replica, "XMPD": sizing.divider.units, "XMND": sizing.divider.units}
+
+
+def pmos_mirror_units(sizing):
+    """Units of the source's size in the pMOS mirrors: the LP inverter's diode and copy, and the VBP diode."""
+    mirrors = sum(sum(entry.get("mirror", (0, 0))) for entry in sizing.counts.values())
+    vbp = sizing.vbp["w"] * sizing.vbp.get("units", 1) / sizing.source.w
+    return mirrors + max(1, round(vbp))
+
+
+def filter_area(sizing, generators=None):
     """Bounding box of the filter from the layout generator's pitches, and its parts (um2)."""
-    generators = area.Generators()
-    counts = sizing.counts
+    generators = generators or area.Generators()
     m1 = sizing.m1.units
     loads = model.gate_units(sizing)
-    capacitor = area.Capacitor(sizing.capacitor.w, sizing.capacitor.l, sizing.capacitor.units)
+    block = area.prres_block(generators, *prres_sizes(sizing))
+    c = sizing.capacitor
+    capacitor = area.Capacitor(c.w, c.l, c.units) if sizing.capacitor_kind == "cap_mim_m3_1" else None
     parts = {}
-    for name, units, cap in (("LPF-1", loads["lpf1"], capacitor), ("LPF-2", loads["lpf2"], capacitor),
-                             ("LPF-3", loads["lpf3"], None)):
+    for name, units, has_capacitor in (("LPF-1", loads["lpf1"], True), ("LPF-2", loads["lpf2"], True),
+                                       ("LPF-3", loads["lpf3"], False)):
+        over = has_capacitor and capacitor is not None and sizing.capacitor_place == "over"
         counts_of_cell = area.LpfCounts(
             m1, units, sizing.follower.units, sizing.source.units, (sizing.m1.w, sizing.m1.l),
             (sizing.output.w, sizing.output.l), (sizing.follower.w, sizing.follower.l),
-            (sizing.cascode.w, sizing.cascode.l), (sizing.source.w, sizing.source.l), cap)
-        parts[name] = area.lpf_cell(counts_of_cell, generators).area
-    mirror_units = sum(sum(counts[name].get("mirror", (0, 0))) for name in counts)
-    parts["pMOS mirrors"] = area.mirror_row(max(mirror_units, 1), sizing.source.w, sizing.source.l, "pfet",
+            (sizing.cascode.w, sizing.cascode.l), (sizing.source.w, sizing.source.l), capacitor if over else None)
+        parts[name] = area.lpf_cell(counts_of_cell, generators, block).area
+
+        # A capacitor that is not drawn over the rows takes its own footprint
+        if has_capacitor and not over:
+            if capacitor is not None:
+                width, height = area.capacitor_footprint(capacitor, generators)
+                parts[f"{name} capacitor beside"] = width * height
+            else:
+                parts[f"{name} MOS capacitor"] = area.mirror_row(c.units, c.w, c.l, "nfet", generators).area
+    parts["pMOS mirrors"] = area.mirror_row(pmos_mirror_units(sizing), sizing.source.w, sizing.source.l, "pfet",
                                             generators).area
     parts["bias tree and wiring, not drawn yet"] = UNDRAWN_AREA_UM2
     return sum(parts.values()), parts
@@ -217,7 +245,18 @@ def headroom(sizing, folder=None, corner_name=HEADROOM_CORNER, vdd=HEADROOM_VDD,
     for name, kind, device, vgs, vds, vsb in entries:
         vdsat = devices.look(kind, "vdsat", device, vgs, vds, vsb)
         result[name] = {"vds": vds, "vdsat": abs(vdsat), "margin": vds - abs(vdsat)}
-    result["VBP diode gate node"] = {"vds": vdd - bias.vbp, "vdsat": 0.6, "margin": vdd - bias.vbp - 0.6}
+    result["VBP diode gate node"] = {"vds": vdd - bias.vbp, "vdsat": PMOS_GATE_MIN,
+                                     "margin": vdd - bias.vbp - PMOS_GATE_MIN}
+
+    # The LP inverter's diode carries the a0 group's current
+    a0 = sizing.counts["a0"]
+    if "mirror" in a0:
+        diode = model.Device(sizing.source.w, sizing.source.l, a0["mirror"][0])
+        try:
+            node = vdd - devices.vgs("pfet", diode, a0["units"] / a0["over"] * ibf)
+        except model.ModelError:
+            node = vdd - 1.8
+        result["LP inverter diode gate node"] = {"vds": node, "vdsat": PMOS_GATE_MIN, "margin": node - PMOS_GATE_MIN}
     return {"corner": corner_name, "vdd": vdd, "devices": result}
 
 
@@ -284,10 +323,18 @@ def corner_figures(sizing, corner, folder=None, thd=True):
     if thd:
         amplitude = sizing.ib / 2
         lp = model.filter_thd(filter_model, setting, amplitude, LP_THD_HZ, "lp")
-        bp = model.filter_thd(filter_model, setting, amplitude, BP_THD_HZ, "bp")
         figures.update({"thd.lp_thd_pct": lp["thd_pct"], "thd.lp_h2_pct": lp["h2_pct"], "thd.lp_h3_pct": lp["h3_pct"],
-                        "thd.bp_thd_pct": bp["thd_pct"], "thd.bp_h2_pct": bp["h2_pct"], "thd.bp_h3_pct": bp["h3_pct"],
-                        "thd.rg_across_mv": max(lp["across_mv"], bp["across_mv"])})
+                        "thd.rg_across_mv": lp["across_mv"]})
+
+        # BP at 20 Hz swings RG furthest, and may leave the pair's table
+        try:
+            bp = model.filter_thd(filter_model, setting, amplitude, BP_THD_HZ, "bp")
+        except model.ModelError as error:
+            notes["thd.bp_thd_pct"] = f"the large-signal model cannot follow BP at {BP_THD_HZ:g} Hz: {error}"
+        else:
+            figures.update({"thd.bp_thd_pct": bp["thd_pct"], "thd.bp_h2_pct": bp["h2_pct"],
+                            "thd.bp_h3_pct": bp["h3_pct"],
+                            "thd.rg_across_mv": max(lp["across_mv"], bp["across_mv"])})
     return figures, notes
 
 
@@ -363,6 +410,15 @@ def tuning_margins(sizing, corner_figures, limit_rows):
 
 # Report
 
+def limit_text(entry):
+    """A row's limits in words, from its min and max."""
+    if entry["min"] is None:
+        return f"at most {entry['max']:g}"
+    if entry["max"] is None:
+        return f"at least {entry['min']:g}"
+    return f"{entry['min']:g} to {entry['max']:g}"
+
+
 def report(predictions, verdicts):
     lines = ["# Predictions of khn predict", "",
              "| row | figure | worst corner | value | limit | verdict |", "| --- | --- | --- | --- | --- | --- |"]
@@ -370,11 +426,7 @@ def report(predictions, verdicts):
         if entry["verdict"] == "not predicted":
             lines.append(f"| {entry['row']} | `{entry['figure']}` | | | | not predicted: {entry['reason']} |")
             continue
-        limit = " to ".join(f"{v:g}" for v in (entry["min"], entry["max"]) if v is not None)
-        if entry["min"] is None:
-            limit = f"at most {entry['max']:g}"
-        elif entry["max"] is None:
-            limit = f"at least {entry['min']:g}"
+        limit = limit_text(entry)
         kind = " (stretch)" if entry["stretch"] else ""
         value = "none" if entry["value"] is None else f"{entry['value']:.4g}"
         verdict = entry["verdict"] + (f": {entry['reason']}" if "reason" in entry else "")
@@ -423,6 +475,13 @@ def short_of_headroom(predictions):
     return [name for name, entry in room["devices"].items() if entry["margin"] < 0]
 
 
+def default_sizing(folder=None):
+    """The engine's sizing where it exists, else the design file's own."""
+    folder = Path(folder) if folder else model.DESIGN.parent
+    engine = folder / SIZING.name
+    return engine if engine.is_file() else folder / model.DESIGN.name
+
+
 def _plain(value):
     if isinstance(value, dict):
         return {str(key): _plain(item) for key, item in value.items()}
@@ -435,7 +494,9 @@ def _plain(value):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="khn predict", description="Predict the filter's figures for a sizing.")
-    parser.add_argument("--sizing", default=str(model.DESIGN), help="sizing or design file (TOML)")
+    parser.add_argument("--sizing", default=None,
+                        help="the engine's sizing (JSON) or a design file (TOML); by default design/khn.sizing.json "
+                             "where it exists, else design/khn.toml")
     parser.add_argument("--limits", default=str(model.LIMITS), help="limits file with the corners and rows")
     parser.add_argument("--tables", default=None, help="folder of characterisation tables (default data/tables)")
     parser.add_argument("--out", default=str(OUT), help="folder for predictions.json and predictions.md")
@@ -444,8 +505,10 @@ def main(argv=None):
     logging.basicConfig(level=logging.INFO, format="%(message)s")
 
     start = time.monotonic()
+    path = arguments.sizing or default_sizing()
+    print(f"sizing: {path}")
     try:
-        sizing = model.load_sizing(arguments.sizing)
+        sizing = model.load_sizing(path)
         predictions = predict(sizing, arguments.limits, arguments.tables, thd=not arguments.no_thd)
         verdicts = judge(predictions, rows(arguments.limits) + list(PROJECT_ROWS))
     except (model.ModelError, PredictError, area.LayoutScriptError, ValueError) as error:

@@ -27,9 +27,9 @@ which reduce to the plan's expressions for psi1 = psi2. A sizing whose a1 group 
 
 1. The bias voltages are solved from the diodes of the bias tree in the sizing (VBN, VBP and the VBF stack).
 2. X, Y and Ibf are solved together: the pMOS source gives Ibf at VDS = VDD - Y, the follower Mf carries it with its gate at VBF, and M1 carries it with its gate at Y. The root search on X steps up from 0.06 V and starts at the first step that the device tables can answer, because at a low X M1 would need a Y so high that the source's VDS leaves the table's grid (at ss_hot and 1.71 V the first step asked for a VDS of 0.047 V against the grid's 0.05 V). Past that start, a point that the tables cannot answer ends the search, as before.
-3. The gate shifts come from the drive tables at the cell's own Y and VBN current: sp at the VCP, as the replica's VSG at the divided current I_t, and sn at VCN.
+3. The gate shifts come from the drive tables at the cell's own Y and VBN current: sp at the VCP, as the replica's VSG at the divided current I_t, and sn at VCN. The drive tables hold the drawn replica of sixteen 2/2 units. A sizing whose pair has another pfet (and so a replica of that pfet), or another replica count, moves sp by the difference of the two replicas' VSG at the replica's current, from the device tables on a 5 mV grid of VGS.
 4. RG is taken from the pair table at the cell's Y and nfet shift. Between the table's sp points, ln RG falls at the weak-inversion slope 1/(n UT), and the model integrates that slope from an anchor, the shift at the low end of the VCP range. The tuning law is therefore RG at one point and the slope, and the model reports n at the operating point.
-5. C is the MIM units from the capacitor tables (with the corner's capacitor corner), the gate capacitance of every output unit on G and the wiring capacitance on G of the drawn cell (see "Gate load and wiring on G" below). psi = 1 / (RG C). The poles at Y (gm of M1 over the capacitance at Y) and at X are kept in the cell's transfer.
+5. C is the capacitor (MIM units from the capacitor tables, with the corner's capacitor corner, or for a MOS capacitor the nfet's cgg at G from the device tables), the gate capacitance of every output unit on G and the wiring capacitance on G (see "Gate load and wiring on G" below). psi = 1 / (RG C). The poles at Y (gm of M1 over the capacitance at Y) and at X are kept in the cell's transfer.
 6. G sits at Y less the drop that the junction current at G drives through the pair, solved on the pair's own I-V curve. The output group and its cascode are solved with the cascode's gate at VBF and its drain at the output voltage, which gives the cell's DC error against M1's current.
 7. The cell's supply current is Ibf plus the drive's branches from the drive tables: the VCP sink's current, the divider's pMOS copy into ND, and the VCN mirror's diode and its copy into GN.
 
@@ -39,7 +39,7 @@ f0 and Q of the filter are found as the benches define them: f0 where the LP pha
 
 Each integrator's G carries the gates of all the output groups that it drives, not only the cell's own group. `khn.model.gate_units` counts them from the sizing: the a1, HBP, HBPO and HHP groups on G1 (HHP twice, for its -2 y1 term), the a0, HLP, HBPO and HHP groups on G2, and the a1 group on G3 of LPF-3. With the hand sizing that is 9, 13 and 4 units of the output device. The gate capacitance is the units times the output device's cgg from the tables, at G and at the drain voltage that the cascode gives, at each corner. `FilterModel` solves LPF-1 and LPF-2 as the same cell with their own loads, so psi1 and psi2 differ, and the graph, the tuning search, the offsets and the large-signal THD model use each cell's own psi and C. `CellModel` alone takes the cell's own output group, as the `lpf` bench's cell has it, unless it is given another load.
 
-The wiring capacitance on G comes from the extracted cell. `khn wiring` reads the extraction netlist of `khn_lpf`, as `signoff extract` and `signoff run` write it, and sums every wire capacitor with exactly one end on a piece of G, grouped by the net at its other end. `make` writes the figure to `build/wiring/khn_lpf.toml`, and the sign-off holds the committed `data/wiring/khn_lpf.toml` equal to it. The drawn cell carries 112.7 fF on G, 104.3 fF of it to VSS over the two MIM units and 6.6 fF to Y. The engine adds the figure to C of each integrator by default. The proof decks on the schematic netlist have no wiring, and the proof test gives the model a wiring of zero there.
+The wiring capacitance on G comes from the extracted cell. `khn wiring` reads the extraction netlist of `khn_lpf`, as `signoff extract` and `signoff run` write it, and sums every wire capacitor with exactly one end on a piece of G, grouped by the net at its other end. `make` writes the figure to `build/wiring/khn_lpf.toml`, and the sign-off holds the committed `data/wiring/khn_lpf.toml` equal to it. The drawn cell carries 112.7 fF on G, 104.3 fF of it to VSS over the two MIM units and 6.6 fF to Y. The engine adds the figure to C of each integrator by default. For a sizing with other MIM units, the part to VSS is scaled with the MIM area and the rest is kept, and a MOS capacitor keeps only the rest (`khn.model.sizing_wiring`). The proof decks on the schematic netlist have no wiring, and the proof test gives the model a wiring of zero there.
 
 ### Distortion
 
@@ -51,8 +51,9 @@ The large-signal model integrates the G node of each cell in time, each with its
 | --- | --- |
 | `offset.bp_offset_pct`, `offset.lp_offset_pct` | the graph's DC solution with each cell's offset e = DC error times Ibf, each from its own cell's point, at both ends of the VCP range and at the 20 Hz setting, as a share of Ib |
 | `supply.idd_ua` | branch by branch: the bias tree, the input bias and its copy, three cells, 3 a1 Ibf, 2 HBP Ibf, 3 a0 Ibf, and each output group with its bias copy |
-| `khn_filter.area_um2` | three `khn_lpf` outlines (LPF-3 without C) from the layout generators' pitches (`khn.area`), with each cell's row holding all its output groups, a pMOS mirror row, and 2000 um2 for the bias tree and wiring, which are not drawn yet |
-| headroom | VDS less VDSAT of M1, Mf, the Ibf source, the output group and its cascode, and the VBP diode's gate node against 0.6 V, at ss_cold and 1.71 V |
+| `khn_filter.area_um2` | three `khn_lpf` outlines (LPF-3 without C) from the layout generators' pitches (`khn.area`), with each cell's row holding all its output groups and `khn_prres` drawn with the sizing's pair, replica and divider units, a capacitor beside the rows or a MOS capacitor as a row of its own, a pMOS mirror row with the LP inverter's units and the VBP diode's, and 2000 um2 for the bias tree and wiring, which are not drawn yet |
+| headroom | VDS less VDSAT of M1, Mf, the Ibf source, the output group and its cascode, and the gate nodes of the VBP diode and of the LP inverter's diode (at the a0 group's current) against 0.6 V, at ss_cold and 1.71 V |
+| sigma of ln RG | `khn.model.rg_sigma`: the pair's own sigma from the mismatch table at the shift of use, and the drive's, scaled from the sampled `khn_prres` by Pelgrom weights of the divider unit and the replica (guide Sizing for least area, section Checks against ngspice) |
 
 The model has no noise, supply-path or mismatch term yet, so `lp_noise`, `lp_psrr`, `bp_offset_sigma` and `q_spread` are reported as not predicted.
 
@@ -62,12 +63,12 @@ The model has no noise, supply-path or mismatch term yet, so `lp_noise`, `lp_psr
 
 ## Sizing file
 
-`khn predict` reads the sizing from `design/khn.toml` until the sizing engine writes one. It holds the cells as `khn_lpf` and `khn_prres` draw them, and the plan's gains as unit counts.
+`khn predict` reads the engine's sizing `design/khn.sizing.json` where it exists, and `design/khn.toml` otherwise (`--sizing` names either). `design/khn.toml` holds the cells as `khn_lpf` and `khn_prres` draw them and the plan's gains as unit counts, and the engine's sizing holds the same tables under its key `sizing` (guide Sizing for least area).
 
 | table | keys |
 | --- | --- |
-| `[bias]` | `ib`, `ibf`, `input` (A), `vcn`, `vcp_range`, `vout` (V), and the diodes `vbn`, `vbp` and `vbf` with their currents |
-| `[cell]` | W, L and units of `m1`, `output`, `follower`, `cascode`, `source` and `capacitor` |
+| `[bias]` | `ib`, `ibf`, `input` (A), `vcn`, `vcp_range`, `vout` (V), and the diodes `vbn`, `vbp` (with `units`, 1 by default) and `vbf` with their currents |
+| `[cell]` | W, L and units of `m1`, `output`, `follower`, `cascode`, `source` and `capacitor`; the capacitor's `kind` (`cap_mim_m3_1` by default, or `nfet_01v8`) and `place` (`over` the rows by default, or `beside`) |
 | `[pair]` | `pfet` and `nfet` W/L, the well `tie`, and the drive: `sink_p` (the VCP sink), `divider` (W, L and units of each 16:1 stage), `replica` (units of the pair's pfet), `sink_n` and `mirror_n` |
 | `[gains]` | for each of h, a1, a0, hbp, hlp, hbpo and hhp: `units`, optionally `over` (M1's units by default) and `mirror` ([diode, copy] of a pMOS mirror), and `sign` for a1, hbp and a0 |
 | `[margins]` | `tuning_pct`, the margin in percent that a sizing keeps on each tuning row |
@@ -77,7 +78,7 @@ A gain of zero, a count that is not a whole number, a corner missing from the ta
 ## Running it
 
 ```
-make predict                    # or: .venv/bin/khn predict --sizing design/khn.toml
+make predict                    # the engine's sizing, or: .venv/bin/khn predict --sizing design/khn.toml
 ```
 
 The command writes `build/predict/predictions.json` (every figure at every corner, the supply branches, the tuning range, the area parts and the headroom) and `build/predict/predictions.md`, and prints the row table, the tuning range with the drive's figures at each corner, and the headroom. `--no-thd` leaves out the large-signal model, which takes most of a run's time (a whole run took 41 s at five corners in the CI run of commit a1f3495).
