@@ -409,3 +409,29 @@ def test_committed_sizing_matches_a_fresh_prediction():
                 assert fresh["corners"][corner].get(name) is None, (corner, name)
                 continue
             assert fresh["corners"][corner][name] == pytest.approx(value, rel=2e-3, abs=1e-9), (corner, name)
+
+
+# Headroom of the pMOS diodes
+
+def test_lp_inverter_diode_node_carries_the_a0_current_by_the_device_table():
+    sizing = model.load_sizing(SIZING)
+    room = predict.headroom(sizing, limits=LIMITS)["devices"]["LP inverter diode gate node"]
+    cell = model.CellModel(sizing, model.corners(LIMITS)[predict.HEADROOM_CORNER], vdd=predict.HEADROOM_VDD)
+    _, _, ibf = cell.solve_xy()
+    a0 = sizing.counts["a0"]
+    diode = model.Device(sizing.source.w, sizing.source.l, a0["mirror"][0])
+    vsg = predict.HEADROOM_VDD - room["vds"]
+    current = cell.devices.current("pfet", diode, vsg, vsg)
+    log.info(f"LP inverter diode at {room['vds']:.4f} V carries {current * 1e6:.4f} uA against "
+             f"{a0['units'] / a0['over'] * ibf * 1e6:.4f} uA of the a0 group")
+    assert current == pytest.approx(a0["units"] / a0["over"] * ibf, rel=1e-4)
+
+
+@pytest.mark.parametrize("ibf", [1.0e-6, 1.83e-6, 3.0e-6])
+def test_pmos_units_are_the_fewest_that_keep_the_gate_node(ibf):
+    devices = model.Devices(predict.HEADROOM_CORNER)
+    vsg = predict.HEADROOM_VDD - predict.PMOS_GATE_MIN
+    for (w, l), source, inverter, most in size.pmos_options(choices(), ibf, 2.5 * ibf, predict.HEADROOM_CORNER):
+        assert most == pytest.approx(devices.current("pfet", model.Device(w, l), vsg, vsg), rel=1e-12)
+        assert ibf / source <= most and (source == 2 or ibf / (source - 1) > most)
+        assert 2.5 * ibf / inverter <= most and (inverter == 1 or 2.5 * ibf / (inverter - 1) > most)

@@ -897,7 +897,7 @@ class LargeSignalCell:
         """Current into G (A)."""
         across = y - g
         if abs(across) > self.vab_limit:
-            raise ModelError(f"{across * 1e3:.1f} mV across RG is outside the pair table")
+            raise ModelError(f"the voltage across RG leaves the pair table's {self.vab_limit * 1e3:g} mV")
         position = (y - self.y_grid[0]) / (self.y_grid[1] - self.y_grid[0])
         if not 0 <= position <= self.STEPS - 1:
             raise ModelError(f"Y = {y:.4f} V is outside the modelled swing of Y")
