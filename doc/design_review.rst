@@ -144,7 +144,11 @@ Findings of the design review
      - ``khn predict`` reports VDS less VDSAT of each signal device of the cell, and the VBP
        diode's gate node against 0.6 V, at ss_cold and 1.71 V. Every device keeps at least
        0.22 V, but the 8/2 VBP diode of the benches leaves its node at 0.47 V, 0.13 V short
-       (CI run of commit c5ba716). The sizing must draw that diode wider.
+       (CI run of commit c5ba716). ``khn size`` now draws the VBP diode and the LP inverter's diode
+       with as many 8/1 units as keep their gate nodes at 0.6 V or above at ss_cold and 1.71 V
+       (0.600 V and 0.601 V in its sizing of commit d2314b0, against 0.47 V and 0.32 V of the hand
+       sizing), and ``khn predict`` reports the LP inverter's diode too. The cells are not drawn to
+       that sizing yet.
 
 Findings of the second plan review
 ----------------------------------
@@ -407,7 +411,9 @@ Finding 26 (the time of the benches) is left to later work and is not in this ta
        deck of the proof test carries the same loads on its three G nodes. ``khn predict`` now gives
        f0 at the low end of 29.2 Hz at tt and 24.7 Hz at ss_hot, and prints ``f0_reaches_30hz`` as a
        miss of the hand sizing (guide Sizing for least area). All from the CI run of commit a1f3495.
-       The filter's ``tune`` bench is not built yet.
+       ``khn size`` chooses C, the gains and a VCP range from 0.010 V with which the engine reaches
+       30.70 Hz at ss_hot, inside the 2 % margin (its sizing of commit d2314b0). The cells are not
+       drawn to that sizing, and the filter's ``tune`` bench is not built yet.
    * - 24
      - The engine's low-end corner sits above the extracted cell by more than the margin that the
        plan kept.
@@ -449,6 +455,7 @@ ohm at tt, 8.0e17 ohm at ss_cold and 6.0e10 ohm at ff_hot, in the tables of comm
 the follower drive the ``lpf`` bench reached 28.8 GOhm at ff_hot and VCP 0.35 V (CI run of commit
 ae5d570), about half that ceiling. With the replica drive it reaches 18.5 GOhm at ff_hot at the
 top of the datasheet range, VCP 0.1 V (CI run of commit 87ab8e2), about a third of the ceiling.
-The engine must still keep the RG that the lowest corner needs at ff_hot under it, or choose a
-smaller pfet drain. A related junction current, that of the replica's own drains into GP, is
+``khn size`` keeps the largest RG over its VCP range under the 4.83e10 ohm at which the ``lpf``
+bench showed the extracted cell settled, which lies under that ceiling, and its sizing of commit
+d2314b0 reaches 1.59e10 ohm. A related junction current, that of the replica's own drains into GP, is
 bounded by the ``gp_leak`` row of ``khn predict`` (finding 19).
