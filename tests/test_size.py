@@ -435,3 +435,12 @@ def test_pmos_units_are_the_fewest_that_keep_the_gate_node(ibf):
         assert most == pytest.approx(devices.current("pfet", model.Device(w, l), vsg, vsg), rel=1e-12)
         assert ibf / source <= most and (source == 2 or ibf / (source - 1) > most)
         assert 2.5 * ibf / inverter <= most and (inverter == 1 or 2.5 * ibf / (inverter - 1) > most)
+
+
+def test_predict_reports_the_wiring_that_the_model_uses():
+    sizing = model.load_sizing(SIZING)
+    predictions = predict.predict(sizing, LIMITS, thd=False)
+    cell = model.FilterModel(sizing, model.corners(LIMITS)["tt"]).point(sizing.vcp_range[0])
+    log.info(f"wiring on G {predictions['wiring_f'] * 1e15:.2f} fF reported, {cell.c_wiring * 1e15:.2f} fF in the model")
+    assert predictions["wiring_f"] == cell.c_wiring
+    assert predictions["wiring_f"] < model.drawn_wiring()

@@ -360,7 +360,7 @@ def predict(sizing, limits=model.LIMITS, folder=None, thd=True):
     result["range"] = tuning_range(sizing, result["corners"])
     result["margins"] = tuning_margins(sizing, result["corners"], rows(limits))
     result["gate_units"] = model.gate_units(sizing)
-    result["wiring_f"] = model.drawn_wiring()
+    result["wiring_f"] = model.sizing_wiring(sizing)
     result["area_parts_um2"] = parts
     if HEADROOM_CORNER in corners:
         result["headroom"] = headroom(sizing, folder, limits=limits)
@@ -451,7 +451,8 @@ def report(predictions, verdicts):
     if "gate_units" in predictions:
         units = predictions["gate_units"]
         lines += ["", f"Gate load on G: LPF-1 {units['lpf1']}, LPF-2 {units['lpf2']} and LPF-3 {units['lpf3']} output "
-                  f"units; wiring on each G {1e15 * predictions['wiring_f']:.1f} fF, from the drawn khn_lpf."]
+                  f"units; wiring on each G {1e15 * predictions['wiring_f']:.1f} fF, the drawn khn_lpf's with its part to VSS "
+                  f"scaled with the MIM area."]
     if "margins" in predictions:
         lines += ["", "| tuning row | worst corner | value (Hz) | with the sizing's margin (Hz) | verdict |",
                   "| --- | --- | --- | --- | --- |"]
