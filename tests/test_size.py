@@ -444,3 +444,16 @@ def test_predict_reports_the_wiring_that_the_model_uses():
     log.info(f"wiring on G {predictions['wiring_f'] * 1e15:.2f} fF reported, {cell.c_wiring * 1e15:.2f} fF in the model")
     assert predictions["wiring_f"] == cell.c_wiring
     assert predictions["wiring_f"] < model.drawn_wiring()
+
+
+@pytest.mark.parametrize("margin, fast, slow", [(2.0, 30.6, 14.7), (0.0, 30.0, 15.0)])
+def test_tuning_targets_read_each_row_and_the_margin(margin, fast, slow):
+    assert size.tuning_targets(predict.rows(LIMITS), margin) == pytest.approx((fast, slow), rel=1e-12)
+
+
+def test_tuning_targets_without_a_tuning_row_fail(tmp_path):
+    text = LIMITS.read_text().replace('name = "f0_reaches_15hz"', 'name = "f0_reaches_nokit"')
+    limits = tmp_path / "limits.toml"
+    limits.write_text(text)
+    with pytest.raises(size.SizeError, match="f0_reaches_15hz"):
+        size.tuning_targets(predict.rows(limits), 2.0)

@@ -638,7 +638,7 @@ class Search:
     def capacitor(self, option, base, laws, ibf, pmos, thd, supply):
         """The least area of one capacitor option, with the largest C that keeps it."""
         choices, settled = self.choices, self.settled
-        tuning = base.tuning_margin_pct / 100
+        fast, slow = tuning_targets(self.rows, base.tuning_margin_pct)
         gains = base.gains
         loads = model.gate_units(base)
         free = area.lpf_cell(self._counts(base, loads["lpf1"]), self.generators,
@@ -657,8 +657,8 @@ class Search:
                 c = law.capacitance(option, geometry) + wiring
                 c1, c2 = c + loads["lpf1"] * law.c_unit, c + loads["lpf2"] * law.c_unit
                 f0_rg, q, ratio = law.f0_rg_q(gains, c1, c2)
-                result[name] = {"vcp_30": law.vcp_of_rg(f0_rg / (30.0 * (1 + tuning))),
-                                "vcp_15": law.vcp_of_rg(f0_rg / (15.0 * (1 - tuning))),
+                result[name] = {"vcp_30": law.vcp_of_rg(f0_rg / fast),
+                                "vcp_15": law.vcp_of_rg(f0_rg / slow),
                                 "vcp_20": law.vcp_of_rg(f0_rg / predict.SETTING_HZ), "q": q, "ratio": ratio}
             return result
 
@@ -872,12 +872,16 @@ def full_check(data, choices, limits, settled, folder=None):
             "rg_sigma": None if sigma is None else dataclasses.asdict(sigma), "rg_max": rg_max, "leak_pct": leak}
 
 
+def tuning_targets(rows, margin_pct):
+    """f0 at the low and at the high end of the VCP range: each tuning row's limit moved inward by the margin."""
+    margin = margin_pct / 100
+    return _row(rows, "f0_reaches_30hz").low * (1 + margin), _row(rows, "f0_reaches_15hz").high * (1 - margin)
+
+
 def full_range(sizing, rows, limits, floor, folder=None):
     """The datasheet VCP range from the full model: the tuning rows' limits with the sizing's margin at every
     corner, snapped outward to the datasheet's grid. A range that would start under the floor is a miss."""
-    margin = sizing.tuning_margin_pct / 100
-    reach, low_end = _row(rows, "f0_reaches_30hz"), _row(rows, "f0_reaches_15hz")
-    fast, slow = reach.low * (1 + margin), low_end.high * (1 - margin)
+    fast, slow = tuning_targets(rows, sizing.tuning_margin_pct)
     lows, highs = {}, {}
     for name, corner in model.corners(limits).items():
         filter_model = model.FilterModel(sizing, corner, folder)
